@@ -1,0 +1,30 @@
+PYTHON ?= python3
+SIGNOFF ?= signoff
+CONFIG = signoff/zamtic.toml
+BENCHES = channel gain settle noise idd trim drift stability startup
+export PYTHONPATH := $(CURDIR)/python
+
+.PHONY: channel test benches $(addprefix bench-,$(BENCHES)) signoff results clean
+
+channel: doc/channel.png
+
+doc/channel.png: spice/*.sp benches/channel.sp benches/stimulus.sp python/zamtic/*.py
+	$(SIGNOFF) sim $(CONFIG) channel --corner tt
+	$(PYTHON) -m zamtic.plot channel build/signoff/zamtic.sim.channel/spec/channel/tt $@
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+benches: $(addprefix bench-,$(BENCHES))
+
+$(addprefix bench-,$(BENCHES)): bench-%:
+	$(SIGNOFF) sim $(CONFIG) $* --corner tt
+
+signoff:
+	$(SIGNOFF) run $(CONFIG) -j $$(nproc)
+
+clean:
+	rm -rf build
+
+results:
+	$(PYTHON) -m zamtic.results build/signoff/zamtic/spec/values.csv README.md signoff/zamtic.limits.toml signoff/zamtic.toml

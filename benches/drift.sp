@@ -1,0 +1,65 @@
+Zamtic trimmed offset at 0 and 70 C after a trim at 27 C
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include ../spice/zamtic_channel.sp
+.include stimulus.sp
+.param vdd=1.8 full=0.15
+
+* trim pins, set by the search
+vtrim0 trimsource0 0 0
+rtrim0 trimsource0 trim0 1k
+vtrim1 trimsource1 0 0
+rtrim1 trimsource1 trim1 1k
+vtrim2 trimsource2 0 0
+rtrim2 trimsource2 trim2 1k
+vtrim3 trimsource3 0 0
+rtrim3 trimsource3 trim3 1k
+vtrim4 trimsource4 0 {vdd}
+rtrim4 trimsource4 trim4 1k
+
+* pressure: zero, but half scale up in cycle 7 for the gain
+vpressure pressure 0 pwl(0 0 27.4u 0 27.5u {full/2} 31.4u {full/2} 31.5u 0)
+
+.include trim_search.sp
+
+* the chosen code stays, and each temperature starts again from enable;
+* reset clears the sensor's charge state but also the options and alterations, so both follow it
+.control
+echo "columns temperature code vin_zero vout_zero vin_half vout_half" > drift.txt
+delete all
+set chosen = $&best
+let bit0 = supply*(best - 2*floor(best/2))
+let bit1 = supply*(floor(best/2) - 2*floor(best/4))
+let bit2 = supply*(floor(best/4) - 2*floor(best/8))
+let bit3 = supply*(floor(best/8) - 2*floor(best/16))
+let bit4 = supply*floor(best/16)
+set level0 = $&bit0
+set level1 = $&bit1
+set level2 = $&bit2
+set level3 = $&bit3
+set level4 = $&bit4
+foreach temperature 0 70
+  reset
+  option temp = $temperature
+  alter vtrim0 dc = $level0
+  alter vtrim1 dc = $level1
+  alter vtrim2 dc = $level2
+  alter vtrim3 dc = $level3
+  alter vtrim4 dc = $level4
+  tran 5n 32u
+  meas tran vinp find v(inp) at=25.99u
+  meas tran vinn find v(inn) at=25.99u
+  meas tran voutp find v(outp) at=27.99u
+  meas tran voutn find v(outn) at=27.99u
+  let vin_zero = vinp - vinn
+  let vout_zero = voutp - voutn
+  meas tran vinp find v(inp) at=29.99u
+  meas tran vinn find v(inn) at=29.99u
+  meas tran voutp find v(outp) at=31.99u
+  meas tran voutn find v(outn) at=31.99u
+  let vin_half = vinp - vinn
+  let vout_half = voutp - voutn
+  echo "temperature $temperature $chosen $&vin_zero $&vout_zero $&vin_half $&vout_half" >> drift.txt
+end
+rusage time
+.endc
+.end

@@ -1,0 +1,42 @@
+Zamtic gain from the sampled input to the follower outputs
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include ../spice/zamtic_channel.sp
+.include stimulus.sp
+.param vdd=1.8 full=0.15
+
+* trim code 16
+vtrim0 trim0 0 0
+vtrim1 trim1 0 0
+vtrim2 trim2 0 0
+vtrim3 trim3 0 0
+vtrim4 trimsource4 0 {vdd}
+rtrim4 trimsource4 trim4 1k
+
+* pressure: half scale down, zero, half scale up, two cycles each from cycle 6
+vpressure pressure 0 pwl(0 {-full/2} 31.4u {-full/2} 31.5u 0 39.4u 0 39.5u {full/2})
+
+.control
+save v(inp) v(inn) v(outp) v(outn) v(xchannel.gp) v(xchannel.gn)
+tran 5n 48u
+rusage time
+let period = 4u
+echo "columns index vin vgate vout" > gain.txt
+let k = 0
+while k < 3
+  let cycle = 7 + 2*k
+  let tin = cycle*period + period/2 - 10n
+  let tout = (cycle + 1)*period - 10n
+  meas tran vinp find v(inp) at=$&tin
+  meas tran vinn find v(inn) at=$&tin
+  meas tran vgatep find v(xchannel.gp) at=$&tout
+  meas tran vgaten find v(xchannel.gn) at=$&tout
+  meas tran voutp find v(outp) at=$&tout
+  meas tran voutn find v(outn) at=$&tout
+  let vin = vinp - vinn
+  let vgate = vgatep - vgaten
+  let vout = voutp - voutn
+  echo "level $&k $&vin $&vgate $&vout" >> gain.txt
+  let k = k + 1
+end
+.endc
+.end

@@ -1,0 +1,66 @@
+Design notes
+============
+
+Each entry is a failure met while the first cut was built, with its cause and its fix.
+Figures name the run that showed them. Runs marked as development runs were made on
+copies of the decks outside the repository and are not kept.
+
+Sampled input independent of the sensor
+---------------------------------------
+
+With the sensor capacitors charged from the excitation through 10 kOhm and the gate
+tracking that node for 1.9 us, both gates settled to the excitation level whatever the
+capacitance, so the output carried no pressure at all. The sensor capacitors now sit in
+series with the inputs. Early in the sample phase ``rst`` clears each input and, through
+the closed input switch, its gate to vss. The bench then steps the excitation by 3.05 V,
+which leaves the gates near 0.9 V, and the differential input follows the capacitance
+difference. The channel bench prints the sensitivity as ``sensor_mv_per_pct`` (10.7 mV
+of differential input for each percent of x at tt). A full scale of plus and minus
+150 mV needs x of about 15%, so a sensor that moves by 10% uses two thirds of the range.
+
+Trim array left out of the gain budget
+--------------------------------------
+
+The 64 trim units add about 0.63 pF to each held gate, which the first gain budget did
+not hold. The array's bottom plates now sit at vref in the sample phase and move to vss
+or vtrim with the level shift, so the array does part of the shift. The MOS capacitor
+was sized with the array and the shift capacitor in place, from a C-V bench of
+``nfet_01v8`` (inverted 0.150 pF, depleted 0.032 pF for one 5 by 4 um finger at tt):
+26 fingers a side with a 1.47 pF shift capacitor give a held gain of 2.06 at tt
+(``gain`` bench, ``held_gain``).
+
+Floating gate above the supply before the shift
+-----------------------------------------------
+
+With the pump lifted first and the bottom plates moved 20 ns later, the gate of the
+full-scale side reached 1.88 V at ss_cold before the shift brought it down, 60 mV above
+vdd plus 0.2 V (development run of the core with bench-driven phases). The re-inverting
+channel clamps the gate near vpump plus the threshold. The order is now reversed: at
+the amplify edge the bottom plates move first (``p2``) and the pump lifts at least 20 ns
+later (``p2d``), and at the end of the amplify phase the pump falls before the bottom
+plates return. The final held voltage depends only on the end state, so the gain is
+unchanged (2.049 before and after at tt in the same development run), and the gate now
+stays between 0 and 1.12 V at all three corners.
+
+Sensor model dead after a second transient
+------------------------------------------
+
+The sensor's moving part is a behavioural current ``ddt(C x v)``. In the drift bench,
+a second ``tran`` in the same run left that current at zero, so both gates saw the same
+input. A ``reset`` before each new transient restores it. Because ``reset`` also clears
+``option temp`` and ``alter``, both are applied after it.
+
+Time step too coarse for the sampled input
+------------------------------------------
+
+With a 20 ns step ceiling the sampled input of the channel bench was off by up to 20% at
+half scale (0.096 V against 0.080 V), although the gain from the sampled input stayed
+near 2.02. A 5 ns ceiling agrees with a 2 ns one within 0.1%, at 1.7 s of CPU for each
+4 us cycle of the whole channel against 2.9 s at 2 ns (development runs at tt).
+
+Trim step below the specification
+---------------------------------
+
+With vtrim at 2/9 of vref the input-referred step was 1.31 mV and the span -21 to
++19.6 mV (``trim`` bench at tt), because the sample-phase gate capacitance grew to about
+6 pF with the larger MOS capacitor. vtrim is now 3/11 of vref (0.245 V).

@@ -1,0 +1,137 @@
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from zamtic import measure
+
+
+def cpu_seconds(folder):
+    return measure.cpu_seconds(folder / "run.log")
+
+
+def channel(folder):
+    rows = measure.read_records(folder / "levels.txt", "level", 5)
+    fraction, vin, vout, common = rows[:, 1], rows[:, 2], rows[:, 3], rows[:, 4]
+    gain, _, residual = measure.gain_fit(vin, vout)
+    sensor = measure.gain_fit(fraction, vin)[0]
+    high, low, supply = measure.read_records(folder / "levels.txt", "gates", 3)[0]
+    return {
+        "gate_margin_v": min(supply + 0.2 - high, low + 0.2),
+        "gain": gain,
+        "out_cm_v": float(np.mean(common)),
+        "vin_low_mv": 1e3 * vin.min(),
+        "vin_high_mv": 1e3 * vin.max(),
+        "residual_mv": 1e3 * residual,
+        "sensor_mv_per_pct": 10 * sensor,
+    }
+
+
+def gain(folder):
+    rows = measure.read_records(folder / "gain.txt", "level", 4)
+    vin, vgate, vout = rows[:, 1], rows[:, 2], rows[:, 3]
+    return {
+        "gain": measure.gain_fit(vin, vout)[0],
+        "held_gain": measure.gain_fit(vin, vgate)[0],
+        "follower_gain": measure.gain_fit(vgate, vout)[0],
+    }
+
+
+def settle(folder):
+    start, stop = measure.read_records(folder / "settle.txt", "window", 2)[0]
+    time, (differential,) = measure.read_waveform(folder / "settle_wave.txt", 1)
+    return {"t_settle_ns": 1e9 * measure.settle_time(time, differential, start, stop)}
+
+
+def noise(folder):
+    path = folder / "noise.txt"
+    value = {tag: measure.read_records(path, tag, 1)[0, 0]
+             for tag in ("reset", "track", "hold", "sample_farad", "hold_farad", "follower")}
+    held_gain = value["sample_farad"] / value["hold_farad"]
+    gain = held_gain * value["follower"]
+    total = measure.sampled_noise(value["reset"] ** 2, value["track"] ** 2, value["hold"] ** 2, gain)
+    return {
+        "vn_in_uv": 1e6 * total,
+        "reset_uv": 1e6 * value["reset"],
+        "track_uv": 1e6 * value["track"],
+        "hold_in_uv": 1e6 * value["hold"] / gain,
+        "gain_estimate": gain,
+    }
+
+
+def idd(folder):
+    return {}
+
+
+def startup(folder):
+    return {}
+
+
+def stability(folder):
+    return {}
+
+
+def _search(folder):
+    path = folder / "trim.txt"
+    codes = measure.read_records(path, "code", 3)
+    search = measure.read_records(path, "search", 3)
+    vin_half, vout_half = measure.read_records(path, "gain", 3)[0, 1:]
+    code_mid, vin_mid, vout_mid = codes[0]
+    if code_mid != 16:
+        raise measure.MeasureError(f"{path}: the first reading is at code {code_mid:g}, not 16")
+    gain = measure.gain_fit([vin_mid, vin_half], [vout_mid, vout_half])[0]
+    every = np.vstack([codes, search])
+    offsets = np.array([measure.input_offset(vout, vin, gain) for _, vin, vout in every])
+    best = int(np.argmin(np.abs(offsets)))
+    by_code = {int(code): offset for (code, _, _), offset in zip(every, offsets)}
+    return gain, offsets[0], int(every[best, 0]), offsets[best], by_code
+
+
+def trim(folder):
+    gain, untrimmed, code, trimmed, by_code = _search(folder)
+    for needed in (0, 15, 17, 31):
+        if needed not in by_code:
+            raise measure.MeasureError(f"the search never read code {needed}")
+    return {
+        "offset_trimmed_mv": 1e3 * trimmed,
+        "offset_untrimmed_mv": 1e3 * untrimmed,
+        "code": code,
+        "gain": gain,
+        "offset_15_mv": 1e3 * by_code[15],
+        "offset_17_mv": 1e3 * by_code[17],
+        "step_mv": 1e3 * (by_code[17] - by_code[15]) / 2,
+        "span_low_mv": 1e3 * (by_code[0] - untrimmed),
+        "span_high_mv": 1e3 * (by_code[31] - untrimmed),
+    }
+
+
+def drift(folder):
+    _, _, code, trimmed, _ = _search(folder)
+    rows = measure.read_records(folder / "drift.txt", "temperature", 6)
+    slopes = []
+    for temperature, used, vin_zero, vout_zero, vin_half, vout_half in rows:
+        if used != code:
+            raise measure.MeasureError(f"drift ran at code {used:g}, the search chose {code}")
+        if temperature == 27:
+            raise measure.MeasureError("drift needs temperatures away from the trim's 27 C")
+        gain = measure.gain_fit([vin_zero, vin_half], [vout_zero, vout_half])[0]
+        offset = measure.input_offset(vout_zero, vin_zero, gain)
+        slopes.append((offset - trimmed) / (temperature - 27))
+    return {"drift_uv_per_c": 1e6 * measure.worst(slopes), "code": code}
+
+
+def main(argv):
+    bench = argv[1]
+    folder = Path(os.environ.get("SIGNOFF_DIR", argv[2] if len(argv) > 2 else "."))
+    figures = globals()[bench](folder)
+    figures["cpu_s"] = cpu_seconds(folder)
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    try:
+        main(sys.argv)
+    except measure.MeasureError as error:
+        sys.exit(f"post: {error}")

@@ -1,0 +1,36 @@
+.include zamtic_clkgen.sp
+.include zamtic_mpa.sp
+.include zamtic_shift.sp
+.include zamtic_trimdac.sp
+.include zamtic_follower.sp
+.include zamtic_bias.sp
+
+.subckt zamtic_channel vdd vss clk en trim0 trim1 trim2 trim3 trim4 vref inp inn outp outn
+
+xclock vdd vss clk en p1 p1b p2 pref prefb p2d p2db rst zamtic_clkgen
+xcore vdd vss inp inn gp gn p1 p1b p2db rst vpump zamtic_mpa
+xshift vdd vss vref gp gn pref prefb p2 zamtic_shift
+xtrim vdd vss vref gp gn pref prefb p2 trim0 trim1 trim2 trim3 trim4 zamtic_trimdac
+xfollowp vdd vss gp outp vbp zamtic_follower
+xfollown vdd vss gn outn vbp zamtic_follower
+xbias vdd vss vref en vbp vpump zamtic_bias
+
+* estimated wire loads
+cwgp gp vss 15f
+cwgn gn vss 15f
+cwinp inp vss 20f
+cwinn inn vss 20f
+cwoutp outp vss 30f
+cwoutn outn vss 30f
+cwvbp vbp vss 40f
+cwvpump vpump vss 40f
+cwvref vref vss 60f
+cwp1 p1 vss 20f
+cwp1b p1b vss 20f
+cwp2 p2 vss 60f
+cwpref pref vss 40f
+cwprefb prefb vss 40f
+cwp2d p2d vss 20f
+cwp2db p2db vss 30f
+cwrst rst vss 15f
+.ends zamtic_channel

@@ -1,0 +1,18 @@
+.subckt zamtic_shift vdd vss vref gp gn pref prefb p2
+
+* shift capacitors
+* 1.5 pF with the trim array brings the held gate to about 0.75 V
+xcp gp bottomp sky130_fd_pr__cap_mim_m3_1 w=27 l=27
+xcn gn bottomn sky130_fd_pr__cap_mim_m3_1 w=27 l=27
+
+* bottom plates to vref
+* transmission gate, since an nfet alone is near threshold at 0.9 V and 1.62 V supply
+xrnp bottomp pref vref vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrpp bottomp prefb vref vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrnn bottomn pref vref vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrpn bottomn prefb vref vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* bottom plates to vss
+xgp bottomp p2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xgn bottomn p2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+.ends zamtic_shift

@@ -1,0 +1,73 @@
+import shutil
+
+import pytest
+
+from zamtic import measure, post
+
+from test_measure import cases
+
+
+def folder_with(tmp_path, **files):
+    for name, case in files.items():
+        shutil.copy(cases / case, tmp_path / name)
+    return tmp_path
+
+
+def test_trim_picks_the_code_nearest_zero(tmp_path):
+    figures = post.trim(folder_with(tmp_path, **{"trim.txt": "trim_search.txt"}))
+    assert figures["code"] == 19
+    assert figures["offset_trimmed_mv"] == pytest.approx(-0.5, abs=1e-3)
+    assert figures["offset_untrimmed_mv"] == pytest.approx(-5.0, abs=1e-3)
+    assert figures["gain"] == pytest.approx(2.0, abs=1e-6)
+    assert figures["step_mv"] == pytest.approx(1.5, abs=1e-3)
+    assert figures["span_low_mv"] == pytest.approx(-24.0, abs=1e-3)
+    assert figures["span_high_mv"] == pytest.approx(22.5, abs=1e-3)
+
+
+def test_drift_takes_the_worst_slope_from_the_trim(tmp_path):
+    folder = folder_with(tmp_path, **{"trim.txt": "trim_search.txt", "drift.txt": "drift_good.txt"})
+    figures = post.drift(folder)
+    assert figures["drift_uv_per_c"] == pytest.approx(-3.0, abs=1e-3)
+
+
+def test_drift_at_another_code_fails(tmp_path):
+    folder = folder_with(tmp_path, **{"trim.txt": "trim_search.txt", "drift.txt": "drift_wrong_code.txt"})
+    with pytest.raises(measure.MeasureError):
+        post.drift(folder)
+
+
+def test_trim_without_its_file_fails(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        post.trim(tmp_path)
+
+
+def test_channel_gain_from_levels(tmp_path):
+    figures = post.channel(folder_with(tmp_path, **{"levels.txt": "levels_good.txt"}))
+    assert figures["gain"] == pytest.approx(2.0, rel=0.01)
+    assert figures["out_cm_v"] == pytest.approx(1.2533, abs=1e-3)
+    assert figures["gate_margin_v"] == pytest.approx(0.19)
+
+
+def test_gate_margin_takes_the_nearer_rail(tmp_path):
+    high = tmp_path / "high.txt"
+    high.write_text((cases / "levels_good.txt").read_text().replace("gates 1.1 -0.01 1.62", "gates 1.8 0.1 1.62"))
+    shutil.copy(high, tmp_path / "levels.txt")
+    assert post.channel(tmp_path)["gate_margin_v"] == pytest.approx(0.02)
+
+
+def test_settling_from_the_bench_files(tmp_path):
+    folder = folder_with(tmp_path, **{"settle.txt": "settle_window.txt", "settle_wave.txt": "settle_wave.txt"})
+    # 0.2 V step, band 0.2% of 0.3 V: 40 ns times ln(0.2 / 0.0006) after the edge
+    assert post.settle(folder)["t_settle_ns"] == pytest.approx(232.4, abs=3)
+
+
+def test_noise_refers_the_hold_part_by_the_capacitance_ratio(tmp_path):
+    figures = post.noise(folder_with(tmp_path, **{"noise.txt": "noise_good.txt"}))
+    assert figures["gain_estimate"] == pytest.approx(1.96)
+    assert figures["hold_in_uv"] == pytest.approx(50.0)
+    assert figures["vn_in_uv"] == pytest.approx((40 ** 2 + 30 ** 2 + 50 ** 2) ** 0.5, rel=1e-6)
+
+
+def test_noise_without_the_hold_figure_fails(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        post.noise(folder_with(tmp_path, **{"noise.txt": "noise_missing_hold.txt"}))

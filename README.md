@@ -1,0 +1,111 @@
+# Zamtic
+
+Zamtic is the readout channel of a differential capacitive MEMS pressure sensor for a
+wearable medical-monitoring chip on SKY130. Each half of the sensor is sampled onto the
+gate of an `nfet_01v8` MOS capacitor. The capacitor's drain and source are then lifted
+from vss to vpump while the gate floats, so the gate capacitance falls from inversion to
+depletion and the held voltage roughly doubles with no op-amp in the signal path
+(discrete-time parametric amplification, as in J. P. Oliveira, "Parametric Analog Signal
+Amplification Applied to Nanoscale CMOS Wireless Digital Transceivers", PhD thesis,
+Universidade Nova de Lisboa, 2010, sections 4.2 to 4.5). A reference-sampled level shift
+restores the common mode, PMOS source followers drive 1 pF, a replica bias sets the
+follower current and the pump level, and a 5-bit capacitor DAC trims the offset.
+
+The channel is a first cut at transistor level. Every block is hand-written SPICE on the
+kit's devices; nothing is drawn yet.
+
+## Block diagram
+
+```
+             excitation
+                 |
+          sensor Cp, Cn (bench)
+                 |
+    inp, inn ----+---- input switches, reset ----+---- gp, gn ----+---- followers ---- outp, outn
+                        (zamtic_mpa)              |                   (zamtic_follower)     1 pF
+                                                  +-- MOS capacitors, pump drivers (zamtic_mpa)
+                                                  +-- level shift to vref / vss (zamtic_shift)
+                                                  +-- trim array to vref / vss / vtrim (zamtic_trimdac)
+
+    clk, en ---- zamtic_clkgen ---- p1, pref, p2, p2d, rst
+    vref, en --- zamtic_bias ------ vbp (followers), vpump (pump drivers)
+```
+
+## Operation
+
+The sample phase follows clk high. Early in it `rst` clears each input and, through the
+closed input switch, its gate to vss; the sensor excitation then steps up, and each gate
+settles near 0.9 V to a level that follows its sensor capacitance. The sampling instant
+is the fall of `p1`. At the amplify edge the level-shift and trim bottom plates leave vref
+(`pref` falls) and move to vss or vtrim (`p2` rises), and at least 20 ns later the pump
+drivers lift the capacitors' drain and source to vpump (`p2d`). The gate capacitance
+falls, the held difference grows by about 2.06, and the followers drive it out. At the
+end of the amplify phase the pump falls first and the bottom plates return after it, so
+the floating gate stays inside the supply through every edge. The output is read at the
+end of the amplify phase.
+
+## Ports of zamtic_channel
+
+| port | direction | description |
+|---|---|---|
+| vdd, vss | supply | 1.62 to 1.98 V |
+| clk | input | 250 kHz sample clock; high is the sample phase |
+| en | input | enable, active high; low opens every switch, holds the pump low and turns the bias off |
+| trim0 to trim4 | input | trim code, offset binary; 16 injects nothing |
+| vref | input | 0.9 V reference; sampled by the level shift, divided for vtrim, and the bias reference |
+| inp, inn | input | channel inputs, each in series with its sensor capacitor |
+| outp, outn | output | follower outputs, valid from 1 us after the amplify edge to the end of the amplify phase |
+
+The ready flag and the trim register come with the control logic, which is not written yet.
+
+## Results
+
+Figures are from `signoff run signoff/zamtic.toml` on the schematic (no layout is
+extracted yet), with 20 fixed-seed mismatch samples for the offset rows. The corners are
+tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, resistors and capacitors high) and ff_hot (ff,
+1.98 V, 70 C, resistors and capacitors low); the offset rows run at 1.8 V and 27 C at each
+process corner, and noise at 70 C.
+
+| row | limit | tt | ss_cold | ff_hot | source |
+|---|---|---|---|---|---|
+<!-- results: written by python/zamtic/results.py from the last signoff run -->
+| function_tt | 1.76 to 2.24 | 2.021 |  |  | schematic |
+| function | 1.76 to 2.24 | 2.021 | 1.959 | 2.161 | schematic |
+| gain | 1.76 to 2.24 | 2.023 | 2.026 | 2.164 | schematic |
+| offset_trimmed | -1.0 to 1.0 mV | 0.7756 | -0.9053 | 0.6602 | schematic |
+| offset_untrimmed | -24.0 to 24.0 mV | -2.565 | -2.73 | -2.455 | schematic |
+| noise | at most 150 uV rms | 110 | 119.4 | 102.8 | schematic |
+| settling | at most 1000 ns | 109.8 | 99.37 | 134.2 | schematic |
+| supply_current | at most 40 uA | 17.52 |  |  | schematic |
+| offset_drift | -5.0 to 5.0 (stretch) uV/C | -3.828 |  |  | schematic |
+| stability | at least 60 deg | 70.25 | 68.39 | 73.11 | schematic |
+| startup | at most 100 us | 9.96 | 10.76 | 9.95 | schematic |
+<!-- end of results -->
+
+Not yet built, and listed in `signoff/pending`: the real-number model (THD and model
+gain rows), the control logic and its flow rows, the drawn and extracted core, and the
+planted faults. The gain and settling rows are held on the schematic until the core is
+drawn.
+
+## Use
+
+The main job, the whole channel at the typical corner with its transfer plot in
+`doc/channel.png`:
+
+    make channel
+
+The tests of the measurement code:
+
+    make test
+
+`make benches` runs every bench once at tt, and `make signoff` the whole sign-off.
+
+## Tools
+
+The project needs ngspice 45, the SKY130 kit under `PDK_ROOT`, GNU make, Python 3 with
+numpy, scipy, pytest and matplotlib, and `signoff`, the sign-off command of this
+workplace. `signoff run` prints its verdict on the last line, and only `SIGNOFF PASS` is
+signed off; while rows stand in `signoff/pending` it ends in `SIGNOFF OPEN`. CI
+(`.ci/run`) installs the Python packages, runs `make test`, runs `signoff run` on every
+configuration in `signoff/`, prints the CPU time of each bench and prints the pending
+list.
