@@ -20,7 +20,6 @@ vrst rst 0 {vdd}
 vpref pref 0 {vdd}
 vprefb prefb 0 0
 vp2 p2 0 0
-vp2b p2b 0 {vdd}
 vp2db p2db 0 {vdd}
 
 * trim code 16
@@ -83,7 +82,6 @@ alter vrst dc = $high
 alter vpref dc = 0
 alter vprefb dc = $high
 alter vp2 dc = $high
-alter vp2b dc = 0
 alter vp2db dc = 0
 alter vgatelevel dc = 0.75
 ac lin 1 100k 100k

@@ -64,3 +64,30 @@ Trim step below the specification
 With vtrim at 2/9 of vref the input-referred step was 1.31 mV and the span -21 to
 +19.6 mV (``trim`` bench at tt), because the sample-phase gate capacitance grew to about
 6 pF with the larger MOS capacitor. vtrim is now 3/11 of vref (0.245 V).
+
+Compression at ss_cold
+----------------------
+
+At ss_cold the channel gain falls from 2.02 at half scale to 1.94 at full scale, a
+4.9 mV deviation from the straight line (``channel.residual_mv``), against 0.19 mV at
+tt. The held gain from the gain bench is 2.07 there and the followers give 0.979, so the
+loss sits at full scale. It does not break a row of the first cut, but it will bear on
+the THD row once the model takes its nonlinearity from block simulations. It is left
+for the corner work.
+
+Offset drift above the stretch target
+-------------------------------------
+
+After the phase order changed, the trimmed offset drift of the worst of 20 samples at tt
+is 5.50 uV/C against the stretch target of 5 uV/C (two samples outside). Before the
+change it was -3.83 uV/C. The row is a stretch row, printed and not gated, and is listed
+in ``signoff/pending``.
+
+CPU cost of a cycle
+-------------------
+
+The channel bench simulates 16 cycles of 4 us with every block at transistor level. On
+its own it took 27 s of CPU at tt, or 1.7 s a cycle; inside the whole sign-off run on 8
+cores it took 50 to 53 s, or 3.1 to 3.3 s a cycle. The trim search takes 47 to 63 s a
+sample and the drift bench 37 to 47 s; the spec check took 11 min on 8 cores and 70 CPU
+minutes in all (``python -m zamtic.cpu`` on the run).

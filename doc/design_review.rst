@@ -30,8 +30,9 @@ the schematic unless a row says otherwise.
      - high
      - ``pfet_01v8_lvt`` follower with body tied to source, current fixed from the
        reference, no common-mode servo.
-     - ``settling`` row at every corner; ``settle.headroom_v`` at full scale.
-     - met: settling 99 to 134 ns; headroom 0.197 V at ss_cold, 1.62 V.
+     - ``settling`` and ``headroom`` rows at every corner (``settle.headroom_v`` at
+       full-scale output).
+     - met: settling 99 to 133 ns; ``headroom`` row 0.197 V at ss_cold, 1.62 V.
    * - R3
      - Trim step grows with the MIM corner and the half step passes 1 mV.
      - high
@@ -39,7 +40,8 @@ the schematic unless a row says otherwise.
        switch resistance per unit.
      - ``offset_trimmed`` and ``offset_untrimmed`` rows at every corner; ``trim.step_mv``
        and the span of every sample.
-     - met, with little margin: worst trimmed offset -0.905 mV at ss (step 1.82 mV).
+     - met, with little margin: worst trimmed offset -0.888 mV at ss (step 1.82 mV);
+       untrimmed 3 sigma 3.3 mV.
    * - R4
      - A continuous loop around a clocked replica settles on the mean and starves the
        followers when the clock stops.
@@ -48,7 +50,8 @@ the schematic unless a row says otherwise.
        clocked node.
      - ``stability`` row (loop probe and step) at every corner; clock stopped in the
        sample phase in the ``startup`` bench.
-     - met: 68.4 deg worst; vbp moves 0.3 mV after the clock stops (tt).
+     - met: 68.4 deg worst; vbp moves 0.26 mV or less and vpump 0.66 mV or less after
+       the clock stops.
    * - R5
      - sf and fs move the capacitor and the follower in opposite senses.
      - medium
@@ -67,7 +70,7 @@ the schematic unless a row says otherwise.
      - The search runs inside one transient with stops; drift trims once and restarts
        at 0 and 70 C in the same run; the code pins are driven directly.
      - CPU time of each bench printed by CI.
-     - met: the whole run took 12 min on 8 cores.
+     - met: the spec check took 11 min on 8 cores, 70 CPU min in all.
    * - R8
      - Gain 2.5% from the upper limit at ff_hot.
      - medium
@@ -80,20 +83,20 @@ the schematic unless a row says otherwise.
      - high
      - Sensor capacitors in series with the inputs; ``rst`` clears inputs and gates to
        vss early in the sample phase, then the excitation steps by 3.05 V.
-     - ``channel`` bench, pressure swept from -15% to +15%;
-       ``channel.sensor_mv_per_pct``.
-     - fixed: 10.1 to 11.0 mV of input for each percent of pressure.
+     - ``sensor_response`` row at every corner (``channel.sensor_mv_per_pct``), pressure
+       swept from -15% to +15%.
+     - fixed: 10.1 to 10.9 mV of input for each percent of pressure.
    * - S2
      - The trim array's 0.63 pF a side is missing from the gain budget.
      - high
      - The array's bottom plates sit at vref while sampling and move to vss or vtrim with
        the shift, so it does part of the shift; the capacitor was sized with the array.
-     - ``gain`` and ``function`` rows at every corner, ``settle.headroom_v``.
+     - ``gain``, ``function`` and ``headroom`` rows at every corner.
      - fixed: gain and headroom as in R1 and R2.
    * - S3
      - With the pump lifted before the shift, the floating gate reaches 1.88 V at
        ss_cold, above vdd plus 0.2 V.
      - medium
      - The bottom plates move before the pump rises and return after it falls.
-     - Development run of the core with bench-driven phases; not a gated figure yet.
-     - fixed: the gate stays between 0 and 1.12 V.
+     - ``gate_range`` row at every corner (``channel.gate_margin_v``).
+     - fixed: margin 0.199 V or more at every corner.

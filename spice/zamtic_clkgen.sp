@@ -72,7 +72,7 @@ xnr out slow vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.4
 .ends zamtic_clkgen_delay
 
 * as the delay stage, with out high while a or b is high
-* b is the node that lets a rise, so out also covers a runt of a too small to reset slow itself
+* b is the hold that lets a rise, so a runt of a too small to reset slow is still covered
 .subckt zamtic_clkgen_delay2 a b out slow vdd vss
 * minimum switches
 xsa top a vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -131,10 +131,9 @@ xenbar en en_bar vdd vss zamtic_clkgen_inv
 xrequest clk en_bar request vdd vss zamtic_clkgen_nor2
 xrequestbar request request_bar vdd vss zamtic_clkgen_inv
 
-* phase 1
-xp1 clk_bar en_bar prefb_delayed prefb_early p1_early vdd vss zamtic_clkgen_nor4
-
 * each phase leaves after the one outside it and returns after the one inside it
+* p1 and pref also block each other at their early nodes, so en rising with clk picks one
+xp1 clk_bar en_bar prefb_delayed prefb_early p1_early vdd vss zamtic_clkgen_nor4
 xprefhold p2_delayed pref_hold_bar vdd vss zamtic_clkgen_inv
 xpref pref_hold_bar p1_delayed p1_early prefb_early vdd vss zamtic_clkgen_nor3
 xp2hold p2d_delayed p2_hold_bar vdd vss zamtic_clkgen_inv
@@ -151,12 +150,13 @@ xdrivep2d p2d_early p2d p2db vdd vss zamtic_clkgen_driver
 xdelay1 p1 p1_delayed ramp1 vdd vss zamtic_clkgen_delay
 xcap1 vss ramp1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
 * pref falling to p2 rising, and p2 falling to pref rising: node capacitance alone
+* the second also waits for the p2 hold, which covers a p2 runt when en falls as p2 rises
 xdelay2 pref pref_delayed ramp2 vdd vss zamtic_clkgen_delay
 xdelay3 p2 p2d_delayed p2_delayed ramp3 vdd vss zamtic_clkgen_delay2
-* p2 rising to p2d rising, 20 ns at ff, 1.98 V, 70 C
+* p2 rising to p2d rising, about 24 ns at ff, 1.98 V, 70 C
 xdelay4 p2 p2_delayed_bar ramp4 vdd vss zamtic_clkgen_delayn
 xcap4 vss ramp4 vss vss sky130_fd_pr__nfet_01v8 w=3.2 l=2 ad=0.93 as=0.93 pd=6.98 ps=6.98
-* p2d falling to p2 falling, as above
+* p2d falling to p2 falling, as above; request also holds it, so p2 waits even if en falls as p2d rises
 xdelay5 p2db request_bar p2d_delayed ramp5 vdd vss zamtic_clkgen_delayn2
 xcap5 vss ramp5 vss vss sky130_fd_pr__nfet_01v8 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
 * pref rising to p1 rising, which also puts p1 20 ns after p2
@@ -164,7 +164,7 @@ xdelay6 prefb prefb_delayed ramp6 vdd vss zamtic_clkgen_delay
 xcap6 vss ramp6 vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=2 ad=0.2 as=0.2 pd=1.98 ps=1.98
 
 * reset: sets with pref, before p2 rises, and releases about 250 ns after p1 rises
-* minimum pull-up; p1_delayed sets rst with pref, p1 cuts it off as soon as p1 rises
+* minimum pull-up; p1 cuts it off as soon as p1 rises
 xresetup reset_ramp p1_delayed reset_top vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xresetuptop reset_top p1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * four l=20 limiters in series, gates tied on; w=0.5 for convergence at ss, 0 C

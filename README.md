@@ -72,15 +72,24 @@ process corner, and noise at 70 C.
 | function_tt | 1.76 to 2.24 | 2.021 |  |  | schematic |
 | function | 1.76 to 2.24 | 2.021 | 1.959 | 2.161 | schematic |
 | gain | 1.76 to 2.24 | 2.023 | 2.026 | 2.164 | schematic |
-| offset_trimmed | -1.0 to 1.0 mV | 0.7756 | -0.9053 | 0.6602 | schematic |
-| offset_untrimmed | -24.0 to 24.0 mV | -2.565 | -2.73 | -2.455 | schematic |
+| offset_trimmed | -1.0 to 1.0 mV | -0.7617 | -0.8883 | 0.637 | schematic |
+| offset_untrimmed | -24.0 to 24.0 mV | 3.075 | 3.278 | 2.892 | schematic |
 | noise | at most 150 uV rms | 110 | 119.4 | 102.8 | schematic |
-| settling | at most 1000 ns | 109.8 | 99.37 | 134.2 | schematic |
+| settling | at most 1000 ns | 109.7 | 99.43 | 133.2 | schematic |
 | supply_current | at most 40 uA | 17.52 |  |  | schematic |
-| offset_drift | -5.0 to 5.0 (stretch) uV/C | -3.828 |  |  | schematic |
+| offset_drift | -5.0 to 5.0 uV/C (stretch) | 5.504 |  |  | schematic |
 | stability | at least 60 deg | 70.25 | 68.39 | 73.11 | schematic |
 | startup | at most 100 us | 9.96 | 10.76 | 9.95 | schematic |
+| sensor_response | at least 5 mV/% | 10.67 | 10.09 | 10.95 | schematic |
+| headroom | at least 0.15 V | 0.3798 | 0.1971 | 0.5283 | schematic |
+| gate_range | at least 0 V | 0.1997 | 0.2004 | 0.1987 | schematic |
 <!-- end of results -->
+
+The offset drift, a stretch row, is 5.50 uV/C at its worst sample against 5 uV/C; it is
+printed and gates nothing. The transfer of the channel at tt, from `make channel` on the
+schematic:
+
+![channel transfer at tt](doc/channel.png)
 
 Not yet built, and listed in `signoff/pending`: the real-number model (THD and model
 gain rows), the control logic and its flow rows, the drawn and extracted core, and the
