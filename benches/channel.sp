@@ -4,14 +4,6 @@ Zamtic channel from enable with the sensor model at its input
 .include stimulus.sp
 .param vdd=1.8 full=0.15
 
-* trim code 16
-vtrim0 trim0 0 0
-vtrim1 trim1 0 0
-vtrim2 trim2 0 0
-vtrim3 trim3 0 0
-vtrim4 trimsource4 0 {vdd}
-rtrim4 trimsource4 trim4 1k
-
 * pressure: five levels, two cycles each from cycle 6, stepped while the input reset holds
 vpressure pressure 0 pwl(0 0 31.4u 0 31.5u {full} 39.4u {full} 39.5u {-full}
 + 47.4u {-full} 47.5u {full/2} 55.4u {full/2} 55.5u {-full/2})

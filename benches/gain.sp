@@ -4,14 +4,6 @@ Zamtic gain from the sampled input to the follower outputs
 .include stimulus.sp
 .param vdd=1.8 full=0.15
 
-* trim code 16
-vtrim0 trim0 0 0
-vtrim1 trim1 0 0
-vtrim2 trim2 0 0
-vtrim3 trim3 0 0
-vtrim4 trimsource4 0 {vdd}
-rtrim4 trimsource4 trim4 1k
-
 * pressure: half scale down, zero, half scale up, two cycles each from cycle 6
 vpressure pressure 0 pwl(0 {-full/2} 31.4u {-full/2} 31.5u 0 39.4u 0 39.5u {full/2})
 

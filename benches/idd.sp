@@ -4,14 +4,6 @@ Zamtic supply current over whole clock cycles after start-up
 .include stimulus.sp
 .param vdd=1.8 full=0.15
 
-* trim code 16
-vtrim0 trim0 0 0
-vtrim1 trim1 0 0
-vtrim2 trim2 0 0
-vtrim3 trim3 0 0
-vtrim4 trimsource4 0 {vdd}
-rtrim4 trimsource4 trim4 1k
-
 * pressure steps between cycles, so the pump and outputs move
 vpressure pressure 0 pwl(0 0 27.4u 0 27.5u {full} 31.4u {full} 31.5u {-full} 35.4u {-full} 35.5u 0)
 

@@ -4,14 +4,6 @@ Zamtic output settling after a full-scale step from the opposite full scale
 .include stimulus.sp
 .param vdd=1.8 full=0.15
 
-* trim code 16
-vtrim0 trim0 0 0
-vtrim1 trim1 0 0
-vtrim2 trim2 0 0
-vtrim3 trim3 0 0
-vtrim4 trimsource4 0 {vdd}
-rtrim4 trimsource4 trim4 1k
-
 * pressure: full scale down up to cycle 7, full scale up in cycle 8
 vpressure pressure 0 pwl(0 {-full} 31.4u {-full} 31.5u {full})
 

@@ -1,5 +1,5 @@
 .include sensor.sp
-.param period=4u enable_at=1u excitation=3.05
+.param period=4u enable_at=1u excitation=3.05 code=16
 
 * supply, reference and clock
 vsupply vdd 0 {vdd}
@@ -9,6 +9,18 @@ vclock clocksource 0 pulse(0 {vdd} 0 5n 5n {period/2-5n} {period})
 rclock clocksource clk 1k
 venable enablesource 0 pwl(0 0 {enable_at} 0 {enable_at+5n} {vdd})
 renable enablesource en 1k
+
+* trim pins behind 1 kOhm, code 16 unless a search alters them
+vtrim0 trimsource0 0 {vdd*(code - 2*floor(code/2))}
+rtrim0 trimsource0 trim0 1k
+vtrim1 trimsource1 0 {vdd*(floor(code/2) - 2*floor(code/4))}
+rtrim1 trimsource1 trim1 1k
+vtrim2 trimsource2 0 {vdd*(floor(code/4) - 2*floor(code/8))}
+rtrim2 trimsource2 trim2 1k
+vtrim3 trimsource3 0 {vdd*(floor(code/8) - 2*floor(code/16))}
+rtrim3 trimsource3 trim3 1k
+vtrim4 trimsource4 0 {vdd*floor(code/16)}
+rtrim4 trimsource4 trim4 1k
 
 * sensor
 * the excitation rises after the input reset has let go and falls while it holds

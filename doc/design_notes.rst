@@ -63,7 +63,11 @@ Trim step below the specification
 
 With vtrim at 2/9 of vref the input-referred step was 1.31 mV and the span -21 to
 +19.6 mV (``trim`` bench at tt), because the sample-phase gate capacitance grew to about
-6 pF with the larger MOS capacitor. vtrim is now 3/11 of vref (0.245 V).
+6 pF with the larger MOS capacitor. vtrim is now 3/11 of vref (0.245 V). In the
+sign-off run the step of the 20 samples is 1.56 to 1.67 mV at tt, with a span of
+-25.9 to +24.2 mV. The step grows to 1.84 mV at ss and the worst trimmed offset there is
+-0.888 mV, so the margin to 1 mV is small; it shrinks to 1.37 mV at ff, where the span is
+-22.3 to +20.9 mV against an untrimmed offset within 1.8 mV.
 
 Compression at ss_cold
 ----------------------

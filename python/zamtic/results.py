@@ -27,7 +27,7 @@ def table(values_csv, limits):
             previous = worst[entry["row"]].get(corner)
             worst[entry["row"]][corner] = value if previous is None else measure.worst([previous, value])
             units[entry["row"]] = entry["unit"]
-    lines = []
+    lines = ["| row | limit | tt | ss_cold | ff_hot | source |", "|---|---|---|---|---|---|"]
     for row, limit in limits.items():
         if row not in worst:
             continue

@@ -31,44 +31,18 @@ kit's devices; nothing is drawn yet.
     vref, en --- zamtic_bias ------ vbp (followers), vpump (pump drivers)
 ```
 
-## Operation
-
-The sample phase follows clk high. Early in it `rst` clears each input and, through the
-closed input switch, its gate to vss; the sensor excitation then steps up, and each gate
-settles near 0.9 V to a level that follows its sensor capacitance. The sampling instant
-is the fall of `p1`. At the amplify edge the level-shift and trim bottom plates leave vref
-(`pref` falls) and move to vss or vtrim (`p2` rises), and at least 20 ns later the pump
-drivers lift the capacitors' drain and source to vpump (`p2d`). The gate capacitance
-falls, the held difference grows by about 2.06, and the followers drive it out. At the
-end of the amplify phase the pump falls first and the bottom plates return after it, so
-the floating gate stays inside the supply through every edge. The output is read at the
-end of the amplify phase.
-
-## Ports of zamtic_channel
-
-| port | direction | description |
-|---|---|---|
-| vdd, vss | supply | 1.62 to 1.98 V |
-| clk | input | 250 kHz sample clock; high is the sample phase |
-| en | input | enable, active high; low opens every switch, holds the pump low and turns the bias off |
-| trim0 to trim4 | input | trim code, offset binary; 16 injects nothing |
-| vref | input | 0.9 V reference; sampled by the level shift, divided for vtrim, and the bias reference |
-| inp, inn | input | channel inputs, each in series with its sensor capacitor |
-| outp, outn | output | follower outputs, valid from 1 us after the amplify edge to the end of the amplify phase |
-
-The ready flag and the trim register come with the control logic, which is not written yet.
-
 ## Results
 
 Figures are from `signoff run signoff/zamtic.toml` on the schematic (no layout is
 extracted yet), with 20 fixed-seed mismatch samples for the offset rows. The corners are
 tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, resistors and capacitors high) and ff_hot (ff,
 1.98 V, 70 C, resistors and capacitors low); the offset rows run at 1.8 V and 27 C at each
-process corner, and noise at 70 C.
+process corner, and noise at 70 C. The untrimmed offset is the mean plus or minus three
+sigma of the 20 samples; every other offset figure is the worst sample.
 
+<!-- results: written by python/zamtic/results.py from the last signoff run -->
 | row | limit | tt | ss_cold | ff_hot | source |
 |---|---|---|---|---|---|
-<!-- results: written by python/zamtic/results.py from the last signoff run -->
 | function_tt | 1.76 to 2.24 | 2.021 |  |  | schematic |
 | function | 1.76 to 2.24 | 2.021 | 1.959 | 2.161 | schematic |
 | gain | 1.76 to 2.24 | 2.023 | 2.026 | 2.164 | schematic |
@@ -108,6 +82,33 @@ The tests of the measurement code:
     make test
 
 `make benches` runs every bench once at tt, and `make signoff` the whole sign-off.
+
+## Operation
+
+The sample phase follows clk high. Early in it `rst` clears each input and, through the
+closed input switch, its gate to vss; the sensor excitation then steps up, and each gate
+settles near 0.9 V to a level that follows its sensor capacitance. The sampling instant
+is the fall of `p1`. At the amplify edge the level-shift and trim bottom plates leave vref
+(`pref` falls) and move to vss or vtrim (`p2` rises), and at least 20 ns later the pump
+drivers lift the capacitors' drain and source to vpump (`p2d`). The gate capacitance
+falls, the held difference grows by about 2.06, and the followers drive it out. At the
+end of the amplify phase the pump falls first and the bottom plates return after it, so
+the floating gate stays inside the supply through every edge. The output is read at the
+end of the amplify phase.
+
+## Ports of zamtic_channel
+
+| port | direction | description |
+|---|---|---|
+| vdd, vss | supply | 1.62 to 1.98 V |
+| clk | input | 250 kHz sample clock; high is the sample phase |
+| en | input | enable, active high; low opens every switch, holds the pump low and turns the bias off |
+| trim0 to trim4 | input | trim code, offset binary; 16 injects nothing |
+| vref | input | 0.9 V reference; sampled by the level shift, divided for vtrim, and the bias reference |
+| inp, inn | input | channel inputs, each in series with its sensor capacitor |
+| outp, outn | output | follower outputs, valid from 1 us after the amplify edge to the end of the amplify phase |
+
+The ready flag and the trim register come with the control logic, which is not written yet.
 
 ## Tools
 
