@@ -10,17 +10,20 @@ Zamtic input-referred noise per sample, estimated from .noise in frozen phases
 vsupply vdd 0 {vdd}
 vreference referencesource 0 0.9
 rreference referencesource vref 1k
-venable en 0 {vdd}
+venable enablesource 0 {vdd}
+renable enablesource en 1k
 
 * phases, held by bench sources and set for each state from the control section;
-* no clock edge happens inside a frozen phase, so the phase generator is left out
-vp1 p1 0 {vdd}
-vp1b p1b 0 0
-vrst rst 0 {vdd}
-vpref pref 0 {vdd}
-vprefb prefb 0 0
-vp2 p2 0 0
-vp2db p2db 0 {vdd}
+* no clock edge happens inside a frozen phase, so the phase generator is left out.
+* The transient that finds the held gate level starts from the values at time zero
+* and makes one amplify edge in the channel's order; .op and .noise take the dc values
+vp1 p1 0 dc {vdd} pwl(0 {vdd} 0.5u {vdd} 0.502u 0)
+vp1b p1b 0 dc 0 pwl(0 0 0.5u 0 0.502u {vdd})
+vrst rst 0 dc {vdd} pwl(0 0 0.52u 0 0.522u {vdd})
+vpref pref 0 dc {vdd} pwl(0 {vdd} 0.52u {vdd} 0.522u 0)
+vprefb prefb 0 dc 0 pwl(0 0 0.52u 0 0.522u {vdd})
+vp2 p2 0 dc 0 pwl(0 0 0.54u 0 0.542u {vdd})
+vp2db p2db 0 dc {vdd} pwl(0 {vdd} 0.57u {vdd} 0.572u 0)
 
 * trim code 16
 vtrim4 trim4 0 {vdd}
@@ -32,11 +35,12 @@ rseriesn excitation platen 10k
 csensorp platep inp 2p
 csensorn platen inn 2p
 
-* noiseless resistors that only give the floating nodes a DC level
-rlevelp inp level 1e12 noisy=0
-rleveln inn level 1e12 noisy=0
-rgatep gp gatelevel 1e12 noisy=0
-rgaten gn gatelevel 1e12 noisy=0
+* noiseless resistors that only give the floating nodes a DC level; 1 GOhm keeps the
+* drop of the junction leakage under 1 mV and its pole near 30 Hz
+rlevelp inp level 1e9 noisy=0
+rleveln inn level 1e9 noisy=0
+rgatep gp gatelevel 1e9 noisy=0
+rgaten gn gatelevel 1e9 noisy=0
 vlevel level 0 0.9
 vgatelevel gatelevel 0 0.9
 iprobe 0 gp dc 0 ac 0
@@ -53,10 +57,21 @@ cloadp outp 0 1p
 cloadn outn 0 1p
 
 .control
+echo "columns value" > noise.txt
+
+* held gate level at this corner, from one amplify edge
+save v(gp) v(gn)
+tran 1n 1.5u
+meas tran gate_hold_p find v(gp) at=1.45u
+meas tran gate_hold_n find v(gn) at=1.45u
+let gate_hold = (gate_hold_p + gate_hold_n)/2
+set hold_level = $&gate_hold
+echo "gate_hold $&gate_hold" >> noise.txt
+save all
+
 op
 let supply = v(vdd)
 set high = $&supply
-echo "columns value" > noise.txt
 
 * reset: input switch and input reset closed, charge noise frozen when the reset opens;
 * the sampling edge of about 1 ns filters what lies above 1 GHz
@@ -77,13 +92,13 @@ ac lin 1 100k 100k
 let sample_farad = 1/(2*pi*100k*mag(v(gp)))
 echo "sample_farad $&sample_farad" >> noise.txt
 
-* holding: pump up, bottom plates down, gate near its shifted level at tt
+* holding: pump up, bottom plates down, gate at the held level found above
 alter vrst dc = $high
 alter vpref dc = 0
 alter vprefb dc = $high
 alter vp2 dc = $high
 alter vp2db dc = 0
-alter vgatelevel dc = 0.75
+alter vgatelevel dc = $hold_level
 ac lin 1 100k 100k
 let hold_farad = 1/(2*pi*100k*mag(v(gp)))
 let follower = mag(v(outp))/mag(v(gp))

@@ -63,7 +63,8 @@ the schematic unless a row says otherwise.
      - medium
      - One fixed unit on each side, to vss on the p side and to vtrim on the n side.
      - ``trim.offset_15_mv`` and ``trim.offset_17_mv`` with the mid-scale offset.
-     - met: code 16 injects nothing in the nominal run.
+     - met: -0.0003 mV at code 16 and -1.61 and +1.61 mV at codes 15 and 17
+       (development run of the trim bench at tt, without mismatch).
    * - R7
      - A 32-code sweep with the logic at transistor level takes hours on 2 cores.
      - medium

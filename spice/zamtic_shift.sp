@@ -1,7 +1,7 @@
 .subckt zamtic_shift vdd vss vref gp gn pref prefb p2
 
 * shift capacitors
-* 1.5 pF with the trim array brings the held gate to about 0.75 V
+* 1.47 pF, with the trim array, brings the held gate to about 0.8 V at tt
 xcp gp bottomp sky130_fd_pr__cap_mim_m3_1 w=27 l=27
 xcn gn bottomn sky130_fd_pr__cap_mim_m3_1 w=27 l=27
 
@@ -13,6 +13,7 @@ xrnn bottomn pref vref vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd
 xrpn bottomn prefb vref vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * bottom plates to vss
+* 1 um settles 1.5 pF in a few ns, well inside the 20 ns before the pump lifts
 xgp bottomp p2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xgn bottomn p2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends zamtic_shift
