@@ -48,7 +48,7 @@ sigma of the 20 samples; every other offset figure is the worst sample.
 | gain | 1.76 to 2.24 | 2.023 | 2.026 | 2.164 | schematic |
 | offset_trimmed | -1.0 to 1.0 mV | -0.7617 | -0.8883 | 0.637 | schematic |
 | offset_untrimmed | -24.0 to 24.0 mV | 3.075 | 3.278 | 2.892 | schematic |
-| noise | at most 150 uV rms | 110 | 119.4 | 102.8 | schematic |
+| noise | at most 150 uV rms | 109.9 | 119.4 | 102.2 | schematic |
 | settling | at most 1000 ns | 109.7 | 99.43 | 133.2 | schematic |
 | supply_current | at most 40 uA | 17.52 |  |  | schematic |
 | offset_drift | -5.0 to 5.0 uV/C (stretch) | 5.504 |  |  | schematic |
