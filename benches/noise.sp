@@ -1,9 +1,8 @@
 Zamtic input-referred noise per sample, estimated from .noise in frozen phases
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include ../spice/zamtic_mpa.sp
+.include ../spice/zamtic_core.sp
 .include ../spice/zamtic_shift.sp
 .include ../spice/zamtic_trimdac.sp
-.include ../spice/zamtic_follower.sp
 .include ../spice/zamtic_bias.sp
 .param vdd=1.8 excitation=3.05
 
@@ -45,11 +44,9 @@ vlevel level 0 0.9
 vgatelevel gatelevel 0 0.9
 iprobe 0 gp dc 0 ac 0
 
-xcore vdd 0 inp inn gp gn p1 p1b p2db rst vpump zamtic_mpa
+xcore vdd 0 inp inn gp gn p1 p1b p2db rst vpump vbp outp outn zamtic_core
 xshift vdd 0 vref gp gn pref prefb p2 zamtic_shift
 xtrim vdd 0 vref gp gn pref prefb p2 0 0 0 0 trim4 zamtic_trimdac
-xfollowp vdd 0 gp outp vbp zamtic_follower
-xfollown vdd 0 gn outn vbp zamtic_follower
 xbias vdd 0 vref en vbp vpump zamtic_bias
 cwgp gp 0 15f
 cwgn gn 0 15f

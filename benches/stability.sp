@@ -1,32 +1,22 @@
 zamtic_bias loop stability
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include ../spice/zamtic_follower.sp
+.include ../spice/zamtic_core.sp
 .include ../spice/zamtic_bias.sp
 .param vdd=1.8
 
-* stand-in for one pump driver: an inverter on vpump lifting a 22 x 5 um x 4 um MOS capacitor
-.subckt pump_driver vpump vss clock gate
-xp pump clock vpump vpump sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xn pump clock vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xcap pump gate pump vss sky130_fd_pr__nfet_01v8 w=110 l=4 nf=22 ad=31.9 as=31.9 pd=233 ps=233
-.ends pump_driver
-
-* bias with its loads; pump drivers idle with the pump node at vss
+* bias with its loads: the core idle in the sample phase, pump nodes at vss
 .subckt loaded_load vdd vbp vpump
-vinput input_source 0 0.7
+vinput input_source 0 0.9
 rinput_p input_source in_p 1k
 rinput_n input_source in_n 1k
-xfollower_p vdd 0 in_p out_p vbp zamtic_follower
-xfollower_n vdd 0 in_n out_n vbp zamtic_follower
+vsample sample_source 0 {vdd}
+rsample sample_source p1 1k
+rsampleb 0 p1b 1k
+rpump sample_source p2db 1k
+rreset 0 rst 1k
+xcore vdd 0 in_p in_n gate_p gate_n p1 p1b p2db rst vpump vbp out_p out_n zamtic_core
 cout_p out_p 0 1p
 cout_n out_n 0 1p
-vclock clock_source 0 {vdd}
-rclock clock_source clock 1k
-vgate gate_source 0 0.9
-rgate_p gate_source gate_p 1k
-rgate_n gate_source gate_n 1k
-xpump_p vpump 0 clock gate_p pump_driver
-xpump_n vpump 0 clock gate_n pump_driver
 .ends loaded_load
 
 vsupply vdd 0 {vdd}

@@ -1,18 +1,15 @@
 .include zamtic_clkgen.sp
-.include zamtic_mpa.sp
+.include zamtic_core.sp
 .include zamtic_shift.sp
 .include zamtic_trimdac.sp
-.include zamtic_follower.sp
 .include zamtic_bias.sp
 
 .subckt zamtic_channel vdd vss clk en trim0 trim1 trim2 trim3 trim4 vref inp inn outp outn
 
 xclock vdd vss clk en p1 p1b p2 pref prefb p2d p2db rst zamtic_clkgen
-xcore vdd vss inp inn gp gn p1 p1b p2db rst vpump zamtic_mpa
+xcore vdd vss inp inn gp gn p1 p1b p2db rst vpump vbp outp outn zamtic_core
 xshift vdd vss vref gp gn pref prefb p2 zamtic_shift
 xtrim vdd vss vref gp gn pref prefb p2 trim0 trim1 trim2 trim3 trim4 zamtic_trimdac
-xfollowp vdd vss gp outp vbp zamtic_follower
-xfollown vdd vss gn outn vbp zamtic_follower
 xbias vdd vss vref en vbp vpump zamtic_bias
 
 * estimated wire loads
