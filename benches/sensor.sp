@@ -1,9 +1,8 @@
 .subckt zamtic_sensor excitation pressure inp inn
 * two 2 pF capacitors moving in opposite sense by the fraction v(pressure), each behind 10 kOhm
+* charge form, so the charge stays exact at any tolerance; a ddt() current drifts with it
 rseriesp excitation platep 10k
 rseriesn excitation platen 10k
-cfixedp platep inp 2p
-cfixedn platen inn 2p
-bmovingp platep inp i = ddt(2p*v(pressure)*v(platep,inp))
-bmovingn platen inn i = ddt(-2p*v(pressure)*v(platen,inn))
+csensorp platep inp q='2p*(1+v(pressure))*v(platep,inp)'
+csensorn platen inn q='2p*(1-v(pressure))*v(platen,inn)'
 .ends zamtic_sensor

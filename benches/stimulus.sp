@@ -1,5 +1,5 @@
 .include sensor.sp
-.param period=4u enable_at=1u excitation=3.05 code=16
+.param period=4u enable_at=1u disable_at=1 enable_again_at=2 excitation=3.05 code=16
 
 * supply, reference and clock
 vsupply vdd 0 {vdd}
@@ -7,7 +7,8 @@ vreference referencesource 0 0.9
 rreference referencesource vref 1k
 vclock clocksource 0 pulse(0 {vdd} 0 5n 5n {period/2-5n} {period})
 rclock clocksource clk 1k
-venable enablesource 0 pwl(0 0 {enable_at} 0 {enable_at+5n} {vdd})
+venable enablesource 0 pwl(0 0 {enable_at} 0 {enable_at+5n} {vdd} {disable_at} {vdd} {disable_at+5n} 0
++ {enable_again_at} 0 {enable_again_at+5n} {vdd})
 renable enablesource en 1k
 
 * trim pins behind 1 kOhm, code 16 unless a search alters them

@@ -24,12 +24,12 @@ xr9 t8 vss vss sky130_fd_pr__res_high_po w=0.35 l=200
 .ends zamtic_bias_amplifier
 
 .subckt zamtic_bias_replica vdd vss vbp a tap nbias en en_b
-* one finger of the follower current source: 1 uA, a quarter of a follower
+* one finger of the follower current source: 1 uA, half a follower
 xsource replica vbp vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 nf=1 ad=1.45 as=1.45 pd=10.6 ps=10.6
-* six of the follower's 24 fingers, same density and Vsg
-xfollower a tap replica replica sky130_fd_pr__pfet_01v8_lvt w=42 l=1 nf=6 ad=8.5 as=8.5 pd=58 ps=58
-* a quarter of the 1 pF follower load
-xload replica vss sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+* twelve of the follower's 24 fingers, same density and Vsg
+xfollower a tap replica replica sky130_fd_pr__pfet_01v8_lvt w=84 l=0.5 nf=12 ad=24.4 as=24.4 pd=175 ps=175
+* half of the 1 pF follower load
+xload replica vss sky130_fd_pr__cap_mim_m3_1 w=15.5 l=15.5
 * 9 x 100 kOhm: 1 uA at 0.9 V; the tap two segments down gives the replica input 0.7 V
 xr1 a r1 vss sky130_fd_pr__res_high_po w=0.35 l=100
 xr2 r1 tap vss sky130_fd_pr__res_high_po w=0.35 l=100

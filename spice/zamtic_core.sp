@@ -39,11 +39,12 @@ xrp inp rst vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 p
 xrn inn rst vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * followers
-* 168 um2 lvt input in its own well, body at source: 4 uA in 24 fingers puts Vsg
-* 60 mV under the first cut's at ss, 1.62 V, 0 C, for headroom at the sampling instant
-xfp vss gp outp outp sky130_fd_pr__pfet_01v8_lvt w=168 l=1 nf=24 ad=26.4 as=26.4 pd=190 ps=190
-xfn vss gn outn outn sky130_fd_pr__pfet_01v8_lvt w=168 l=1 nf=24 ad=26.4 as=26.4 pd=190 ps=190
-* 4 uA in weak inversion, Vdsat about 0.1 V; one 5 um finger carries the replica's 1 uA
-xsp outp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 nf=4 ad=4.35 as=4.35 pd=31.7 ps=31.7
-xsn outn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 nf=4 ad=4.35 as=4.35 pd=31.7 ps=31.7
+* 84 um2 lvt input in its own well, body at source, for matching; 2 uA in 24 fingers of
+* 7 x 0.5 um puts Vsg 0.38 V at ss, 1.62 V, 0 C, 0.19 V under the first cut's, which leaves
+* the current source its headroom at the sampling instant with the excitation 5% high
+xfp vss gp outp outp sky130_fd_pr__pfet_01v8_lvt w=168 l=0.5 nf=24 ad=26.4 as=26.4 pd=190 ps=190
+xfn vss gn outn outn sky130_fd_pr__pfet_01v8_lvt w=168 l=0.5 nf=24 ad=26.4 as=26.4 pd=190 ps=190
+* 2 uA in weak inversion, Vdsat about 0.1 V; one 5 um finger carries the replica's 1 uA
+xsp outp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 nf=2 ad=2.9 as=2.9 pd=21.2 ps=21.2
+xsn outn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 nf=2 ad=2.9 as=2.9 pd=21.2 ps=21.2
 .ends zamtic_core

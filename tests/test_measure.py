@@ -30,7 +30,7 @@ def test_gain_needs_distinct_inputs():
 
 
 def test_records_from_a_deck():
-    rows = measure.read_records(cases / "levels_good.txt", "level", 5)
+    rows = measure.read_records(cases / "levels_good.txt", "level", 7)
     slope = measure.gain_fit(rows[:, 2], rows[:, 3])[0]
     assert slope == pytest.approx(2.0, rel=0.01)
 
@@ -38,12 +38,12 @@ def test_records_from_a_deck():
 @pytest.mark.parametrize("name", ["levels_garbled.txt", "levels_short.txt", "absent.txt"])
 def test_bad_records_fail(name):
     with pytest.raises(measure.MeasureError):
-        measure.read_records(cases / name, "level", 5)
+        measure.read_records(cases / name, "level", 7)
 
 
 def test_records_of_another_tag_fail():
     with pytest.raises(measure.MeasureError):
-        measure.read_records(cases / "levels_good.txt", "code", 5)
+        measure.read_records(cases / "levels_good.txt", "code", 7)
 
 
 def test_settling_of_an_exponential():
@@ -121,3 +121,18 @@ def test_waveform_file(tmp_path):
 def test_bad_waveform_fails(name):
     with pytest.raises(measure.MeasureError):
         measure.read_waveform(cases / name, 1)
+
+
+def test_analysis_time_takes_the_largest_report(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text("Total analysis time (seconds) = 4.5\nnoise\nTotal analysis time (seconds) = 12.25\n")
+    assert measure.analysis_seconds(log) == pytest.approx(12.25)
+
+
+def test_analysis_time_missing_fails(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text("Total elapsed time (seconds) = 3\n")
+    with pytest.raises(measure.MeasureError):
+        measure.analysis_seconds(log)
+    with pytest.raises(measure.MeasureError):
+        measure.analysis_seconds(tmp_path / "absent.log")

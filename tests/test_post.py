@@ -22,6 +22,16 @@ def test_trim_picks_the_code_nearest_zero(tmp_path):
     assert figures["step_mv"] == pytest.approx(1.5, abs=1e-3)
     assert figures["span_low_mv"] == pytest.approx(-24.0, abs=1e-3)
     assert figures["span_high_mv"] == pytest.approx(22.5, abs=1e-3)
+    assert figures["step_mid_mv"] == pytest.approx(1.5, abs=1e-3)
+    assert figures["carry_dnl_lsb"] == pytest.approx(0.0, abs=1e-6)
+
+
+def test_trim_step_is_the_average_and_the_carry_is_apart(tmp_path):
+    figures = post.trim(folder_with(tmp_path, **{"trim.txt": "trim_search_carry.txt"}))
+    # codes 0 and 31 read -29 and +17.5 mV, codes 15 and 17 -6.5 and -3 mV
+    assert figures["step_mv"] == pytest.approx(1.5, abs=1e-3)
+    assert figures["step_mid_mv"] == pytest.approx(1.75, abs=1e-3)
+    assert figures["carry_dnl_lsb"] == pytest.approx(1 / 6, abs=1e-3)
 
 
 def test_drift_takes_the_worst_slope_from_the_trim(tmp_path):
@@ -46,6 +56,8 @@ def test_channel_gain_from_levels(tmp_path):
     assert figures["gain"] == pytest.approx(2.0, rel=0.01)
     assert figures["out_cm_v"] == pytest.approx(1.2533, abs=1e-3)
     assert figures["gate_margin_v"] == pytest.approx(0.19)
+    assert figures["sample_error_uv"] == pytest.approx(25.0)
+    assert figures["input_drift_uv"] == pytest.approx(8.0)
 
 
 def test_gate_margin_takes_the_nearer_rail(tmp_path):

@@ -120,12 +120,12 @@ def sampled_noise(reset_v2, track_v2, hold_out_v2, gain):
     return math.sqrt(reset_v2 + track_v2 + hold_out_v2 / gain ** 2)
 
 
-def cpu_seconds(log):
-    """The CPU time that ngspice's rusage printed in a run log."""
+def analysis_seconds(log):
+    """The analysis time that ngspice's rusage printed in a run log, which is elapsed time."""
     log = Path(log)
     if not log.is_file():
         raise MeasureError(f"{log} is missing")
     found = re.findall(r"Total (?:analysis|CPU) time \(seconds\) = +([0-9.eE+-]+)", log.read_text(errors="replace"))
     if not found:
-        raise MeasureError(f"{log} gives no CPU time")
+        raise MeasureError(f"{log} gives no analysis time")
     return max(map(float, found))

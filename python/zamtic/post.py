@@ -7,13 +7,14 @@ import numpy as np
 from zamtic import measure
 
 
-def cpu_seconds(folder):
-    return measure.cpu_seconds(folder / "run.log")
+def analysis_seconds(folder):
+    return measure.analysis_seconds(folder / "run.log")
 
 
 def channel(folder):
-    rows = measure.read_records(folder / "levels.txt", "level", 5)
+    rows = measure.read_records(folder / "levels.txt", "level", 7)
     fraction, vin, vout, common = rows[:, 1], rows[:, 2], rows[:, 3], rows[:, 4]
+    gate_error, input_drift = rows[:, 5], rows[:, 6]
     gain, _, residual = measure.gain_fit(vin, vout)
     sensor = measure.gain_fit(fraction, vin)[0]
     high, low, supply = measure.read_records(folder / "levels.txt", "gates", 3)[0]
@@ -24,6 +25,8 @@ def channel(folder):
         "vin_low_mv": 1e3 * vin.min(),
         "vin_high_mv": 1e3 * vin.max(),
         "residual_mv": 1e3 * residual,
+        "sample_error_uv": 1e6 * np.max(np.abs(gate_error)),
+        "input_drift_uv": 1e6 * np.max(np.abs(input_drift)),
         "sensor_mv_per_pct": 10 * sensor,
     }
 
@@ -100,7 +103,9 @@ def trim(folder):
         "gain": gain,
         "offset_15_mv": 1e3 * by_code[15],
         "offset_17_mv": 1e3 * by_code[17],
-        "step_mv": 1e3 * (by_code[17] - by_code[15]) / 2,
+        "step_mv": 1e3 * abs(by_code[31] - by_code[0]) / 31,
+        "step_mid_mv": 1e3 * abs(by_code[17] - by_code[15]) / 2,
+        "carry_dnl_lsb": abs(by_code[17] - by_code[15]) / 2 / (abs(by_code[31] - by_code[0]) / 31) - 1,
         "span_low_mv": 1e3 * (by_code[0] - untrimmed),
         "span_high_mv": 1e3 * (by_code[31] - untrimmed),
     }
@@ -125,7 +130,7 @@ def main(argv):
     bench = argv[1]
     folder = Path(os.environ.get("SIGNOFF_DIR", argv[2] if len(argv) > 2 else "."))
     figures = globals()[bench](folder)
-    figures["cpu_s"] = cpu_seconds(folder)
+    figures["analysis_s"] = analysis_seconds(folder)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 

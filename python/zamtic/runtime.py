@@ -9,16 +9,17 @@ def main(folder):
     seconds = defaultdict(list)
     for log in sorted(Path(folder).glob("spec/**/run.log")):
         bench = log.relative_to(Path(folder) / "spec").parts[0]
-        seconds[bench].append(measure.cpu_seconds(log))
+        seconds[bench].append(measure.analysis_seconds(log))
     if not seconds:
         raise measure.MeasureError(f"no bench logs under {folder}/spec")
-    print("bench        runs  CPU s in all  CPU s worst run")
+    print("ngspice analysis time, which is elapsed (wall) time, not CPU time")
+    print("bench        runs  wall s in all  wall s worst run")
     for bench, values in sorted(seconds.items()):
-        print(f"{bench:<12} {len(values):>4}  {sum(values):>12.1f}  {max(values):>15.1f}")
+        print(f"{bench:<12} {len(values):>4}  {sum(values):>13.1f}  {max(values):>16.1f}")
 
 
 if __name__ == "__main__":
     try:
         main(sys.argv[1])
     except measure.MeasureError as error:
-        sys.exit(f"cpu: {error}")
+        sys.exit(f"runtime: {error}")
