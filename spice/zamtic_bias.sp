@@ -28,8 +28,9 @@ xr9 t8 vss vss sky130_fd_pr__res_high_po w=0.35 l=200
 xsource replica vbp vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 nf=1 ad=1.45 as=1.45 pd=10.6 ps=10.6
 * twelve of the follower's 24 fingers, same density and Vsg
 xfollower a tap replica replica sky130_fd_pr__pfet_01v8_lvt w=84 l=0.5 nf=12 ad=24.4 as=24.4 pd=175 ps=175
-* half of the 1 pF follower load
-xload replica vss sky130_fd_pr__cap_mim_m3_1 w=15.5 l=15.5
+* 0.17 pF, under the half of the 1 pF load that the current ratio would give: 0.5 pF puts the
+* replica node's pole near the reference loop's crossover and the margin falls to 52 deg
+xload replica vss sky130_fd_pr__cap_mim_m3_1 w=9 l=9
 * 9 x 100 kOhm: 1 uA at 0.9 V; the tap two segments down gives the replica input 0.7 V
 xr1 a r1 vss sky130_fd_pr__res_high_po w=0.35 l=100
 xr2 r1 tap vss sky130_fd_pr__res_high_po w=0.35 l=100

@@ -1,26 +1,37 @@
-zamtic_follower block check
+zamtic_core follower check
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include ../../spice/zamtic_follower.sp
+.include ../../spice/zamtic_core.sp
 .param vdd=1.8
 .param vin_cm=0.7
 .param vstep=0.3
 
 vsupply vdd 0 {vdd}
+vcore vdd core_supply 0
 
-* 1 uA into one finger of the current source sets 6 uA
+* 1 uA into one finger of the current source sets 2 uA
 ibias vbp 0 1u
 xdiode vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 nf=1 ad=1.45 as=1.45 pd=11.6 ps=11.6
 
+* the p follower is driven at its gate, the n one held; switches open, pump at vss
 vin src 0 dc {vin_cm} ac 1 pwl(0 {vin_cm} 1u {vin_cm} 1.002u {vin_cm+vstep/2} 3u {vin_cm+vstep/2} 3.002u {vin_cm-vstep/2} 5u {vin_cm-vstep/2})
 rsource src in 1k
-vdrain drain 0 0
-xfollower vdd drain in out vbp zamtic_follower
+vheld held_source 0 {vin_cm}
+rheld held_source held 1k
+vpump vpump 0 1.2
+rp1 0 p1 1k
+rp1b vdd p1b 1k
+rp2db vdd p2db 1k
+rrst 0 rst 1k
+rinp inp 0 1meg
+rinn inn 0 1meg
+xcore core_supply 0 inp inn in held p1 p1b p2db rst vpump vbp out outn zamtic_core
 cload out 0 1.2p
+cloadn outn 0 1p
 
 .control
 op
 let vgs_in = v(out)-v(in)
-let i_in = i(vdrain)*1e6
+let i_in = i(vcore)*1e6/2
 echo "vgs_in_v = $&vgs_in"
 echo "i_follower_ua = $&i_in"
 ac lin 1 1k 1k
