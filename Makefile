@@ -3,8 +3,9 @@ SIGNOFF ?= signoff
 CONFIG = signoff/zamtic.toml
 BENCHES = channel gain settle noise idd trim drift stability startup
 export PYTHONPATH := $(CURDIR)/python
+comma := ,
 
-.PHONY: channel test benches $(addprefix bench-,$(BENCHES)) signoff results clean
+.PHONY: channel test benches $(addprefix bench-,$(BENCHES)) signoff results clean crossings skew mismatch
 
 channel: doc/channel.png
 
@@ -28,3 +29,31 @@ clean:
 
 results:
 	$(PYTHON) -m zamtic.results build/signoff/zamtic/spec/values.csv README.md signoff/zamtic.limits.toml signoff/zamtic.toml
+
+# recorded sweeps outside CI
+SWEEP = sweeps/corners.toml
+CROSSINGS = ss_1v62_0c_high,ss_1v62_0c_low,ss_1v62_70c_high,ss_1v62_70c_low,ss_1v98_0c_high,ss_1v98_0c_low,ss_1v98_70c_high,ss_1v98_70c_low,ff_1v62_0c_high,ff_1v62_0c_low,ff_1v62_70c_high,ff_1v62_70c_low,ff_1v98_0c_high,ff_1v98_0c_low,ff_1v98_70c_high,ff_1v98_70c_low,tt_1v62_70c
+SKEW = sf_1v62_0c,fs_1v62_0c,sf_1v98_70c,fs_1v98_70c
+BLOCK_BENCHES = clkgen trimdac stability follower
+CHANNEL_FIGURES = channel.gain channel.residual_mv channel.sample_error_uv channel.input_drift_uv channel.gate_margin_v channel.out_cm_v settle.headroom_sample_v settle.headroom_v settle.memory_mv settle.t_settle_ns
+BLOCK_FIGURES = clkgen.early_amplify_edges clkgen.short_sample_phases clkgen.overlap_max_v clkgen.gap_p2_p2d_ns trimdac.step_mv trimdac.dnl_lsb_max stability.phase_margin_deg follower.gain follower.t_settle_ns
+
+# each runs signoff sim, keeps its log, and writes an rst table of the figures; a run that fails still
+# leaves its table, with 'none' where a figure is missing, and then fails the target
+define record
+mkdir -p build/sweeps
+$(SIGNOFF) sim $(1) -j $$(nproc) --out build/sweeps/$(2) > build/sweeps/$(2).log 2>&1; \
+status=$$?; \
+$(PYTHON) -m zamtic.sweep $(3) build/sweeps/$(4) build/sweeps/$(2).rst $(5) && \
+grep '^row' build/sweeps/$(2).log; exit $$status
+endef
+
+crossings:
+	$(call record,$(SWEEP) channel settle --corner $(CROSSINGS) --at excitation=2.8975$(comma)3.2025,crossings,crossings,crossings.log,$(CHANNEL_FIGURES))
+	$(call record,$(SWEEP) $(BLOCK_BENCHES) --corner $(CROSSINGS),crossings-blocks,crossings,crossings-blocks.log,$(BLOCK_FIGURES))
+
+skew:
+	$(call record,$(SWEEP) channel settle gain --corner $(SKEW) --at excitation=2.8975$(comma)3.05$(comma)3.2025,skew,crossings,skew.log,$(CHANNEL_FIGURES) gain.gain)
+
+mismatch:
+	$(call record,$(CONFIG) trim --corner tt$(comma)ss_cold$(comma)ff_hot --samples 100,mismatch,spread,mismatch,trim offset_trimmed_mv offset_untrimmed_mv step_mv step_mid_mv span_low_mv span_high_mv)

@@ -1,0 +1,101 @@
+import math
+import re
+import sys
+from collections import defaultdict
+from pathlib import Path
+
+import numpy as np
+
+from zamtic import measure
+
+
+def read_figures(log):
+    """Figures that signoff sim printed as 'BENCH WHERE: name=value, ...', keyed BENCH.name at each place."""
+    path = Path(log)
+    if not path.is_file():
+        raise measure.MeasureError(f"{path} is missing")
+    values = defaultdict(dict)
+    for line in path.read_text().splitlines():
+        found = re.match(r"^(\w+) (\w+(?: \w+=\S+)*): (\w+=.*)$", line)
+        if not found:
+            continue
+        bench, where, pairs = found.groups()
+        for pair in pairs.split(", "):
+            name, _, text = pair.partition("=")
+            try:
+                values[where][f"{bench}.{name}"] = float(text)
+            except ValueError:
+                continue
+    if not values:
+        raise measure.MeasureError(f"{path} holds no bench figures")
+    return values
+
+
+def crossing_table(values, rows):
+    """An rst list-table, a line for each place and a column for each row; 'none' where a row gave nothing."""
+    lines = [".. list-table::", "   :header-rows: 1", "", "   * - where"]
+    lines += [f"     - {row}" for row in rows]
+    for where in sorted(values):
+        lines.append(f"   * - {where}")
+        for row in rows:
+            value = values[where].get(row)
+            lines.append(f"     - {value:.4g}" if value is not None else "     - none")
+    return lines
+
+
+def read_samples(folder, bench):
+    """Figures that the post of each mismatch sample printed, grouped by corner."""
+    runs = sorted(Path(folder).glob(f"spec/{bench}/*_sample_*/post.log"))
+    if not runs:
+        raise measure.MeasureError(f"no sample runs of {bench} under {folder}")
+    values = defaultdict(lambda: defaultdict(list))
+    for log in runs:
+        corner = log.parent.name.split("_temp_")[0].split("_sample_")[0]
+        for line in log.read_text().splitlines():
+            found = re.match(r"^(\w+) = (\S+)$", line)
+            if not found:
+                continue
+            try:
+                values[corner][found[1]].append(float(found[2]))
+            except ValueError:
+                raise measure.MeasureError(f"{log}: not a number in '{line}'") from None
+    return values
+
+
+def spread(numbers):
+    """Count, least, greatest, mean and three sigma of the samples."""
+    numbers = np.asarray(numbers, float)
+    if numbers.size < 2 or not np.all(np.isfinite(numbers)):
+        raise measure.MeasureError("a spread needs two or more finite samples")
+    return len(numbers), numbers.min(), numbers.max(), numbers.mean(), 3 * numbers.std(ddof=1)
+
+
+def spread_table(values, figures):
+    lines = [".. list-table::", "   :header-rows: 1", "", "   * - figure", "     - corner", "     - samples",
+             "     - least", "     - greatest", "     - mean", "     - 3 sigma"]
+    for figure in figures:
+        for corner in sorted(values):
+            if figure not in values[corner]:
+                raise measure.MeasureError(f"no values of {figure} at {corner}")
+            count, least, greatest, mean, three_sigma = spread(values[corner][figure])
+            lines += [f"   * - {figure}", f"     - {corner}", f"     - {count}", f"     - {least:.4g}",
+                      f"     - {greatest:.4g}", f"     - {mean:.4g}", f"     - {three_sigma:.4g}"]
+    return lines
+
+
+def main(kind, source, target, *rows):
+    if kind == "crossings":
+        lines = crossing_table(read_figures(source), rows)
+    elif kind == "spread":
+        bench, *figures = rows
+        lines = spread_table(read_samples(source, bench), figures)
+    else:
+        raise measure.MeasureError(f"unknown kind {kind}")
+    Path(target).write_text("\n".join(lines) + "\n")
+
+
+if __name__ == "__main__":
+    try:
+        main(*sys.argv[1:])
+    except (measure.MeasureError, TypeError) as error:
+        sys.exit(f"sweep: {error}")

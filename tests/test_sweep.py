@@ -1,0 +1,55 @@
+import pytest
+
+from zamtic import measure, sweep
+
+from test_measure import cases
+
+
+def test_figures_by_place_and_bench():
+    values = sweep.read_figures(cases / "sweep_run.log")
+    assert values["ss_1v62_0c_high excitation=2.8975"]["channel.gain"] == pytest.approx(1.91)
+    assert values["ff_1v98_70c_low excitation=3.2025"]["settle.headroom_v"] == pytest.approx(0.41)
+    assert "channel.vinp" not in values["ss_1v62_0c_high excitation=2.8975"]
+
+
+def test_crossing_table_marks_what_is_missing():
+    lines = sweep.crossing_table(sweep.read_figures(cases / "sweep_run.log"), ["channel.gain", "settle.headroom_v"])
+    first = lines.index("   * - ff_1v98_70c_low excitation=3.2025")
+    second = lines.index("   * - ss_1v62_0c_high excitation=2.8975")
+    assert lines[first + 1:first + 3] == ["     - 2.15", "     - 0.41"]
+    assert lines[second + 1:second + 3] == ["     - 1.91", "     - none"]
+
+
+@pytest.mark.parametrize("name", ["absent.log", "levels_good.txt"])
+def test_log_without_figures_fails(name):
+    with pytest.raises(measure.MeasureError):
+        sweep.read_figures(cases / name)
+
+
+def test_spread_of_samples_by_corner():
+    values = sweep.read_samples(cases / "samples", "trim")
+    count, least, greatest, mean, three_sigma = sweep.spread(values["tt"]["step_mv"])
+    assert (count, least, greatest) == (3, pytest.approx(1.60), pytest.approx(1.66))
+    assert mean == pytest.approx(1.63)
+    assert three_sigma == pytest.approx(0.09)
+    count, least, greatest, _, _ = sweep.spread(values["ss_cold"]["offset_trimmed_mv"])
+    assert (count, least, greatest) == (2, pytest.approx(-0.8), pytest.approx(0.9))
+
+
+def test_spread_picks_extremes_in_either_order():
+    assert sweep.spread([0.9, -0.8])[1:3] == (pytest.approx(-0.8), pytest.approx(0.9))
+    assert sweep.spread([-0.8, 0.9])[1:3] == (pytest.approx(-0.8), pytest.approx(0.9))
+
+
+def test_spread_table_fails_on_a_missing_figure():
+    with pytest.raises(measure.MeasureError):
+        sweep.spread_table(sweep.read_samples(cases / "samples", "trim"), ["span_low_mv"])
+
+
+def test_garbled_or_missing_samples_fail():
+    with pytest.raises(measure.MeasureError):
+        sweep.read_samples(cases / "samples_garbled", "trim")
+    with pytest.raises(measure.MeasureError):
+        sweep.read_samples(cases / "samples", "drift")
+    with pytest.raises(measure.MeasureError):
+        sweep.spread([1.6])
