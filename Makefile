@@ -4,7 +4,7 @@ CONFIG = signoff/zamtic.toml
 BENCHES = channel gain settle noise idd trim drift stability startup
 export PYTHONPATH := $(CURDIR)/python
 
-.PHONY: channel test benches $(addprefix bench-,$(BENCHES)) signoff results clean
+.PHONY: channel test benches $(addprefix bench-,$(BENCHES)) signoff results clean layout layout-png
 
 channel: doc/channel.png
 
@@ -28,3 +28,13 @@ clean:
 
 results:
 	$(PYTHON) -m zamtic.results build/signoff/zamtic/spec/values.csv README.md signoff/zamtic.limits.toml signoff/zamtic.toml
+
+# stdin closed, so a script error ends magic instead of waiting for input
+layout:
+	mkdir -p build/layout
+	rm -f build/layout/zamtic_core.gds
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/zamtic_core.tcl < /dev/null
+	test -s build/layout/zamtic_core.gds
+
+layout-png: layout
+	$(PYTHON_EXE) layout/render.py build/layout/zamtic_core.gds doc/zamtic_core.png

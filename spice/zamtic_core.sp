@@ -5,8 +5,8 @@
 * capacitor, trim array and wiring on each gate
 xcp pumpp gp pumpp vss sky130_fd_pr__nfet_01v8 w=130 l=4 nf=26 ad=20.3 as=20.3 pd=156 ps=156
 xcn pumpn gn pumpn vss sky130_fd_pr__nfet_01v8 w=130 l=4 nf=26 ad=20.3 as=20.3 pd=156 ps=156
-* end fingers of the interleaved row, all terminals at vss
-xcd vss vss vss vss sky130_fd_pr__nfet_01v8 w=20 l=4 nf=4 ad=3.5 as=3.5 pd=31.7 ps=31.7
+* end fingers of the four interleaved rows, all terminals at vss
+xcd vss vss vss vss sky130_fd_pr__nfet_01v8 w=40 l=4 nf=8 ad=7.0 as=7.0 pd=63.4 ps=63.4
 
 * pump drivers
 * 4 um pull-up moves the inversion charge out in a few ns; its well sits at vpump
@@ -43,7 +43,12 @@ xrn inn rst vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 p
 * 60 mV under the first cut's at ss, 1.62 V, 0 C, for headroom at the sampling instant
 xfp vss gp outp outp sky130_fd_pr__pfet_01v8_lvt w=168 l=1 nf=24 ad=26.4 as=26.4 pd=190 ps=190
 xfn vss gn outn outn sky130_fd_pr__pfet_01v8_lvt w=168 l=1 nf=24 ad=26.4 as=26.4 pd=190 ps=190
+* end fingers of the four follower groups, each tied to its own group's source and well
+xfdp outp outp outp outp sky130_fd_pr__pfet_01v8_lvt w=28 l=1 nf=4 ad=4.4 as=4.4 pd=31.7 ps=31.7
+xfdn outn outn outn outn sky130_fd_pr__pfet_01v8_lvt w=28 l=1 nf=4 ad=4.4 as=4.4 pd=31.7 ps=31.7
 * 4 uA in weak inversion, Vdsat about 0.1 V; one 5 um finger carries the replica's 1 uA
 xsp outp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 nf=4 ad=4.35 as=4.35 pd=31.7 ps=31.7
 xsn outn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 nf=4 ad=4.35 as=4.35 pd=31.7 ps=31.7
+* end fingers of the shared current-source row, all terminals at vdd
+xsd vdd vdd vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 nf=2 ad=2.18 as=2.18 pd=15.9 ps=15.9
 .ends zamtic_core
