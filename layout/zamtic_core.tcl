@@ -270,6 +270,7 @@ foreach entry $row_devices {
     set cursor [expr {$cursor + 2 * $half_width($role) + $device_gap}]
     set row_top [expr {max($row_top, $row_y - [diffusion_shift $type] + $half_height($role))}]
 }
+set row_end [expr {$cursor - $device_gap}]
 
 # buses above the row
 set y [expr {$row_top + 1.2}]
@@ -385,8 +386,11 @@ foreach islands $row_islands {
 }
 set ring_top [on_grid [expr {$last_row_y + $bar_outer + $cap_ring_clearance + 0.205}]]
 tap_ring [expr {-$ring_x}] $ring_bottom $ring_x $ring_top
-for {set x [expr {-$ring_x + 1.0}]} {$x < $ring_x - 0.5} {set x [expr {$x + 4.0}]} {
+# ring vias only where no device strap lands on the vss bus
+via1 0 $ring_bottom
+for {set x [expr {$row_end + 1.0}]} {$x < $ring_x - 0.5} {set x [expr {$x + 4.0}]} {
     via1 $x $ring_bottom
+    via1 [expr {-$x}] $ring_bottom
 }
 foreach mirror {-1 1} {
     vbus m3 [expr {$mirror * $pump_x}] [expr {$bus_y(pump) - 0.3}] [expr {$last_row_y + $mirror * -1.25 + 0.3}]
@@ -511,6 +515,9 @@ via2 $spine_x $bus_y(gp)
 # current sources: pairs of fingers share a drain, the pairs in an abba order
 if {$source_fingers % 2} {error "the current source fingers must pair up"}
 set pairs [cap_row $source_fingers p]
+if {[llength [lsearch -all $pairs p]] * 2 != $source_fingers} {
+    error "the current source pairs do not split evenly into a common-centroid row"
+}
 set source_all [expr {2 * $source_fingers + 2 * $source_end_dummies}]
 set source_finger_w [expr {double($source_w) / $source_fingers}]
 set source_params [list w $source_finger_w l $source_l nf $source_all guard 1 topc 1 botc 0 viagl 100 viagr 100]
@@ -523,10 +530,12 @@ set source_y [on_grid [expr {$upper_y + $group_half_h + 2.5 + $source_half_h}]]
 device current_source sky130_fd_pr__pfet_01v8 0 $source_y 0 {*}$source_params
 set diffusion [expr {$source_y - $follower_shift}]
 set pad [expr {$diffusion + $source_finger_w / 2.0 + [contact_reach pfet]}]
-set third [expr {($source_finger_w - 0.6) / 3.0}]
-set lane(outp) [expr {$diffusion + $third}]
+set lane_pitch [expr {($source_finger_w - 0.3) / 3.0}]
+set lane_width [expr {$lane_pitch - 0.2}]
+if {$lane_width < 0.32} {error "the current source fingers are too narrow for three buses"}
+set lane(outp) [expr {$diffusion + $lane_pitch}]
 set lane(vdd) $diffusion
-set lane(outn) [expr {$diffusion - $third}]
+set lane(outn) [expr {$diffusion - $lane_pitch}]
 for {set k 0} {$k <= $source_all} {incr k} {
     set sx [strip_x 0 $source_l $source_all $k]
     set from_dummy [expr {$k - $source_end_dummies}]
@@ -535,7 +544,7 @@ for {set k 0} {$k <= $source_all} {incr k} {
     } else {
         set net out[lindex $pairs [expr {$from_dummy / 2}]]
     }
-    via1 $sx $lane($net) [expr {$third - 0.5}]
+    via1 $sx $lane($net) [expr {$lane_width - 0.06}]
 }
 for {set i 0} {$i < $source_all} {incr i} {
     if {$i >= $source_end_dummies && $i < $source_all - $source_end_dummies} continue
@@ -554,11 +563,11 @@ set top_y [on_grid [expr {$source_y + $source_half_h + 2.0}]]
 vbus m2 $vbp_x $pad $top_y 0.4
 set left_strip [strip_x 0 $source_l $source_all 0]
 set right_strip [strip_x 0 $source_l $source_all $source_all]
-hbus m2 [expr {-$out_x - 0.3}] [expr {$right_strip - 1.0}] $lane(outp) [expr {$third - 0.44}]
-hbus m2 [expr {$left_strip + 1.0}] [expr {$out_x + 0.3}] $lane(outn) [expr {$third - 0.44}]
-hbus m2 [expr {-$vdd_x - 0.6}] [expr {$vdd_x + 0.6}] $lane(vdd) [expr {$third - 0.44}]
-via1 [expr {-$source_half_w}] $lane(vdd) [expr {$third - 0.5}]
-via1 $source_half_w $lane(vdd) [expr {$third - 0.5}]
+hbus m2 [expr {-$out_x - 0.3}] [expr {$right_strip - 1.0}] $lane(outp) $lane_width
+hbus m2 [expr {$left_strip + 1.0}] [expr {$out_x + 0.3}] $lane(outn) $lane_width
+hbus m2 [expr {-$vdd_x - 0.6}] [expr {$vdd_x + 0.6}] $lane(vdd) $lane_width
+via1 [expr {-$source_half_w}] $lane(vdd) [expr {$lane_width - 0.06}]
+via1 $source_half_w $lane(vdd) [expr {$lane_width - 0.06}]
 foreach mirror {-1 1} name {outp outn} {
     via2 [expr {$mirror * $out_x}] $lane($name)
     via2 [expr {$mirror * $vdd_x}] $lane(vdd)
