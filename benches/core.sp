@@ -33,7 +33,7 @@ xdiode biasdiode biasdiode vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 nf=1 ad=1.45 
 cbias vdd biasdiode 14p
 rbias biasdiode vbp 1k
 
-* pump level from the regulator, with its decoupling
+* pump level from the regulator, behind its 100 pF of decoupling
 vpumpsource pumpsource 0 1.2
 rpump pumpsource vpump 1k
 cpump vpump 0 100p
