@@ -9,7 +9,7 @@ Zamtic core alone, with the schematic level shift and trim array on its held gat
 .param release=310n sample=2u shift=2.02u bottom=2.03u lift=2.055u
 .param drop=4u bottom_back=4.025u shift_back=4.04u sample_back=4.06u
 * the run starts inside the reset of a sample phase, so no node floats at the operating point
-.param lead=150n
+.param start=150n
 
 * supply, reference and trim code 16
 vsupply vdd 0 {vdd}
@@ -39,25 +39,25 @@ rpump pumpsource vpump 1k
 cpump vpump 0 100p
 
 * phases through 1 kOhm
-vp1 p1source 0 pulse({vdd} 0 {sample-lead} {edge} {edge} {sample_back-sample-edge} {period})
+vp1 p1source 0 pulse({vdd} 0 {sample-start} {edge} {edge} {sample_back-sample-edge} {period})
 rp1 p1source p1 1k
-vp1b p1bsource 0 pulse(0 {vdd} {sample-lead} {edge} {edge} {sample_back-sample-edge} {period})
+vp1b p1bsource 0 pulse(0 {vdd} {sample-start} {edge} {edge} {sample_back-sample-edge} {period})
 rp1b p1bsource p1b 1k
-vrst rstsource 0 pulse({vdd} 0 {release-lead} {edge} {edge} {shift-release-edge} {period})
+vrst rstsource 0 pulse({vdd} 0 {release-start} {edge} {edge} {shift-release-edge} {period})
 rrst rstsource rst 1k
-vpref prefsource 0 pulse({vdd} 0 {shift-lead} {edge} {edge} {shift_back-shift-edge} {period})
+vpref prefsource 0 pulse({vdd} 0 {shift-start} {edge} {edge} {shift_back-shift-edge} {period})
 rpref prefsource pref 1k
-vprefb prefbsource 0 pulse(0 {vdd} {shift-lead} {edge} {edge} {shift_back-shift-edge} {period})
+vprefb prefbsource 0 pulse(0 {vdd} {shift-start} {edge} {edge} {shift_back-shift-edge} {period})
 rprefb prefbsource prefb 1k
-vp2 p2source 0 pulse(0 {vdd} {bottom-lead} {edge} {edge} {bottom_back-bottom-edge} {period})
+vp2 p2source 0 pulse(0 {vdd} {bottom-start} {edge} {edge} {bottom_back-bottom-edge} {period})
 rp2 p2source p2 1k
-vp2db p2dbsource 0 pulse({vdd} 0 {lift-lead} {edge} {edge} {drop-lift-edge} {period})
+vp2db p2dbsource 0 pulse({vdd} 0 {lift-start} {edge} {edge} {drop-lift-edge} {period})
 rp2db p2dbsource p2db 1k
 
 * sensor: excitation after the reset lets go, pressure stepped while the reset holds
-vexcite excitation 0 pulse(0 {excitation} {600n-lead} 200n 200n 2.2u {period})
-vpressure pressure 0 pwl(0 {-level} {2*period+3.4u-lead} {-level} {2*period+3.5u-lead} 0
-+ {4*period+3.4u-lead} 0 {4*period+3.5u-lead} {level})
+vexcite excitation 0 pulse(0 {excitation} {600n-start} 200n 200n 2.2u {period})
+vpressure pressure 0 pwl(0 {-level} {2*period+3.4u-start} {-level} {2*period+3.5u-start} 0
++ {4*period+3.4u-start} 0 {4*period+3.5u-start} {level})
 xsensor excitation pressure inp inn zamtic_sensor
 
 * core, its held-gate blocks and the loads
@@ -72,13 +72,13 @@ save v(inp) v(inn) v(gp) v(gn) v(outp) v(outn)
 tran 5n 27.85u
 rusage time
 let period = 4u
-let lead = 150n
+let start = 150n
 echo "columns index vin vgate vout" > gain.txt
 let k = 0
 while k < 3
   let cycle = 2 + 2*k
-  let tin = cycle*period + 2u - lead - 10n
-  let tout = (cycle + 1)*period - lead - 10n
+  let tin = cycle*period + 2u - start - 10n
+  let tout = (cycle + 1)*period - start - 10n
   meas tran vinp find v(inp) at=$&tin
   meas tran vinn find v(inn) at=$&tin
   meas tran vgatep find v(gp) at=$&tout
