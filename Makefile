@@ -5,7 +5,7 @@ BENCHES = channel gain settle noise idd trim drift stability startup
 export PYTHONPATH := $(CURDIR)/python
 comma := ,
 
-.PHONY: channel test benches $(addprefix bench-,$(BENCHES)) signoff results clean crossings skew mismatch
+.PHONY: channel test benches $(addprefix bench-,$(BENCHES)) signoff results clean crossings skew mismatch layout layout-png
 
 channel: doc/channel.png
 
@@ -57,3 +57,13 @@ skew:
 
 mismatch:
 	$(call record,$(CONFIG) trim --corner tt$(comma)ss_cold$(comma)ff_hot --samples 100,mismatch,spread,mismatch,trim offset_trimmed_mv offset_untrimmed_mv step_mv step_mid_mv span_low_mv span_high_mv)
+
+# stdin closed, so a script error ends magic instead of waiting for input
+layout:
+	mkdir -p build/layout
+	rm -f build/layout/zamtic_core.gds
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/zamtic_core.tcl < /dev/null
+	test -s build/layout/zamtic_core.gds
+
+layout-png: layout
+	$(PYTHON_EXE) layout/render.py build/layout/zamtic_core.gds doc/zamtic_core.png
