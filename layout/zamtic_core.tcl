@@ -20,9 +20,9 @@ set follower_w 168
 set follower_l 0.5
 set follower_fingers 24
 set follower_end_dummies 1
-set source_w 10
-set source_l 1
-set source_fingers 2
+set source_w 20
+set source_l 2
+set source_fingers 4
 set source_end_dummies 1
 
 # spacing

@@ -24,8 +24,8 @@ xr9 t8 vss vss sky130_fd_pr__res_high_po w=0.35 l=200
 .ends zamtic_bias_amplifier
 
 .subckt zamtic_bias_replica vdd vss vbp a tap nbias en en_b
-* one finger of the follower current source: 1 uA, half a follower
-xsource replica vbp vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 nf=1 ad=1.45 as=1.45 pd=10.6 ps=10.6
+* two of the follower current source's four fingers: 1 uA, half a follower
+xsource replica vbp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=2 nf=2 ad=2.9 as=2.9 pd=21.2 ps=21.2
 * twelve of the follower's 24 fingers, same density and Vsg
 xfollower a tap replica replica sky130_fd_pr__pfet_01v8_lvt w=84 l=0.5 nf=12 ad=24.4 as=24.4 pd=175 ps=175
 * 0.17 pF, under the half of the 1 pF load that the current ratio would give: 0.5 pF puts the

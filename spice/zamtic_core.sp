@@ -47,9 +47,10 @@ xfn vss gn outn outn sky130_fd_pr__pfet_01v8_lvt w=168 l=0.5 nf=24 ad=26.4 as=26
 * end fingers of the four follower groups, each tied to its own group's source and well
 xfdp outp outp outp outp sky130_fd_pr__pfet_01v8_lvt w=28 l=0.5 nf=4 ad=4.4 as=4.4 pd=31.7 ps=31.7
 xfdn outn outn outn outn sky130_fd_pr__pfet_01v8_lvt w=28 l=0.5 nf=4 ad=4.4 as=4.4 pd=31.7 ps=31.7
-* 2 uA in weak inversion, Vdsat about 0.1 V; one 5 um finger carries the replica's 1 uA
-xsp outp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 nf=2 ad=2.9 as=2.9 pd=21.2 ps=21.2
-xsn outn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 nf=2 ad=2.9 as=2.9 pd=21.2 ps=21.2
+* 2 uA in weak inversion, Vdsat about 0.1 V; four 5 x 2 um fingers so that the two sides
+* interleave in pairs; the replica carries 1 uA in two such fingers
+xsp outp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=2 nf=4 ad=4.35 as=4.35 pd=31.7 ps=31.7
+xsn outn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=2 nf=4 ad=4.35 as=4.35 pd=31.7 ps=31.7
 * end fingers of the shared current-source row, all terminals at vdd
-xsd vdd vdd vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 nf=2 ad=2.18 as=2.18 pd=15.9 ps=15.9
+xsd vdd vdd vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=2 nf=2 ad=2.9 as=2.9 pd=21.2 ps=21.2
 .ends zamtic_core
