@@ -121,6 +121,19 @@ proc gate_x {x l fingers i {mirror 1}} {
     return [expr {$x + $mirror * ($i + 0.5 - $fingers / 2.0) * [finger_pitch $l $fingers]}]
 }
 
+# half width of the generator's first metal on a gate contact: the cut is l - 0.16, at least 0.17,
+# and the metal runs 0.06 past it on each side
+proc gate_pad_half {l} {
+    return [expr {(max($l - 0.16, 0.17) + 0.12) / 2.0}]
+}
+
+# a dummy gate tied to its outer strip: the link reaches the gate pad but stays 0.14 clear of the next strip
+proc link_end {sx gx l fingers} {
+    set pitch [finger_pitch $l $fingers]
+    set reach [expr {min($pitch / 2.0, $pitch - 0.115 - 0.14)}]
+    return [expr {$gx > $sx ? $sx + $reach : $sx - $reach}]
+}
+
 # the generator centres its cell, so a one-sided gate contact moves the diffusion off the origin
 proc contact_reach {type} {
     if {[string match *pfet* $type]} {return 0.32}
@@ -359,7 +372,7 @@ foreach islands $row_islands {
                 set gx [gate_x $center $cap_l $fingers $i]
                 set sx [strip_x $center $cap_l $fingers [expr {$outer < 0 ? $i : $i + 1}]]
                 rect m1 [expr {$sx - $outer * 0.115}] [expr {$row_y + $cap_finger_w / 2.0 - 0.2}] \
-                    $gx [expr {$row_y + $cap_finger_w / 2.0 + 0.39}]
+                    [link_end $sx $gx $cap_l $fingers] [expr {$row_y + $cap_finger_w / 2.0 + 0.39}]
             }
             set inner [strip_x $center $cap_l $fingers [expr {$outer < 0 ? $fingers : 0}]]
             rect m1 [expr {$outer * $ring_x}] [expr {$row_y - 0.3}] [expr {$inner - $outer * 0.115}] [expr {$row_y + 0.3}]
@@ -450,12 +463,13 @@ foreach group $groups {
         set outer [expr {$i < $follower_end_dummies ? $i : $i + 1}]
         set sx [strip_x $x $follower_l $group_fingers $outer $mirror]
         rect m1 [expr {$sx - ($gx > $sx ? 0.115 : -0.115)}] [expr {$diffusion + $row * ($follower_finger_w / 2.0 - 0.2)}] \
-            $gx [expr {$pad + $row * 0.115}]
+            [link_end $sx $gx $follower_l $group_fingers] [expr {$pad + $row * 0.115}]
     }
     # gate bar along the active pads
     set first [gate_x $x $follower_l $group_fingers $follower_end_dummies $mirror]
     set last [gate_x $x $follower_l $group_fingers [expr {$group_fingers - $follower_end_dummies - 1}] $mirror]
-    rect m1 [expr {min($first, $last) - 0.48}] [expr {$pad - 0.115}] [expr {max($first, $last) + 0.48}] [expr {$pad + 0.115}]
+    set overhang [gate_pad_half $follower_l]
+    rect m1 [expr {min($first, $last) - $overhang}] [expr {$pad - 0.115}] [expr {max($first, $last) + $overhang}] [expr {$pad + 0.115}]
     for {set i $follower_end_dummies} {$i < $group_fingers - $follower_end_dummies} {incr i} {
         via1 [gate_x $x $follower_l $group_fingers $i $mirror] $pad
     }
@@ -552,11 +566,12 @@ for {set i 0} {$i < $source_all} {incr i} {
     set outer [expr {$i < $source_end_dummies ? $i : $i + 1}]
     set sx [strip_x 0 $source_l $source_all $outer]
     rect m1 [expr {$sx - ($gx > $sx ? 0.115 : -0.115)}] [expr {$diffusion + $source_finger_w / 2.0 - 0.2}] \
-        $gx [expr {$pad + 0.115}]
+        [link_end $sx $gx $source_l $source_all] [expr {$pad + 0.115}]
 }
 set first [gate_x 0 $source_l $source_all $source_end_dummies]
 set last [gate_x 0 $source_l $source_all [expr {$source_all - $source_end_dummies - 1}]]
-rect m1 [expr {$first - 0.48}] [expr {$pad - 0.115}] [expr {$last + 0.48}] [expr {$pad + 0.115}]
+set overhang [gate_pad_half $source_l]
+rect m1 [expr {$first - $overhang}] [expr {$pad - 0.115}] [expr {$last + $overhang}] [expr {$pad + 0.115}]
 via1 [gate_x 0 $source_l $source_all [expr {$source_all / 2}]] $pad
 set vbp_x [gate_x 0 $source_l $source_all [expr {$source_all / 2}]]
 set top_y [on_grid [expr {$source_y + $source_half_h + 2.0}]]
