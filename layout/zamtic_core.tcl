@@ -1,7 +1,7 @@
 # device sizes, as in spice/zamtic_core.sp
 set cap_finger_w 5
 set cap_l 4
-set cap_fingers 26
+set cap_fingers 28
 set cap_rows 4
 set cap_end_dummies 1
 set pump_up_w 4

@@ -12,22 +12,10 @@ xshift vdd vss vref gp gn pref prefb p2 zamtic_shift
 xtrim vdd vss vref gp gn pref prefb p2 trim0 trim1 trim2 trim3 trim4 zamtic_trimdac
 xbias vdd vss vref en vbp vpump zamtic_bias
 
-* estimated wire loads
-cwgp gp vss 15f
-cwgn gn vss 15f
-cwinp inp vss 20f
-cwinn inn vss 20f
-cwoutp outp vss 30f
-cwoutn outn vss 30f
-cwvbp vbp vss 40f
-cwvpump vpump vss 40f
+* estimated wire loads between the blocks; the drawn core's own nets carry its extracted wiring
 cwvref vref vss 60f
-cwp1 p1 vss 20f
-cwp1b p1b vss 20f
 cwp2 p2 vss 60f
 cwpref pref vss 40f
 cwprefb prefb vss 40f
 cwp2d p2d vss 20f
-cwp2db p2db vss 30f
-cwrst rst vss 15f
 .ends zamtic_channel

@@ -1,10 +1,11 @@
 .subckt zamtic_core vdd vss inp inn gp gn p1 p1b p2db rst vpump vbp outp outn
 
 * parametric capacitors
-* 26 fingers of 5 x 4 um, 520 um2 a side, set the held gain near 2.0 with the shift
-* capacitor, trim array and wiring on each gate
-xcp pumpp gp pumpp vss sky130_fd_pr__nfet_01v8 w=130 l=4 nf=26 ad=20.3 as=20.3 pd=156 ps=156
-xcn pumpn gn pumpn vss sky130_fd_pr__nfet_01v8 w=130 l=4 nf=26 ad=20.3 as=20.3 pd=156 ps=156
+* 28 fingers of 5 x 4 um, 560 um2 a side, set the held gain near 2.0 with the shift
+* capacitor, trim array and extracted wiring on each gate; 26 left ss_cold at 1.78 with
+* the excitation 5% low
+xcp pumpp gp pumpp vss sky130_fd_pr__nfet_01v8 w=140 l=4 nf=28 ad=21.8 as=21.8 pd=159 ps=159
+xcn pumpn gn pumpn vss sky130_fd_pr__nfet_01v8 w=140 l=4 nf=28 ad=21.8 as=21.8 pd=159 ps=159
 * end fingers of the four interleaved rows, all terminals at vss
 xcd vss vss vss vss sky130_fd_pr__nfet_01v8 w=40 l=4 nf=8 ad=7.0 as=7.0 pd=63.4 ps=63.4
 
