@@ -5,7 +5,7 @@ BENCHES = channel gain settle noise idd trim drift stability startup
 export PYTHONPATH := $(CURDIR)/python
 comma := ,
 
-.PHONY: channel test benches $(addprefix bench-,$(BENCHES)) signoff results clean crossings skew mismatch layout layout-png
+.PHONY: channel test benches $(addprefix bench-,$(BENCHES)) signoff schematic results clean crossings skew mismatch layout layout-png
 
 channel: doc/channel.png
 
@@ -21,14 +21,18 @@ benches: $(addprefix bench-,$(BENCHES))
 $(addprefix bench-,$(BENCHES)): bench-%:
 	$(SIGNOFF) sim $(CONFIG) $* --corner tt
 
-signoff:
+signoff: layout
 	$(SIGNOFF) run $(CONFIG) -j $$(nproc)
 
 clean:
 	rm -rf build
 
+# the schematic run simulates every block from its schematic, the drawn core too
+schematic:
+	$(SIGNOFF) sim $(CONFIG) $(BENCHES) --schematic -j $$(nproc) --out build/signoff/zamtic.schematic
+
 results:
-	$(PYTHON) -m zamtic.results build/signoff/zamtic/spec/values.csv README.md signoff/zamtic.limits.toml signoff/zamtic.toml
+	$(PYTHON) -m zamtic.results build/signoff/zamtic/spec/values.csv build/signoff/zamtic.schematic/spec/values.csv README.md signoff/zamtic.limits.toml signoff/zamtic.toml
 
 # recorded sweeps outside CI
 SWEEP = sweeps/corners.toml

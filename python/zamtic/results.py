@@ -7,34 +7,56 @@ from pathlib import Path
 from zamtic import measure
 
 CORNERS = ("tt", "ss_cold", "ff_hot")
-BEGIN = "<!-- results: written by python/zamtic/results.py from the last signoff run -->"
+BEGIN = "<!-- results: written by python/zamtic/results.py from the last signoff runs -->"
 END = "<!-- end of results -->"
 
 
-def table(values_csv, limits):
-    """README rows: the worst value of each row at each corner."""
+def nearest_limit(values, low, high):
+    """The value with the least margin to its limits; with no limit, the one furthest from zero."""
+    if low is None and high is None:
+        return measure.worst(values)
+    margins = [min(value - low if low is not None else float("inf"),
+                   high - value if high is not None else float("inf")) for value in values]
+    return values[min(range(len(values)), key=margins.__getitem__)]
+
+
+def read_run(values_csv):
+    """Every value of each row at each corner, and the row's unit."""
     path = Path(values_csv)
     if not path.is_file():
         raise measure.MeasureError(f"{path} is missing: run signoff first")
-    worst = defaultdict(dict)
+    found = defaultdict(lambda: defaultdict(list))
     units = {}
     with path.open() as handle:
         for entry in csv.DictReader(handle):
             corner = entry["where"].split()[0]
             if corner not in CORNERS:
                 raise measure.MeasureError(f"{path}: unknown corner in '{entry['where']}'")
-            value = float(entry["value"])
-            previous = worst[entry["row"]].get(corner)
-            worst[entry["row"]][corner] = value if previous is None else measure.worst([previous, value])
+            try:
+                found[entry["row"]][corner].append(float(entry["value"]))
+            except (TypeError, ValueError):
+                raise measure.MeasureError(f"{path}: not a number in '{entry['value']}'") from None
             units[entry["row"]] = entry["unit"]
-    lines = ["| row | limit | tt | ss_cold | ff_hot | source |", "|---|---|---|---|---|---|"]
-    for row, limit in limits.items():
-        if row not in worst:
+    return found, units
+
+
+def table(extracted_csv, schematic_csv, limits):
+    """README rows: the value nearest a limit at each corner, schematic and extracted core side by side."""
+    runs = [read_run(schematic_csv), read_run(extracted_csv)]
+    units = {**runs[0][1], **runs[1][1]}
+    header = "| row | limit | " + " | ".join(f"{corner} {kind}" for corner in CORNERS for kind in ("schematic", "extracted")) + " |"
+    lines = [header, "|---|---|" + "---|" * 2 * len(CORNERS)]
+    for row, (text, low, high) in limits.items():
+        if not any(row in found for found, _ in runs):
             continue
-        cells = [f"{worst[row][corner]:.4g}" if corner in worst[row] else "" for corner in CORNERS]
-        unit = f" {units[row]}" if units[row] else ""
-        text = limit.replace(" (stretch)", f"{unit} (stretch)") if "(stretch)" in limit else limit + unit
-        lines.append(f"| {row} | {text} | " + " | ".join(cells) + " | schematic |")
+        cells = []
+        for corner in CORNERS:
+            for found, _ in runs:
+                values = found.get(row, {}).get(corner)
+                cells.append(f"{nearest_limit(values, low, high):.4g}" if values else "")
+        unit = f" {units[row]}" if units.get(row) else ""
+        text = text.replace(" (stretch)", f"{unit} (stretch)") if "(stretch)" in text else text + unit
+        lines.append(f"| {row} | {text} | " + " | ".join(cells) + " |")
     return lines
 
 
@@ -46,15 +68,16 @@ def limits_of(*configs):
             low = re.search(r"^min = (\S+)", block, re.M)
             high = re.search(r"^max = (\S+)", block, re.M)
             if low and high:
-                limit = f"{low[1]} to {high[1]}"
+                text = f"{low[1]} to {high[1]}"
             else:
-                limit = f"at least {low[1]}" if low else f"at most {high[1]}" if high else ""
-            found[name] = limit + " (stretch)" * ("stretch = true" in block)
+                text = f"at least {low[1]}" if low else f"at most {high[1]}" if high else ""
+            text += " (stretch)" * ("stretch = true" in block)
+            found[name] = (text, float(low[1]) if low else None, float(high[1]) if high else None)
     return found
 
 
-def main(values_csv, readme, *configs):
-    rows = table(values_csv, limits_of(*configs))
+def main(extracted_csv, schematic_csv, readme, *configs):
+    rows = table(extracted_csv, schematic_csv, limits_of(*configs))
     text = Path(readme).read_text()
     if BEGIN not in text or END not in text:
         raise measure.MeasureError(f"{readme} has no results markers")
