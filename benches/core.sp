@@ -26,10 +26,10 @@ rtrim3 trimsource3 t3 1k
 vtrim4 trimsource4 0 {vdd}
 rtrim4 trimsource4 t4 1k
 
-* follower bias: 1 uA in a 5 x 1 um diode sets 2 uA in each 20 x 2 um current source
+* follower bias: 1 uA in two 5 x 2 um fingers, as the replica, sets 2 uA in each current source
 * 14 pF to vdd stands for the bias block's decoupling of vbp
 ibias biasdiode 0 1u
-xdiode biasdiode biasdiode vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 nf=1 ad=1.45 as=1.45 pd=10.6 ps=10.6
+xdiode biasdiode biasdiode vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=2 nf=2 ad=2.9 as=2.9 pd=21.2 ps=21.2
 cbias vdd biasdiode 14p
 rbias biasdiode vbp 1k
 

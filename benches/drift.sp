@@ -1,5 +1,4 @@
 Zamtic trimmed offset at 0 and 70 C after a trim at 27 C
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../spice/zamtic_channel.sp
 .include stimulus.sp
 .param vdd=1.8 full=0.15

@@ -1,5 +1,4 @@
 Zamtic gain from the sampled input to the follower outputs
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../spice/zamtic_channel.sp
 .include stimulus.sp
 .param vdd=1.8 full=0.15

@@ -1,5 +1,4 @@
 Zamtic supply current over whole clock cycles after start-up
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../spice/zamtic_channel.sp
 .include stimulus.sp
 .param vdd=1.8 full=0.15

@@ -1,5 +1,4 @@
 Zamtic input-referred noise per sample, estimated from .noise in frozen phases
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../spice/zamtic_core.sp
 .include ../spice/zamtic_shift.sp
 .include ../spice/zamtic_trimdac.sp

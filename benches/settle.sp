@@ -1,5 +1,4 @@
 Zamtic output settling and memory after a full-scale step from the opposite full scale
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../spice/zamtic_channel.sp
 .include stimulus.sp
 .param vdd=1.8 full=0.15

@@ -1,5 +1,4 @@
 Zamtic start-up from a supply ramp and enable, then the clock stopped in the sample phase
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../spice/zamtic_channel.sp
 .include sensor.sp
 .param vdd=1.8 excitation=3.05

@@ -1,5 +1,4 @@
 zamtic_bias block check
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../../spice/zamtic_core.sp
 .include ../../spice/zamtic_bias.sp
 .param vdd=1.8

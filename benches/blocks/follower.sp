@@ -1,5 +1,4 @@
 zamtic_core follower check
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../../spice/zamtic_core.sp
 .param vdd=1.8
 .param vin_cm=0.7
@@ -8,9 +7,9 @@ zamtic_core follower check
 vsupply vdd 0 {vdd}
 vcore vdd core_supply 0
 
-* 1 uA into one finger of the current source sets 2 uA
+* 1 uA into two fingers of the current source, as the replica, sets 2 uA
 ibias vbp 0 1u
-xdiode vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 nf=1 ad=1.45 as=1.45 pd=11.6 ps=11.6
+xdiode vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=2 nf=2 ad=2.9 as=2.9 pd=21.2 ps=21.2
 
 * the p follower is driven at its gate, the n one held; switches open, pump at vss
 vin src 0 dc {vin_cm} ac 1 pwl(0 {vin_cm} 1u {vin_cm} 1.002u {vin_cm+vstep/2} 3u {vin_cm+vstep/2} 3.002u {vin_cm-vstep/2} 5u {vin_cm-vstep/2})

@@ -1,5 +1,4 @@
 Gate capacitance of one finger of the parametric capacitor in both phases
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .param vdd=1.8 pump=0
 
 * one 5 x 4 um finger, drain and source together at the pump level, body at vss

@@ -11,8 +11,11 @@ Universidade Nova de Lisboa, 2010, sections 4.2 to 4.5). A reference-sampled lev
 restores the common mode, PMOS source followers drive 1 pF, a replica bias sets the
 follower current and the pump level, and a 5-bit capacitor DAC trims the offset.
 
-The channel is a first cut at transistor level. Every block is hand-written SPICE on the
-kit's devices; nothing is drawn yet.
+Every block is hand-written SPICE on the kit's devices. The core (the parametric
+capacitors, their switches and pump drivers, and the followers) is drawn in Magic from the
+kit's device generators and simulated from its extracted netlist in every channel bench.
+The real-number model, the control logic with the ready flag, and the datasheet are not
+written yet.
 
 ## Block diagram
 
@@ -85,16 +88,35 @@ The tests of the measurement code:
 
 ## Operation
 
-The sample phase follows clk high. Early in it `rst` clears each input and, through the
-closed input switch, its gate to vss; the sensor excitation then steps up, and each gate
-settles near 0.9 V to a level that follows its sensor capacitance. The sampling instant
-is the fall of `p1`. At the amplify edge the level-shift and trim bottom plates leave vref
-(`pref` falls) and move to vss or vtrim (`p2` rises), and at least 20 ns later the pump
-drivers lift the capacitors' drain and source to vpump (`p2d`). The gate capacitance
-falls, the held difference grows by about 2.06, and the followers drive it out. At the
-end of the amplify phase the pump falls first and the bottom plates return after it, so
-the floating gate stays inside the supply through every edge. The output is read at the
-end of the amplify phase.
+The sample phase follows clk high. After en rises the phase generator waits for the next
+rising edge of clk, so the first phase is a complete sample phase. Early in it `rst`
+clears each input and, through the closed input switch, its gate to vss; the sensor
+excitation then steps up, and each gate settles near 0.9 V to a level that follows its
+sensor capacitance. The sampling instant is the fall of `p1`. At the amplify edge the
+level-shift and trim bottom plates leave vref (`pref` falls) and move to vss or vtrim
+(`p2` rises), and at least 20 ns later the pump drivers lift the capacitors' drain and
+source to vpump (`p2d`). The gate capacitance falls, the held difference grows by about
+two, and the followers drive it out. At the end of the amplify phase the pump falls first
+and the bottom plates return after it, so the floating gate stays inside the supply
+through every edge. The output is read at the end of the amplify phase.
+
+## Sensor excitation
+
+The channel relies on the sensor excitation as part of its interface. The common
+electrode of the two sensor capacitors must be driven as below; every row that names the
+excitation is held at both ends of its tolerance.
+
+| quantity | requirement |
+|---|---|
+| step | 3.05 V from 0 V, plus or minus 5% (2.8975 to 3.2025 V) |
+| source resistance | 10 kOhm in series with each sensor capacitor, edges of 200 ns |
+| rising edge | starts after `rst` releases and ends at least 1.1 us before clk falls (the benches start it 0.6 us after clk rises) |
+| falling edge | within the amplify phase while `rst` holds (the benches start it 0.8 us after clk falls) |
+| while en is low | held low; the inputs float while the channel is disabled |
+
+With the 2 pF sensor, a change of x in each capacitance in opposite sense moves the
+sampled differential input by about 10.5 mV for each percent of x, so the 300 mVppd
+full scale is reached near x = 15%.
 
 ## Ports of zamtic_channel
 
@@ -108,14 +130,16 @@ end of the amplify phase.
 | inp, inn | input | channel inputs, each in series with its sensor capacitor |
 | outp, outn | output | follower outputs, valid from 1 us after the amplify edge to the end of the amplify phase |
 
-The ready flag and the trim register come with the control logic, which is not written yet.
+The ready flag and the trim register come with the control logic, which is not written
+yet. Until then en and the trim pins drive the channel directly.
 
 ## Tools
 
-The project needs ngspice 45, the SKY130 kit under `PDK_ROOT`, GNU make, Python 3 with
-numpy, scipy, pytest and matplotlib, and `signoff`, the sign-off command of this
-workplace. `signoff run` prints its verdict on the last line, and only `SIGNOFF PASS` is
-signed off; while rows stand in `signoff/pending` it ends in `SIGNOFF OPEN`. CI
-(`.ci/run`) installs the Python packages, runs `make test`, runs `signoff run` on every
-configuration in `signoff/`, prints the CPU time of each bench and prints the pending
-list.
+The project needs ngspice 45, the SKY130 kit under `PDK_ROOT`, Magic, Netgen and KLayout
+for the drawn core, GNU make, Python 3 with numpy, scipy, pytest and matplotlib, and
+`signoff`, the sign-off command of this workplace. `signoff run` prints its verdict on the
+last line, and only `SIGNOFF PASS` is signed off; while rows stand in `signoff/pending` it
+ends in `SIGNOFF OPEN`. CI (`.ci/run`) installs the Python packages, runs `make test`,
+draws the core with `make layout`, runs `signoff run` on every configuration in
+`signoff/`, prints the ngspice analysis time of each bench (elapsed time, not CPU time)
+and prints the pending list.
