@@ -9,7 +9,7 @@
 xclock vdd vss clk en p1 p1b p2 pref prefb p2d p2db rst zamtic_clkgen
 xcore vdd vss inp inn gp gn p1 p1b p2db rst vpump vbp outp outn zamtic_core
 xshift vdd vss vref gp gn pref prefb p2 zamtic_shift
-xtrim vdd vss vref gp gn pref prefb p2 trim0 trim1 trim2 trim3 trim4 zamtic_trimdac
+xtrim vdd vss vref gp gn p1b rst pref prefb p2 trim0 trim1 trim2 trim3 trim4 zamtic_trimdac
 xbias vdd vss vref en vbp vpump zamtic_bias
 
 * estimated wire loads

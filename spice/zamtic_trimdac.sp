@@ -1,169 +1,197 @@
-.subckt zamtic_trimdac vdd vss vref gp gn pref prefb p2 t0 t1 t2 t3 t4
+.subckt zamtic_trimdac vdd vss vref gp gn p1b rst pref prefb p2 t0 t1 t2 t3 t4
 
-* vtrim divider
-* eleven equal 50 kOhm units: vtrim = 3/11 vref = 0.245 V sets a 1.6 mV input step with the 6 pF sample-phase gate
-xr1 vref divider1 vss sky130_fd_pr__res_high_po w=0.35 l=49
-xr2 divider1 divider2 vss sky130_fd_pr__res_high_po w=0.35 l=49
-xr3 divider2 divider3 vss sky130_fd_pr__res_high_po w=0.35 l=49
-xr4 divider3 divider4 vss sky130_fd_pr__res_high_po w=0.35 l=49
-xr5 divider4 divider5 vss sky130_fd_pr__res_high_po w=0.35 l=49
-xr6 divider5 divider6 vss sky130_fd_pr__res_high_po w=0.35 l=49
-xr7 divider6 divider7 vss sky130_fd_pr__res_high_po w=0.35 l=49
-xr8 divider7 vtrim vss sky130_fd_pr__res_high_po w=0.35 l=49
-xr9 vtrim divider9 vss sky130_fd_pr__res_high_po w=0.35 l=49
-xr10 divider9 divider10 vss sky130_fd_pr__res_high_po w=0.35 l=49
-xr11 divider10 vss vss sky130_fd_pr__res_high_po w=0.35 l=49
+* code complements, minimum size since the code is static
+xin0 t0b t0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xip0 t0b t0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xin1 t1b t1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xip1 t1b t1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xin2 t2b t2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xip2 t2b t2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xin3 t3b t3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xip3 t3b t3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xin4 t4b t4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xip4 t4b t4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
-* vtrim decoupling, 0.5 pF
-* kept small on purpose: at every p2 edge 32 units dump charge into vtrim, the same total at
-* every code, and the 109 kOhm divider must restore it within 1.5 us; tau is near 0.1 us
-xcd vtrim vss sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
-
-* fixed units: p side to vss, n side to vtrim, so code 16 injects nothing differentially
-* unit capacitors 3 x 3 um, 19.8 fF, one instance each so that every unit draws its own mismatch
-* switches of unit weight, as for bit 0
-xcpf gp bottom_fixed_p sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-xcnf gn bottom_fixed_n sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-xrnpf bottom_fixed_p pref vref vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xrppf bottom_fixed_p prefb vref vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xrnnf bottom_fixed_n pref vref vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xrpnf bottom_fixed_n prefb vref vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xapf bottom_fixed_p p2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xanf bottom_fixed_n p2 vtrim vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* fixed units
+* a unit is a 3.18 um MIM capacitor (22 fF) in series with one 0.465 x 2 um pfet finger, gate
+* on the middle node and well, drain and source on the driven node, which stays in accumulation
+* at 0.5 to 1.2 V (7 fF); the pfet oxide does not move with corner, so 24% of the 5.3 fF unit
+* follows the MIM corner, as in the held gate's sample-phase capacitance, and the step
+* 2 vref Cunit / Ctot1 holds over the corners where plain MIM units moved it by 12%
+* the p side is pulled down and the n side held at vref, so code 16 injects nothing
+xcpf_1 gp middle_pf sky130_fd_pr__cap_mim_m3_1 w=3.18 l=3.18
+xmpf low_p middle_pf low_p low_p sky130_fd_pr__pfet_01v8 w=0.465 l=2 ad=0.135 as=0.135 pd=1.51 ps=1.51
+xkpf middle_pf p1b clear_p vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xcnf_1 gn middle_nf sky130_fd_pr__cap_mim_m3_1 w=3.18 l=3.18
+xmnf vref middle_nf vref vref sky130_fd_pr__pfet_01v8 w=0.465 l=2 ad=0.135 as=0.135 pd=1.51 ps=1.51
+xknf middle_nf p1b clear_n vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * bit 0, 1 unit a side
-* code complement inverters at minimum size since the code is static
-* every switch is 0.42 um per unit of weight, so each unit sees the same resistance
-* select nodes are tied by the static code; the p2 switch is in series with them
-* the vref gate has both devices because 0.9 V sits near both thresholds at 1.62 V
-xin0 t0b t0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xip0 t0b t0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xstp0 select_p0 t0 vtrim vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xssp0 select_p0 t0b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xstn0 select_n0 t0b vtrim vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xssn0 select_n0 t0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xrnp0 bottom_p0 pref vref vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xrpp0 bottom_p0 prefb vref vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xrnn0 bottom_n0 pref vref vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xrpn0 bottom_n0 prefb vref vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xap0 bottom_p0 p2 select_p0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xan0 bottom_n0 p2 select_n0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xcp0_1 gp bottom_p0 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-xcn0_1 gn bottom_n0 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+* a high bit holds the driven node at vref and a low bit ties it to the low node, which
+* falls to vss at p2; complementary codes on the two sides give steps of 2 vref Cunit with
+* no trim level divided from vref
+* every switch is 0.42 um per unit of weight; pfets pass vref, as for the reset
+* one pfet finger per unit; Vth mismatch barely moves an accumulation capacitor, so the
+* fingers of a bit share one device
+xcp0_1 gp middle_p0 sky130_fd_pr__cap_mim_m3_1 w=3.18 l=3.18
+xmp0 drive_p0 middle_p0 drive_p0 drive_p0 sky130_fd_pr__pfet_01v8 w=0.465 l=2 ad=0.135 as=0.135 pd=1.51 ps=1.51
+xkp0 middle_p0 p1b clear_p vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xhp0 drive_p0 t0b vref vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xanp0 drive_p0 t0b low_p vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xapp0 drive_p0 t0 low_p vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xcn0_1 gn middle_n0 sky130_fd_pr__cap_mim_m3_1 w=3.18 l=3.18
+xmn0 drive_n0 middle_n0 drive_n0 drive_n0 sky130_fd_pr__pfet_01v8 w=0.465 l=2 ad=0.135 as=0.135 pd=1.51 ps=1.51
+xkn0 middle_n0 p1b clear_n vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xhn0 drive_n0 t0 vref vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xann0 drive_n0 t0 low_n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xapn0 drive_n0 t0b low_n vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * bit 1, 2 units a side
-xin1 t1b t1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xip1 t1b t1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xstp1 select_p1 t1 vtrim vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xssp1 select_p1 t1b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xstn1 select_n1 t1b vtrim vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xssn1 select_n1 t1 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xrnp1 bottom_p1 pref vref vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xrpp1 bottom_p1 prefb vref vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xrnn1 bottom_n1 pref vref vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xrpn1 bottom_n1 prefb vref vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xap1 bottom_p1 p2 select_p1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xan1 bottom_n1 p2 select_n1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xcp1_1 gp bottom_p1 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-xcp1_2 gp bottom_p1 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-xcn1_1 gn bottom_n1 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-xcn1_2 gn bottom_n1 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xcp1_1 gp middle_p1 sky130_fd_pr__cap_mim_m3_1 w=3.18 l=3.18
+xcp1_2 gp middle_p1 sky130_fd_pr__cap_mim_m3_1 w=3.18 l=3.18
+xmp1 drive_p1 middle_p1 drive_p1 drive_p1 sky130_fd_pr__pfet_01v8 w=0.93 l=2 nf=2 ad=0.27 as=0.27 pd=3.02 ps=3.02
+xkp1 middle_p1 p1b clear_p vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xhp1 drive_p1 t1b vref vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xanp1 drive_p1 t1b low_p vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xapp1 drive_p1 t1 low_p vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xcn1_1 gn middle_n1 sky130_fd_pr__cap_mim_m3_1 w=3.18 l=3.18
+xcn1_2 gn middle_n1 sky130_fd_pr__cap_mim_m3_1 w=3.18 l=3.18
+xmn1 drive_n1 middle_n1 drive_n1 drive_n1 sky130_fd_pr__pfet_01v8 w=0.93 l=2 nf=2 ad=0.27 as=0.27 pd=3.02 ps=3.02
+xkn1 middle_n1 p1b clear_n vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xhn1 drive_n1 t1 vref vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xann1 drive_n1 t1 low_n vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xapn1 drive_n1 t1b low_n vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 
 * bit 2, 4 units a side
-xin2 t2b t2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xip2 t2b t2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xstp2 select_p2 t2 vtrim vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
-xssp2 select_p2 t2b vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
-xstn2 select_n2 t2b vtrim vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
-xssn2 select_n2 t2 vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
-xrnp2 bottom_p2 pref vref vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
-xrpp2 bottom_p2 prefb vref vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
-xrnn2 bottom_n2 pref vref vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
-xrpn2 bottom_n2 prefb vref vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
-xap2 bottom_p2 p2 select_p2 vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
-xan2 bottom_n2 p2 select_n2 vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
-xcp2_1 gp bottom_p2 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-xcp2_2 gp bottom_p2 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-xcp2_3 gp bottom_p2 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-xcp2_4 gp bottom_p2 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-xcn2_1 gn bottom_n2 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-xcn2_2 gn bottom_n2 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-xcn2_3 gn bottom_n2 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-xcn2_4 gn bottom_n2 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xcp2_1 gp middle_p2 sky130_fd_pr__cap_mim_m3_1 w=3.18 l=3.18
+xcp2_2 gp middle_p2 sky130_fd_pr__cap_mim_m3_1 w=3.18 l=3.18
+xcp2_3 gp middle_p2 sky130_fd_pr__cap_mim_m3_1 w=3.18 l=3.18
+xcp2_4 gp middle_p2 sky130_fd_pr__cap_mim_m3_1 w=3.18 l=3.18
+xmp2 drive_p2 middle_p2 drive_p2 drive_p2 sky130_fd_pr__pfet_01v8 w=1.86 l=2 nf=4 ad=0.405 as=0.405 pd=4.53 ps=4.53
+xkp2 middle_p2 p1b clear_p vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+xhp2 drive_p2 t2b vref vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+xanp2 drive_p2 t2b low_p vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+xapp2 drive_p2 t2 low_p vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+xcn2_1 gn middle_n2 sky130_fd_pr__cap_mim_m3_1 w=3.18 l=3.18
+xcn2_2 gn middle_n2 sky130_fd_pr__cap_mim_m3_1 w=3.18 l=3.18
+xcn2_3 gn middle_n2 sky130_fd_pr__cap_mim_m3_1 w=3.18 l=3.18
+xcn2_4 gn middle_n2 sky130_fd_pr__cap_mim_m3_1 w=3.18 l=3.18
+xmn2 drive_n2 middle_n2 drive_n2 drive_n2 sky130_fd_pr__pfet_01v8 w=1.86 l=2 nf=4 ad=0.405 as=0.405 pd=4.53 ps=4.53
+xkn2 middle_n2 p1b clear_n vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+xhn2 drive_n2 t2 vref vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+xann2 drive_n2 t2 low_n vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+xapn2 drive_n2 t2b low_n vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
 
 * bit 3, 8 units a side
-xin3 t3b t3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xip3 t3b t3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xstp3 select_p3 t3 vtrim vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.97 as=0.97 pd=7.3 ps=7.3
-xssp3 select_p3 t3b vss vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.97 as=0.97 pd=7.3 ps=7.3
-xstn3 select_n3 t3b vtrim vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.97 as=0.97 pd=7.3 ps=7.3
-xssn3 select_n3 t3 vss vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.97 as=0.97 pd=7.3 ps=7.3
-xrnp3 bottom_p3 pref vref vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.97 as=0.97 pd=7.3 ps=7.3
-xrpp3 bottom_p3 prefb vref vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.97 as=0.97 pd=7.3 ps=7.3
-xrnn3 bottom_n3 pref vref vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.97 as=0.97 pd=7.3 ps=7.3
-xrpn3 bottom_n3 prefb vref vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.97 as=0.97 pd=7.3 ps=7.3
-xap3 bottom_p3 p2 select_p3 vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.97 as=0.97 pd=7.3 ps=7.3
-xan3 bottom_n3 p2 select_n3 vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.97 as=0.97 pd=7.3 ps=7.3
-xcp3_1 gp bottom_p3 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-xcp3_2 gp bottom_p3 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-xcp3_3 gp bottom_p3 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-xcp3_4 gp bottom_p3 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-xcp3_5 gp bottom_p3 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-xcp3_6 gp bottom_p3 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-xcp3_7 gp bottom_p3 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-xcp3_8 gp bottom_p3 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-xcn3_1 gn bottom_n3 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-xcn3_2 gn bottom_n3 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-xcn3_3 gn bottom_n3 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-xcn3_4 gn bottom_n3 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-xcn3_5 gn bottom_n3 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-xcn3_6 gn bottom_n3 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-xcn3_7 gn bottom_n3 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-xcn3_8 gn bottom_n3 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xcp3_1 gp middle_p3 sky130_fd_pr__cap_mim_m3_1 w=3.18 l=3.18
+xcp3_2 gp middle_p3 sky130_fd_pr__cap_mim_m3_1 w=3.18 l=3.18
+xcp3_3 gp middle_p3 sky130_fd_pr__cap_mim_m3_1 w=3.18 l=3.18
+xcp3_4 gp middle_p3 sky130_fd_pr__cap_mim_m3_1 w=3.18 l=3.18
+xcp3_5 gp middle_p3 sky130_fd_pr__cap_mim_m3_1 w=3.18 l=3.18
+xcp3_6 gp middle_p3 sky130_fd_pr__cap_mim_m3_1 w=3.18 l=3.18
+xcp3_7 gp middle_p3 sky130_fd_pr__cap_mim_m3_1 w=3.18 l=3.18
+xcp3_8 gp middle_p3 sky130_fd_pr__cap_mim_m3_1 w=3.18 l=3.18
+xmp3 drive_p3 middle_p3 drive_p3 drive_p3 sky130_fd_pr__pfet_01v8 w=3.72 l=2 nf=8 ad=0.674 as=0.674 pd=7.55 ps=7.55
+xkp3 middle_p3 p1b clear_p vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.974 as=0.974 pd=7.3 ps=7.3
+xhp3 drive_p3 t3b vref vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.974 as=0.974 pd=7.3 ps=7.3
+xanp3 drive_p3 t3b low_p vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.974 as=0.974 pd=7.3 ps=7.3
+xapp3 drive_p3 t3 low_p vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.974 as=0.974 pd=7.3 ps=7.3
+xcn3_1 gn middle_n3 sky130_fd_pr__cap_mim_m3_1 w=3.18 l=3.18
+xcn3_2 gn middle_n3 sky130_fd_pr__cap_mim_m3_1 w=3.18 l=3.18
+xcn3_3 gn middle_n3 sky130_fd_pr__cap_mim_m3_1 w=3.18 l=3.18
+xcn3_4 gn middle_n3 sky130_fd_pr__cap_mim_m3_1 w=3.18 l=3.18
+xcn3_5 gn middle_n3 sky130_fd_pr__cap_mim_m3_1 w=3.18 l=3.18
+xcn3_6 gn middle_n3 sky130_fd_pr__cap_mim_m3_1 w=3.18 l=3.18
+xcn3_7 gn middle_n3 sky130_fd_pr__cap_mim_m3_1 w=3.18 l=3.18
+xcn3_8 gn middle_n3 sky130_fd_pr__cap_mim_m3_1 w=3.18 l=3.18
+xmn3 drive_n3 middle_n3 drive_n3 drive_n3 sky130_fd_pr__pfet_01v8 w=3.72 l=2 nf=8 ad=0.674 as=0.674 pd=7.55 ps=7.55
+xkn3 middle_n3 p1b clear_n vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.974 as=0.974 pd=7.3 ps=7.3
+xhn3 drive_n3 t3 vref vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.974 as=0.974 pd=7.3 ps=7.3
+xann3 drive_n3 t3 low_n vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.974 as=0.974 pd=7.3 ps=7.3
+xapn3 drive_n3 t3b low_n vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.974 as=0.974 pd=7.3 ps=7.3
 
 * bit 4, 16 units a side
-xin4 t4b t4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xip4 t4b t4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xstp4 select_p4 t4 vtrim vss sky130_fd_pr__nfet_01v8 w=6.72 l=0.15 ad=1.95 as=1.95 pd=14.02 ps=14.02
-xssp4 select_p4 t4b vss vss sky130_fd_pr__nfet_01v8 w=6.72 l=0.15 ad=1.95 as=1.95 pd=14.02 ps=14.02
-xstn4 select_n4 t4b vtrim vss sky130_fd_pr__nfet_01v8 w=6.72 l=0.15 ad=1.95 as=1.95 pd=14.02 ps=14.02
-xssn4 select_n4 t4 vss vss sky130_fd_pr__nfet_01v8 w=6.72 l=0.15 ad=1.95 as=1.95 pd=14.02 ps=14.02
-xrnp4 bottom_p4 pref vref vss sky130_fd_pr__nfet_01v8 w=6.72 l=0.15 ad=1.95 as=1.95 pd=14.02 ps=14.02
-xrpp4 bottom_p4 prefb vref vdd sky130_fd_pr__pfet_01v8 w=6.72 l=0.15 ad=1.95 as=1.95 pd=14.02 ps=14.02
-xrnn4 bottom_n4 pref vref vss sky130_fd_pr__nfet_01v8 w=6.72 l=0.15 ad=1.95 as=1.95 pd=14.02 ps=14.02
-xrpn4 bottom_n4 prefb vref vdd sky130_fd_pr__pfet_01v8 w=6.72 l=0.15 ad=1.95 as=1.95 pd=14.02 ps=14.02
-xap4 bottom_p4 p2 select_p4 vss sky130_fd_pr__nfet_01v8 w=6.72 l=0.15 ad=1.95 as=1.95 pd=14.02 ps=14.02
-xan4 bottom_n4 p2 select_n4 vss sky130_fd_pr__nfet_01v8 w=6.72 l=0.15 ad=1.95 as=1.95 pd=14.02 ps=14.02
-xcp4_1 gp bottom_p4 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-xcp4_2 gp bottom_p4 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-xcp4_3 gp bottom_p4 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-xcp4_4 gp bottom_p4 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-xcp4_5 gp bottom_p4 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-xcp4_6 gp bottom_p4 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-xcp4_7 gp bottom_p4 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-xcp4_8 gp bottom_p4 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-xcp4_9 gp bottom_p4 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-xcp4_10 gp bottom_p4 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-xcp4_11 gp bottom_p4 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-xcp4_12 gp bottom_p4 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-xcp4_13 gp bottom_p4 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-xcp4_14 gp bottom_p4 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-xcp4_15 gp bottom_p4 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-xcp4_16 gp bottom_p4 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-xcn4_1 gn bottom_n4 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-xcn4_2 gn bottom_n4 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-xcn4_3 gn bottom_n4 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-xcn4_4 gn bottom_n4 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-xcn4_5 gn bottom_n4 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-xcn4_6 gn bottom_n4 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-xcn4_7 gn bottom_n4 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-xcn4_8 gn bottom_n4 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-xcn4_9 gn bottom_n4 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-xcn4_10 gn bottom_n4 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-xcn4_11 gn bottom_n4 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-xcn4_12 gn bottom_n4 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-xcn4_13 gn bottom_n4 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-xcn4_14 gn bottom_n4 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-xcn4_15 gn bottom_n4 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-xcn4_16 gn bottom_n4 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xcp4_1 gp middle_p4 sky130_fd_pr__cap_mim_m3_1 w=3.18 l=3.18
+xcp4_2 gp middle_p4 sky130_fd_pr__cap_mim_m3_1 w=3.18 l=3.18
+xcp4_3 gp middle_p4 sky130_fd_pr__cap_mim_m3_1 w=3.18 l=3.18
+xcp4_4 gp middle_p4 sky130_fd_pr__cap_mim_m3_1 w=3.18 l=3.18
+xcp4_5 gp middle_p4 sky130_fd_pr__cap_mim_m3_1 w=3.18 l=3.18
+xcp4_6 gp middle_p4 sky130_fd_pr__cap_mim_m3_1 w=3.18 l=3.18
+xcp4_7 gp middle_p4 sky130_fd_pr__cap_mim_m3_1 w=3.18 l=3.18
+xcp4_8 gp middle_p4 sky130_fd_pr__cap_mim_m3_1 w=3.18 l=3.18
+xcp4_9 gp middle_p4 sky130_fd_pr__cap_mim_m3_1 w=3.18 l=3.18
+xcp4_10 gp middle_p4 sky130_fd_pr__cap_mim_m3_1 w=3.18 l=3.18
+xcp4_11 gp middle_p4 sky130_fd_pr__cap_mim_m3_1 w=3.18 l=3.18
+xcp4_12 gp middle_p4 sky130_fd_pr__cap_mim_m3_1 w=3.18 l=3.18
+xcp4_13 gp middle_p4 sky130_fd_pr__cap_mim_m3_1 w=3.18 l=3.18
+xcp4_14 gp middle_p4 sky130_fd_pr__cap_mim_m3_1 w=3.18 l=3.18
+xcp4_15 gp middle_p4 sky130_fd_pr__cap_mim_m3_1 w=3.18 l=3.18
+xcp4_16 gp middle_p4 sky130_fd_pr__cap_mim_m3_1 w=3.18 l=3.18
+xmp4 drive_p4 middle_p4 drive_p4 drive_p4 sky130_fd_pr__pfet_01v8 w=7.44 l=2 nf=16 ad=1.214 as=1.214 pd=13.59 ps=13.59
+xkp4 middle_p4 p1b clear_p vdd sky130_fd_pr__pfet_01v8 w=6.72 l=0.15 ad=1.949 as=1.949 pd=14.02 ps=14.02
+xhp4 drive_p4 t4b vref vdd sky130_fd_pr__pfet_01v8 w=6.72 l=0.15 ad=1.949 as=1.949 pd=14.02 ps=14.02
+xanp4 drive_p4 t4b low_p vss sky130_fd_pr__nfet_01v8 w=6.72 l=0.15 ad=1.949 as=1.949 pd=14.02 ps=14.02
+xapp4 drive_p4 t4 low_p vdd sky130_fd_pr__pfet_01v8 w=6.72 l=0.15 ad=1.949 as=1.949 pd=14.02 ps=14.02
+xcn4_1 gn middle_n4 sky130_fd_pr__cap_mim_m3_1 w=3.18 l=3.18
+xcn4_2 gn middle_n4 sky130_fd_pr__cap_mim_m3_1 w=3.18 l=3.18
+xcn4_3 gn middle_n4 sky130_fd_pr__cap_mim_m3_1 w=3.18 l=3.18
+xcn4_4 gn middle_n4 sky130_fd_pr__cap_mim_m3_1 w=3.18 l=3.18
+xcn4_5 gn middle_n4 sky130_fd_pr__cap_mim_m3_1 w=3.18 l=3.18
+xcn4_6 gn middle_n4 sky130_fd_pr__cap_mim_m3_1 w=3.18 l=3.18
+xcn4_7 gn middle_n4 sky130_fd_pr__cap_mim_m3_1 w=3.18 l=3.18
+xcn4_8 gn middle_n4 sky130_fd_pr__cap_mim_m3_1 w=3.18 l=3.18
+xcn4_9 gn middle_n4 sky130_fd_pr__cap_mim_m3_1 w=3.18 l=3.18
+xcn4_10 gn middle_n4 sky130_fd_pr__cap_mim_m3_1 w=3.18 l=3.18
+xcn4_11 gn middle_n4 sky130_fd_pr__cap_mim_m3_1 w=3.18 l=3.18
+xcn4_12 gn middle_n4 sky130_fd_pr__cap_mim_m3_1 w=3.18 l=3.18
+xcn4_13 gn middle_n4 sky130_fd_pr__cap_mim_m3_1 w=3.18 l=3.18
+xcn4_14 gn middle_n4 sky130_fd_pr__cap_mim_m3_1 w=3.18 l=3.18
+xcn4_15 gn middle_n4 sky130_fd_pr__cap_mim_m3_1 w=3.18 l=3.18
+xcn4_16 gn middle_n4 sky130_fd_pr__cap_mim_m3_1 w=3.18 l=3.18
+xmn4 drive_n4 middle_n4 drive_n4 drive_n4 sky130_fd_pr__pfet_01v8 w=7.44 l=2 nf=16 ad=1.214 as=1.214 pd=13.59 ps=13.59
+xkn4 middle_n4 p1b clear_n vdd sky130_fd_pr__pfet_01v8 w=6.72 l=0.15 ad=1.949 as=1.949 pd=14.02 ps=14.02
+xhn4 drive_n4 t4 vref vdd sky130_fd_pr__pfet_01v8 w=6.72 l=0.15 ad=1.949 as=1.949 pd=14.02 ps=14.02
+xann4 drive_n4 t4 low_n vss sky130_fd_pr__nfet_01v8 w=6.72 l=0.15 ad=1.949 as=1.949 pd=14.02 ps=14.02
+xapn4 drive_n4 t4b low_n vdd sky130_fd_pr__pfet_01v8 w=6.72 l=0.15 ad=1.949 as=1.949 pd=14.02 ps=14.02
+
+* shared low nodes
+* driven in both phases: vref with pref, vss with p2; a floating node under the code switches
+* was kicked below vss by code edges in the sample phase and leaked from the driven nodes
+xlnp low_p pref vref vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xlpp low_p prefb vref vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xlgp low_p p2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xlnn low_n pref vref vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xlpn low_n prefb vref vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xlgn low_n p2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* middle node reset
+* the middle nodes are cleared to vref while rst and p1 both hold, with the gates at vss, and
+* float from then on, so each unit loads its gate in series in both phases; cleared 0.9 V
+* below the gate, a middle node peaks near 1.6 V at the sampling instant, under the n-well
+xirn reset_bar rst vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xirp reset_bar rst vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* pfets alone, since an nfet passing 0.9 V is off at 1.62 V; 0.42 um for each of the 33
+* units of a side clears the side in about 15 ns at ss, 0 C, inside the 250 ns window
+xqp clear_p reset_bar vref vdd sky130_fd_pr__pfet_01v8 w=13.86 l=0.15 nf=2 ad=4.019 as=4.019 pd=28.88 ps=28.88
+xqn clear_n reset_bar vref vdd sky130_fd_pr__pfet_01v8 w=13.86 l=0.15 nf=2 ad=4.019 as=4.019 pd=28.88 ps=28.88
+
+* shift capacitors
+* 0.465 pF a side from vref to vss, switched as in the level shift, give the shift that the
+* units no longer give, so the array keeps its charge and capacitance on each gate
+xsp gp plain_p sky130_fd_pr__cap_mim_m3_1 w=15.1 l=15.1
+xsnp plain_p pref vref vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xspp plain_p prefb vref vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsgp plain_p p2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsn gn plain_n sky130_fd_pr__cap_mim_m3_1 w=15.1 l=15.1
+xsnn plain_n pref vref vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xspn plain_n prefb vref vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsgn plain_n p2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* row-end dummies, every terminal at a supply
+xdcp1 vss vss sky130_fd_pr__cap_mim_m3_1 w=3.18 l=3.18
+xdcp2 vss vss sky130_fd_pr__cap_mim_m3_1 w=3.18 l=3.18
+xdmp vdd vdd vdd vdd sky130_fd_pr__pfet_01v8 w=0.93 l=2 nf=2 ad=0.27 as=0.27 pd=3.02 ps=3.02
+xdcn1 vss vss sky130_fd_pr__cap_mim_m3_1 w=3.18 l=3.18
+xdcn2 vss vss sky130_fd_pr__cap_mim_m3_1 w=3.18 l=3.18
+xdmn vdd vdd vdd vdd sky130_fd_pr__pfet_01v8 w=0.93 l=2 nf=2 ad=0.27 as=0.27 pd=3.02 ps=3.02
 .ends zamtic_trimdac
