@@ -175,14 +175,56 @@ xirp reset_bar rst vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.1
 xqp clear_p reset_bar vref vdd sky130_fd_pr__pfet_01v8 w=13.86 l=0.15 nf=2 ad=4.019 as=4.019 pd=28.88 ps=28.88
 xqn clear_n reset_bar vref vdd sky130_fd_pr__pfet_01v8 w=13.86 l=0.15 nf=2 ad=4.019 as=4.019 pd=28.88 ps=28.88
 
-* shift capacitors
-* 0.465 pF a side from vref to vss, switched as in the level shift, give the shift that the
-* units no longer give, so the array keeps its charge and capacitance on each gate
-xsp gp plain_p sky130_fd_pr__cap_mim_m3_1 w=15.1 l=15.1
+* shift units
+* 21 plain units a side (0.47 pF), moved from vref to vss and switched as in the level shift,
+* give the shift that the series units no longer give, so the array keeps its charge and
+* capacitance on each gate; small units follow the MIM corner as the old array did, which
+* holds the output common mode at the cap corners
+xsp_1 gp plain_p sky130_fd_pr__cap_mim_m3_1 w=3.18 l=3.18
+xsp_2 gp plain_p sky130_fd_pr__cap_mim_m3_1 w=3.18 l=3.18
+xsp_3 gp plain_p sky130_fd_pr__cap_mim_m3_1 w=3.18 l=3.18
+xsp_4 gp plain_p sky130_fd_pr__cap_mim_m3_1 w=3.18 l=3.18
+xsp_5 gp plain_p sky130_fd_pr__cap_mim_m3_1 w=3.18 l=3.18
+xsp_6 gp plain_p sky130_fd_pr__cap_mim_m3_1 w=3.18 l=3.18
+xsp_7 gp plain_p sky130_fd_pr__cap_mim_m3_1 w=3.18 l=3.18
+xsp_8 gp plain_p sky130_fd_pr__cap_mim_m3_1 w=3.18 l=3.18
+xsp_9 gp plain_p sky130_fd_pr__cap_mim_m3_1 w=3.18 l=3.18
+xsp_10 gp plain_p sky130_fd_pr__cap_mim_m3_1 w=3.18 l=3.18
+xsp_11 gp plain_p sky130_fd_pr__cap_mim_m3_1 w=3.18 l=3.18
+xsp_12 gp plain_p sky130_fd_pr__cap_mim_m3_1 w=3.18 l=3.18
+xsp_13 gp plain_p sky130_fd_pr__cap_mim_m3_1 w=3.18 l=3.18
+xsp_14 gp plain_p sky130_fd_pr__cap_mim_m3_1 w=3.18 l=3.18
+xsp_15 gp plain_p sky130_fd_pr__cap_mim_m3_1 w=3.18 l=3.18
+xsp_16 gp plain_p sky130_fd_pr__cap_mim_m3_1 w=3.18 l=3.18
+xsp_17 gp plain_p sky130_fd_pr__cap_mim_m3_1 w=3.18 l=3.18
+xsp_18 gp plain_p sky130_fd_pr__cap_mim_m3_1 w=3.18 l=3.18
+xsp_19 gp plain_p sky130_fd_pr__cap_mim_m3_1 w=3.18 l=3.18
+xsp_20 gp plain_p sky130_fd_pr__cap_mim_m3_1 w=3.18 l=3.18
+xsp_21 gp plain_p sky130_fd_pr__cap_mim_m3_1 w=3.18 l=3.18
 xsnp plain_p pref vref vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xspp plain_p prefb vref vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xsgp plain_p p2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsn gn plain_n sky130_fd_pr__cap_mim_m3_1 w=15.1 l=15.1
+xsn_1 gn plain_n sky130_fd_pr__cap_mim_m3_1 w=3.18 l=3.18
+xsn_2 gn plain_n sky130_fd_pr__cap_mim_m3_1 w=3.18 l=3.18
+xsn_3 gn plain_n sky130_fd_pr__cap_mim_m3_1 w=3.18 l=3.18
+xsn_4 gn plain_n sky130_fd_pr__cap_mim_m3_1 w=3.18 l=3.18
+xsn_5 gn plain_n sky130_fd_pr__cap_mim_m3_1 w=3.18 l=3.18
+xsn_6 gn plain_n sky130_fd_pr__cap_mim_m3_1 w=3.18 l=3.18
+xsn_7 gn plain_n sky130_fd_pr__cap_mim_m3_1 w=3.18 l=3.18
+xsn_8 gn plain_n sky130_fd_pr__cap_mim_m3_1 w=3.18 l=3.18
+xsn_9 gn plain_n sky130_fd_pr__cap_mim_m3_1 w=3.18 l=3.18
+xsn_10 gn plain_n sky130_fd_pr__cap_mim_m3_1 w=3.18 l=3.18
+xsn_11 gn plain_n sky130_fd_pr__cap_mim_m3_1 w=3.18 l=3.18
+xsn_12 gn plain_n sky130_fd_pr__cap_mim_m3_1 w=3.18 l=3.18
+xsn_13 gn plain_n sky130_fd_pr__cap_mim_m3_1 w=3.18 l=3.18
+xsn_14 gn plain_n sky130_fd_pr__cap_mim_m3_1 w=3.18 l=3.18
+xsn_15 gn plain_n sky130_fd_pr__cap_mim_m3_1 w=3.18 l=3.18
+xsn_16 gn plain_n sky130_fd_pr__cap_mim_m3_1 w=3.18 l=3.18
+xsn_17 gn plain_n sky130_fd_pr__cap_mim_m3_1 w=3.18 l=3.18
+xsn_18 gn plain_n sky130_fd_pr__cap_mim_m3_1 w=3.18 l=3.18
+xsn_19 gn plain_n sky130_fd_pr__cap_mim_m3_1 w=3.18 l=3.18
+xsn_20 gn plain_n sky130_fd_pr__cap_mim_m3_1 w=3.18 l=3.18
+xsn_21 gn plain_n sky130_fd_pr__cap_mim_m3_1 w=3.18 l=3.18
 xsnn plain_n pref vref vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xspn plain_n prefb vref vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xsgn plain_n p2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
