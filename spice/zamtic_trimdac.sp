@@ -13,11 +13,11 @@ xin4 t4b t4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1
 xip4 t4b t4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * fixed units
-* a unit is a 3.18 um MIM capacitor (22 fF) in series with one 0.465 x 2 um pfet finger, gate
-* on the middle node and well, drain and source on the driven node, which stays in accumulation
-* at 0.5 to 1.2 V (7 fF); the pfet oxide does not move with corner, so 24% of the 5.3 fF unit
-* follows the MIM corner, as in the held gate's sample-phase capacitance, and the step
-* 2 vref Cunit / Ctot1 holds over the corners where plain MIM units moved it by 12%
+* A unit is a 3.18 um MIM capacitor (22 fF) in series with one 0.465 x 2 um pfet finger, gate
+* on the middle node and well, drain and source on the driven node, kept in accumulation at
+* 0.5 to 1.2 V (7 fF). The pfet oxide does not move with corner, so the 5.3 fF unit moves by
+* about 4% at the cap corners, as the held gate's sample-phase capacitance does, and the step
+* 2 vref Cunit / Ctot1 holds; plain MIM units moved it by about 12%.
 * the p side is pulled down and the n side held at vref, so code 16 injects nothing
 xcpf_1 gp middle_pf sky130_fd_pr__cap_mim_m3_1 w=3.18 l=3.18
 xmpf low_p middle_pf low_p low_p sky130_fd_pr__pfet_01v8 w=0.465 l=2 ad=0.135 as=0.135 pd=1.51 ps=1.51
@@ -155,8 +155,8 @@ xann4 drive_n4 t4 low_n vss sky130_fd_pr__nfet_01v8 w=6.72 l=0.15 ad=1.949 as=1.
 xapn4 drive_n4 t4b low_n vdd sky130_fd_pr__pfet_01v8 w=6.72 l=0.15 ad=1.949 as=1.949 pd=14.02 ps=14.02
 
 * shared low nodes
-* driven in both phases: vref with pref, vss with p2; a floating node under the code switches
-* was kicked below vss by code edges in the sample phase and leaked from the driven nodes
+* at vref with pref and at vss with p2, so never floating; a floating node under the code
+* switches was kicked below vss by code edges in the sample phase and leaked from the driven nodes
 xlnp low_p pref vref vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xlpp low_p prefb vref vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xlgp low_p p2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -177,9 +177,9 @@ xqn clear_n reset_bar vref vdd sky130_fd_pr__pfet_01v8 w=13.86 l=0.15 nf=2 ad=4.
 
 * shift units
 * 21 plain units a side (0.47 pF), moved from vref to vss and switched as in the level shift,
-* give the shift that the series units no longer give, so the array keeps its charge and
-* capacitance on each gate; small units follow the MIM corner as the old array did, which
-* holds the output common mode at the cap corners
+* make up the shift that the series units do not give, so the array keeps its charge and
+* capacitance on each gate; units rather than one plate, because their edge share moves the
+* shift with the cap corner and holds the output common mode there
 xsp_1 gp plain_p sky130_fd_pr__cap_mim_m3_1 w=3.18 l=3.18
 xsp_2 gp plain_p sky130_fd_pr__cap_mim_m3_1 w=3.18 l=3.18
 xsp_3 gp plain_p sky130_fd_pr__cap_mim_m3_1 w=3.18 l=3.18

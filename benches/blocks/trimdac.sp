@@ -10,7 +10,7 @@ zamtic_trimdac block bench on the core: input-referred offset at every code
 * at the default reltol the readings scatter by about 0.05 mV from code to code
 .option reltol=1e-4
 
-* the channel without its bias block; vbp and vpump at the levels the bias sets at tt
+* the channel without its bias block; vbp and vpump at the levels that the bias sets at 1.8 V
 .subckt zamtic_channel vdd vss clk en trim0 trim1 trim2 trim3 trim4 vref inp inn outp outn
 xclock vdd vss clk en p1 p1b p2 pref prefb p2d p2db rst zamtic_clkgen
 xcore vdd vss inp inn gp gn p1 p1b p2db rst vpump vbp outp outn zamtic_core
@@ -37,6 +37,7 @@ cwrst rst vss 15f
 * pressure: half scale in cycle 3 for the gain
 vpressure pressure 0 pwl(0 0 11.4u 0 11.5u {full/2} 15.4u {full/2} 15.5u 0)
 
+* one code a cycle from cycle 4, set 1 us into its sample phase as the trim search does
 .control
 save v(inp) v(inn) v(outp) v(outn) v(vdd) i(vreference)
 let period = 4u
@@ -49,6 +50,7 @@ while cycle < first + 32
 end
 tran 5n 144u
 
+* mid-scale offset and gain from cycles 2 and 3
 let offsets = vector(32)
 let cycle = 2
 while cycle < 4
@@ -68,6 +70,7 @@ while cycle < 4
 end
 let supply = v(vdd)[length(v(vdd)) - 1]
 
+* input-referred offset at each code
 let code = 0
 while code < 32
   let bit0 = supply*(code - 2*floor(code/2))
@@ -94,6 +97,8 @@ while code < 32
   let code = code + 1
 end
 
+* step over the whole range, DNL, span from mid-scale, and the charge drawn from the vref
+* source per cycle with the level shift included
 let middle = 1000*(vout_mid/gain - vin_mid)
 let step_mv = (offsets[31] - offsets[0])/31
 let dnl = abs((offsets[1,31] - offsets[0,30])/step_mv - 1)
