@@ -1,7 +1,7 @@
 Design notes
 ============
 
-Each entry is a failure met while the first cut was built, with its cause and its fix.
+Each entry is a failure met while the channel was built, with its cause and its fix.
 Figures name the run that showed them. Runs marked as development runs were made on
 copies of the decks outside the repository and are not kept.
 
@@ -94,16 +94,6 @@ simulated at the corner: 0.86 V at tt, 0.77 V at ss_cold and 0.95 V at ff_hot, a
 2.02, 1.96 and 2.16 from the channel bench (``signoff sim`` of the noise bench at each
 corner).
 
-Compression at ss_cold
-----------------------
-
-At ss_cold the channel gain falls from 2.02 at half scale to 1.94 at full scale, a
-4.9 mV deviation from the straight line (``channel.residual_mv``), against 0.19 mV at
-tt (sign-off run). The held gain from the gain bench is 2.07 there and the followers give 0.979, so the
-loss sits at full scale. It does not break a row of the first cut, but it will bear on
-the THD row once the model takes its nonlinearity from block simulations. It is left
-for the corner work.
-
 Offset drift above the stretch target
 -------------------------------------
 
@@ -112,11 +102,122 @@ is 5.50 uV/C against the stretch target of 5 uV/C (two samples outside). Before 
 change it was -3.83 uV/C. The row is a stretch row, printed and not gated, and is listed
 in ``signoff/pending``.
 
-CPU cost of a cycle
--------------------
+Input switches at the slow corner
+---------------------------------
 
-The channel bench simulates 16 cycles of 4 us with every block at transistor level. On
-its own it took 27 s of CPU at tt, or 1.7 s a cycle; inside the whole sign-off run on 8
-cores it took 50 to 53 s, or 3.1 to 3.3 s a cycle. The trim search takes 47 to 63 s a
-sample and the drift bench 37 to 47 s; the spec check took 11 min on 8 cores and 70 CPU
-minutes in all (``python -m zamtic.cpu`` on the run).
+At ss, 1.62 V, 0 C the first cut's input transmission gates (nfet 1 um, pfet 2 um) were
+100 to 140 kOhm between 0.8 and 0.9 V, because the nfet's threshold rises with body effect
+and the pfet's is near 1 V. With about 6 pF on the gate the lower input was still falling
+at the sampling edge, and the channel's transfer bent by 4.9 mV at ss_cold. The switches
+are now a standard nfet of 4 um and a pfet_01v8_lvt of 8 by 0.35 um, at most 3.9 kOhm
+from 0.6 to 1.2 V at any corner and crossing (development deck of the gate alone). An lvt
+nfet would conduct better but leaks 0.36 nA when off at ff, 70 C, which droops the held
+gate. The dummies stay half size. The channel bench now prints the distance of each gate
+from its input just before the sampling edge (``sample_error_uv``, under 1 uV at every
+corner) and the residual over seven levels (``residual_mv``).
+
+Bottom plates still settling when the reset releases
+----------------------------------------------------
+
+The charge on each floating input node is fixed when ``rst`` releases, so every
+capacitor plate that faces it must have settled by then. Pulling the gate to vss at the
+start of the sample phase kicks the level-shift bottom plate by a step that follows the
+previous held voltage, and the first cut's plain transmission gate to vref could not
+restore it in time at ss_cold. The first output after a full-scale step then differed
+from the second by 0.61 mV (settle bench at ss_cold with the excitation 5% high). The
+plates now return through lvt devices (nfet 4 um, pfet 8 by 0.35 um), and the difference
+is 0.002 mV in the same run. The new trim array met the same fault at its middle nodes,
+which minimum plain pfets cleared too slowly (4.07 mV), and lvt pfets mend it.
+
+Follower headroom at the sampling instant
+-----------------------------------------
+
+The sampled gates sit at about 0.3 times the excitation step, so at ss, 1.62 V, 0 C with
+the step 5% high the full-scale gate is near 1.0 V at the sampling instant. With the first
+cut's follower (pfet_01v8_lvt, 84 by 1 um, 6 uA, Vsg 0.57 V) the current source was left
+0.11 V, below its saturation voltage. A follower of 168 by 1 um at 4 uA gave 0.124 V. The
+follower is now 168 by 0.5 um in 24 fingers at 2 uA, where Vsg is 0.38 V, and the headroom
+is 0.25 V in the same case. The shorter fingers lower the follower's gain from 0.98 to
+0.967 and the weaker current lengthens the settling from about 150 ns to 230 to 300 ns,
+well inside the 1 us limit. The current source is four 5 by 2 um fingers a side so that
+the two sides interleave in pairs, and the replica and the bench diodes use the same
+fingers. A 5 by 1 um bench diode against the 2 um sources set 1.38 uA instead of 2 uA.
+
+Replica load and the reference loop
+-----------------------------------
+
+With the follower at half its first current, the replica follower's load was first scaled
+to half of the 1 pF output load. That put a pole at the replica node near the reference
+loop's crossover and the phase margin fell to 52 deg at tt. The load is 0.17 pF, which the
+replica does not need for its operating point, and the margin is 69.5 deg at tt, 67.4 deg
+at ss_cold and 71.4 deg at ff_hot (``signoff sim signoff/zamtic.toml stability``). The
+slip is kept as the planted fault ``replica_load``.
+
+Gain after extraction
+---------------------
+
+Extraction of the drawn core adds about 50 fF of wiring to each held gate and lowers the
+gain by 2.5 to 3.3% (core bench, schematic against extracted). With 26 capacitor fingers
+the channel would have sat near 1.78 at ss_cold with the excitation 5% low, against the
+lower limit of 1.76. The capacitor has 28 fingers a side, and the channel gain with the
+extracted core is 1.863 at ss_cold with the excitation 5% low and 2.111 at ff_hot with it
+5% high (``signoff sim signoff/zamtic.toml channel`` at each corner).
+
+Held common mode at the worst crossing
+--------------------------------------
+
+The held common mode follows the excitation (0.6 V for each volt of step) and the MIM
+corner, so it is highest at ss, 1.62 V, 0 C with the passives low and the excitation 5%
+high. There the output current source is left 0.046 V at full scale and the transfer
+bends. Three attempts were recorded (``signoff sim sweeps/corners.toml settle --corner
+ss_1v62_0c_low --at excitation=3.2025`` and the channel bench at ss_cold and ff_hot).
+
+.. list-table::
+   :header-rows: 1
+
+   * - attempt
+     - headroom at the crossing
+     - what it cost
+   * - follower 168 by 0.5 um at 2 uA (kept)
+     - 0.039 V
+     - nothing; it mends the sampling instant at the locked corners
+   * - level-shift capacitor 29 by 29 um instead of 27 by 27 um
+     - 0.144 V
+     - gain 1.760 at ss_cold with the excitation 5% low, on the limit before extraction
+   * - level-shift plates sampled at vpump (1.2 V) instead of vref
+     - 0.159 V
+     - the regulator's recovery moves the sampled gates by 21 uV and the inputs by
+       30 uV in the last 100 ns at ss_cold, and the residual at ff_hot grows to 0.39 mV
+
+No fixed shift holds both this crossing and the gain at ss_cold with the passives high and
+the excitation low, which differ by 0.43 V in held common mode. The fix is the loop that
+the architecture keeps in reserve: a sampled loop that sets the level-shift plates'
+sample-phase level from the output common mode once a cycle, with the follower current
+fixed. The crossing stays in ``signoff/pending`` as the rows ``headroom_crossing`` and
+``linearity_crossing`` at the project's fourth corner, ss_lowcap.
+
+Sensor model not charge-exact
+-----------------------------
+
+The sensor's moving part was a ``ddt()`` current, whose charge drifts with the tolerance
+settings: 114.55 mV at the default reltol and 130.0 mV at 1e-5 against 114.45 mV from
+charge sharing, in a deck of the sensor alone. Each sensor capacitor is now a charge-form
+capacitor, ``q = 2p (1 + x) v``, which gives 114.447 mV at both tolerances. The deck is
+``tests/cases/sensor_alone.sp`` and ``tests/test_sensor.py`` checks it.
+
+Follower gate bars at L = 0.5 um
+--------------------------------
+
+The layout script ran the followers' metal-1 gate bars a fixed 0.48 um past the last
+gate, half the generator's contact metal at L = 1 um. At 0.5 um the finger pitch is 0.79 um
+and the bar came within 0.08 um of the dummy's gate pad (8 KLayout and 52 Magic spacing
+errors). The bars now end at the outer pad, computed from the generator's own contact
+rule for any length.
+
+Analysis time
+-------------
+
+ngspice's ``rusage time`` reports analysis time, which is elapsed time and runs above the
+CPU time when the machine is loaded (19.3 s against 15.6 s of CPU in one run of the first
+cut). The column that CI prints (``python -m zamtic.runtime``) is therefore called wall
+time.
