@@ -122,18 +122,47 @@ xpo out restored vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 p
 xno out restored vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 .ends zamtic_clkgen_delayn2
 
+* out is the complement of in while on is high, and floats otherwise
+.subckt zamtic_clkgen_clocked in out on on_bar vdd vss
+* minimum size, 2:1 as the gates
+xpi up in vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xpc out on_bar up vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xnc out on down vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xni down in vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+.ends zamtic_clkgen_clocked
+
+* run rises at the first rise of clk after en rises, and falls as soon as en falls
+* both latches are cleared through their nor gates, so each keeper agrees with its input while en is low
+.subckt zamtic_clkgen_enable en en_bar clk_bar run_bar vdd vss
+* local clock, sharper than the pin
+xclock clk_bar clock vdd vss zamtic_clkgen_inv
+
+* master, open while clk is low
+xmasterin en master_bar clk_bar clock vdd vss zamtic_clkgen_clocked
+xmastergate master_bar en_bar master vdd vss zamtic_clkgen_nor2
+xmasterkeep master master_bar clock clk_bar vdd vss zamtic_clkgen_clocked
+
+* slave, open while clk is high
+xslavein master slave_bar clock clk_bar vdd vss zamtic_clkgen_clocked
+xslavegate slave_bar en_bar run vdd vss zamtic_clkgen_nor2
+xslavekeep run slave_bar clk_bar clock vdd vss zamtic_clkgen_clocked
+xrunbar run run_bar vdd vss zamtic_clkgen_inv
+.ends zamtic_clkgen_enable
+
 .subckt zamtic_clkgen vdd vss clk en p1 p1b p2 pref prefb p2d p2db rst
 
 * clock input and enable
 xclkbar clk clk_bar vdd vss zamtic_clkgen_inv
 xenbar en en_bar vdd vss zamtic_clkgen_inv
+* the phases start from run, so the first phase after en rises is a whole sample phase
+xenable en en_bar clk_bar run_bar vdd vss zamtic_clkgen_enable
 * clk straight in, so request falls before clk_bar can let p1 rise
-xrequest clk en_bar request vdd vss zamtic_clkgen_nor2
+xrequest clk run_bar request vdd vss zamtic_clkgen_nor2
 xrequestbar request request_bar vdd vss zamtic_clkgen_inv
 
 * each phase leaves after the one outside it and returns after the one inside it
 * p1 and pref also block each other at their early nodes, so en rising with clk picks one
-xp1 clk_bar en_bar prefb_delayed prefb_early p1_early vdd vss zamtic_clkgen_nor4
+xp1 clk_bar run_bar prefb_delayed prefb_early p1_early vdd vss zamtic_clkgen_nor4
 xprefhold p2_delayed pref_hold_bar vdd vss zamtic_clkgen_inv
 xpref pref_hold_bar p1_delayed p1_early prefb_early vdd vss zamtic_clkgen_nor3
 xp2hold p2d_delayed p2_hold_bar vdd vss zamtic_clkgen_inv
@@ -153,9 +182,9 @@ xcap1 vss ramp1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1
 * the second also waits for the p2 hold, which covers a p2 runt when en falls as p2 rises
 xdelay2 pref pref_delayed ramp2 vdd vss zamtic_clkgen_delay
 xdelay3 p2 p2d_delayed p2_delayed ramp3 vdd vss zamtic_clkgen_delay2
-* p2 rising to p2d rising, about 24 ns at ff, 1.98 V, 70 C
+* p2 rising to p2d rising, about 22 ns at ff, 1.98 V, 0 C, the fastest corner, and 49 ns at ss, 1.62 V, 70 C
 xdelay4 p2 p2_delayed_bar ramp4 vdd vss zamtic_clkgen_delayn
-xcap4 vss ramp4 vss vss sky130_fd_pr__nfet_01v8 w=3.2 l=2 ad=0.93 as=0.93 pd=6.98 ps=6.98
+xcap4 vss ramp4 vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * p2d falling to p2 falling, as above; request also holds it, so p2 waits even if en falls as p2d rises
 xdelay5 p2db request_bar p2d_delayed ramp5 vdd vss zamtic_clkgen_delayn2
 xcap5 vss ramp5 vss vss sky130_fd_pr__nfet_01v8 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
@@ -179,5 +208,6 @@ xresetcap vss reset_ramp vss vss sky130_fd_pr__nfet_01v8 w=2.9 l=4 ad=0.84 as=0.
 * l=1 limits crowbar current on the 250 ns ramp
 xresetrp reset_ramp_bar reset_ramp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xresetrn reset_ramp_bar reset_ramp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* en, not run, gates rst, so the inputs are held at vss while the first sample phase is awaited
 xreset reset_ramp_bar en_bar rst vdd vss zamtic_clkgen_nor2
 .ends zamtic_clkgen
