@@ -1,5 +1,4 @@
 clock phase generator bench
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../../spice/zamtic_clkgen.sp
 .param vdd=1.8
 

@@ -1,5 +1,4 @@
 zamtic_trimdac block bench on the core: input-referred offset at every code
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../../spice/zamtic_clkgen.sp
 .include ../../spice/zamtic_core.sp
 .include ../../spice/zamtic_shift.sp
