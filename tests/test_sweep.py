@@ -5,25 +5,14 @@ from zamtic import measure, sweep
 from test_measure import cases
 
 
-def test_figures_by_place_and_bench():
-    values = sweep.read_figures(cases / "sweep_run.log")
-    assert values["ss_1v62_0c_high excitation=2.8975"]["channel.gain"] == pytest.approx(1.91)
-    assert values["ff_1v98_70c_low excitation=3.2025"]["settle.headroom_v"] == pytest.approx(0.41)
-    assert "channel.vinp" not in values["ss_1v62_0c_high excitation=2.8975"]
-
-
 def test_crossing_table_marks_what_is_missing():
-    lines = sweep.crossing_table(sweep.read_figures(cases / "sweep_run.log"), ["channel.gain", "settle.headroom_v"])
-    first = lines.index("   * - ff_1v98_70c_low excitation=3.2025")
-    second = lines.index("   * - ss_1v62_0c_high excitation=2.8975")
+    values = {"ff_1v98_70c_low_excitation_3.2025": {"channel.gain": 2.15, "settle.headroom_v": 0.41},
+              "ss_1v62_0c_high_excitation_2.8975": {"channel.gain": 1.91}}
+    lines = sweep.crossing_table(values, ["channel.gain", "settle.headroom_v"])
+    first = lines.index("   * - ff_1v98_70c_low_excitation_3.2025")
+    second = lines.index("   * - ss_1v62_0c_high_excitation_2.8975")
     assert lines[first + 1:first + 3] == ["     - 2.15", "     - 0.41"]
     assert lines[second + 1:second + 3] == ["     - 1.91", "     - none"]
-
-
-@pytest.mark.parametrize("name", ["absent.log", "levels_good.txt"])
-def test_log_without_figures_fails(name):
-    with pytest.raises(measure.MeasureError):
-        sweep.read_figures(cases / name)
 
 
 def test_spread_of_samples_by_corner():
@@ -53,3 +42,13 @@ def test_garbled_or_missing_samples_fail():
         sweep.read_samples(cases / "samples", "drift")
     with pytest.raises(measure.MeasureError):
         sweep.spread([1.6])
+
+
+def test_figures_from_the_run_folders():
+    values = sweep.read_runs(cases / "runs")
+    figures = values["tt_excitation_3.2025"]
+    assert figures["settle.t_settle_ns"] == pytest.approx(250)
+    assert figures["settle.memory_mv"] == pytest.approx(0.002)
+    assert figures["settle.headroom_v"] == pytest.approx(0.32)
+    with pytest.raises(measure.MeasureError):
+        sweep.read_runs(cases / "samples_garbled")

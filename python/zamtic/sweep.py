@@ -9,25 +9,24 @@ import numpy as np
 from zamtic import measure
 
 
-def read_figures(log):
-    """Figures that signoff sim printed as 'BENCH WHERE: name=value, ...', keyed BENCH.name at each place."""
-    path = Path(log)
-    if not path.is_file():
-        raise measure.MeasureError(f"{path} is missing")
+def read_runs(folder):
+    """Figures of every finished run under a signoff out folder, from each run's logs, keyed BENCH.name."""
+    runs = sorted(Path(folder).glob("spec/*/*/post.log"))
+    if not runs:
+        raise measure.MeasureError(f"no finished runs under {folder}")
     values = defaultdict(dict)
-    for line in path.read_text().splitlines():
-        found = re.match(r"^(\w+) (\w+(?: \w+=\S+)*): (\w+=.*)$", line)
-        if not found:
-            continue
-        bench, where, pairs = found.groups()
-        for pair in pairs.split(", "):
-            name, _, text = pair.partition("=")
-            try:
-                values[where][f"{bench}.{name}"] = float(text)
-            except ValueError:
-                continue
-    if not values:
-        raise measure.MeasureError(f"{path} holds no bench figures")
+    for post in runs:
+        bench, where = post.parent.parent.name, post.parent.name
+        for log in (post.parent / "run.log", post):
+            if not log.is_file():
+                raise measure.MeasureError(f"{log} is missing")
+            for line in log.read_text(errors="replace").splitlines():
+                found = re.match(r"^(\w+) += +(\S+)$", line)
+                if found:
+                    try:
+                        values[where][f"{bench}.{found[1]}"] = float(found[2])
+                    except ValueError:
+                        continue
     return values
 
 
@@ -84,8 +83,8 @@ def spread_table(values, figures):
 
 
 def main(kind, source, target, *rows):
-    if kind == "crossings":
-        lines = crossing_table(read_figures(source), rows)
+    if kind == "runs":
+        lines = crossing_table(read_runs(source), rows)
     elif kind == "spread":
         bench, *figures = rows
         lines = spread_table(read_samples(source, bench), figures)
