@@ -1,10 +1,11 @@
 Design review
 =============
 
-The plan was reviewed before design work, and a second review of the plan followed.
-Each finding is kept here with its failing case, its severity, the fix and the run that
-covers it. Figures in the state column come from ``signoff run signoff/zamtic.toml`` on
-the schematic unless a row says otherwise.
+The plan was reviewed before design work, and again after the first cut had been run at
+cases that its own benches did not cover. Each finding is kept here with its failing case,
+its severity, the fix and the row or run that covers it. Figures in the state column come
+from ``signoff run signoff/zamtic.toml`` with the drawn core extracted and every other
+block from its schematic, unless a row names another run.
 
 .. list-table::
    :header-rows: 1

@@ -21,10 +21,10 @@ xip4 t4b t4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1
 * the p side is pulled down and the n side held at vref, so code 16 injects nothing
 xcpf_1 gp middle_pf sky130_fd_pr__cap_mim_m3_1 w=3.18 l=3.18
 xmpf low_p middle_pf low_p low_p sky130_fd_pr__pfet_01v8 w=0.465 l=2 ad=0.135 as=0.135 pd=1.51 ps=1.51
-xkpf middle_pf p1b clear_p vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xkpf middle_pf p1b clear_p vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xcnf_1 gn middle_nf sky130_fd_pr__cap_mim_m3_1 w=3.18 l=3.18
 xmnf vref middle_nf vref vref sky130_fd_pr__pfet_01v8 w=0.465 l=2 ad=0.135 as=0.135 pd=1.51 ps=1.51
-xknf middle_nf p1b clear_n vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xknf middle_nf p1b clear_n vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * bit 0, 1 unit a side
 * a high bit holds the driven node at vref and a low bit ties it to the low node, which
@@ -35,13 +35,13 @@ xknf middle_nf p1b clear_n vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12
 * fingers of a bit share one device
 xcp0_1 gp middle_p0 sky130_fd_pr__cap_mim_m3_1 w=3.18 l=3.18
 xmp0 drive_p0 middle_p0 drive_p0 drive_p0 sky130_fd_pr__pfet_01v8 w=0.465 l=2 ad=0.135 as=0.135 pd=1.51 ps=1.51
-xkp0 middle_p0 p1b clear_p vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xkp0 middle_p0 p1b clear_p vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xhp0 drive_p0 t0b vref vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xanp0 drive_p0 t0b low_p vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xapp0 drive_p0 t0 low_p vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xcn0_1 gn middle_n0 sky130_fd_pr__cap_mim_m3_1 w=3.18 l=3.18
 xmn0 drive_n0 middle_n0 drive_n0 drive_n0 sky130_fd_pr__pfet_01v8 w=0.465 l=2 ad=0.135 as=0.135 pd=1.51 ps=1.51
-xkn0 middle_n0 p1b clear_n vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xkn0 middle_n0 p1b clear_n vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xhn0 drive_n0 t0 vref vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xann0 drive_n0 t0 low_n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xapn0 drive_n0 t0b low_n vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -50,14 +50,14 @@ xapn0 drive_n0 t0b low_n vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0
 xcp1_1 gp middle_p1 sky130_fd_pr__cap_mim_m3_1 w=3.18 l=3.18
 xcp1_2 gp middle_p1 sky130_fd_pr__cap_mim_m3_1 w=3.18 l=3.18
 xmp1 drive_p1 middle_p1 drive_p1 drive_p1 sky130_fd_pr__pfet_01v8 w=0.93 l=2 nf=2 ad=0.27 as=0.27 pd=3.02 ps=3.02
-xkp1 middle_p1 p1b clear_p vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xkp1 middle_p1 p1b clear_p vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xhp1 drive_p1 t1b vref vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xanp1 drive_p1 t1b low_p vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xapp1 drive_p1 t1 low_p vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xcn1_1 gn middle_n1 sky130_fd_pr__cap_mim_m3_1 w=3.18 l=3.18
 xcn1_2 gn middle_n1 sky130_fd_pr__cap_mim_m3_1 w=3.18 l=3.18
 xmn1 drive_n1 middle_n1 drive_n1 drive_n1 sky130_fd_pr__pfet_01v8 w=0.93 l=2 nf=2 ad=0.27 as=0.27 pd=3.02 ps=3.02
-xkn1 middle_n1 p1b clear_n vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xkn1 middle_n1 p1b clear_n vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xhn1 drive_n1 t1 vref vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xann1 drive_n1 t1 low_n vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xapn1 drive_n1 t1b low_n vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
@@ -68,7 +68,7 @@ xcp2_2 gp middle_p2 sky130_fd_pr__cap_mim_m3_1 w=3.18 l=3.18
 xcp2_3 gp middle_p2 sky130_fd_pr__cap_mim_m3_1 w=3.18 l=3.18
 xcp2_4 gp middle_p2 sky130_fd_pr__cap_mim_m3_1 w=3.18 l=3.18
 xmp2 drive_p2 middle_p2 drive_p2 drive_p2 sky130_fd_pr__pfet_01v8 w=1.86 l=2 nf=4 ad=0.405 as=0.405 pd=4.53 ps=4.53
-xkp2 middle_p2 p1b clear_p vdd sky130_fd_pr__pfet_01v8_lvt w=1.68 l=0.35 ad=0.487 as=0.487 pd=3.94 ps=3.94
+xkp2 middle_p2 p1b clear_p vdd sky130_fd_pr__pfet_01v8_lvt w=1.68 l=1 ad=0.487 as=0.487 pd=3.94 ps=3.94
 xhp2 drive_p2 t2b vref vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
 xanp2 drive_p2 t2b low_p vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
 xapp2 drive_p2 t2 low_p vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
@@ -77,7 +77,7 @@ xcn2_2 gn middle_n2 sky130_fd_pr__cap_mim_m3_1 w=3.18 l=3.18
 xcn2_3 gn middle_n2 sky130_fd_pr__cap_mim_m3_1 w=3.18 l=3.18
 xcn2_4 gn middle_n2 sky130_fd_pr__cap_mim_m3_1 w=3.18 l=3.18
 xmn2 drive_n2 middle_n2 drive_n2 drive_n2 sky130_fd_pr__pfet_01v8 w=1.86 l=2 nf=4 ad=0.405 as=0.405 pd=4.53 ps=4.53
-xkn2 middle_n2 p1b clear_n vdd sky130_fd_pr__pfet_01v8_lvt w=1.68 l=0.35 ad=0.487 as=0.487 pd=3.94 ps=3.94
+xkn2 middle_n2 p1b clear_n vdd sky130_fd_pr__pfet_01v8_lvt w=1.68 l=1 ad=0.487 as=0.487 pd=3.94 ps=3.94
 xhn2 drive_n2 t2 vref vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
 xann2 drive_n2 t2 low_n vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
 xapn2 drive_n2 t2b low_n vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
@@ -92,7 +92,7 @@ xcp3_6 gp middle_p3 sky130_fd_pr__cap_mim_m3_1 w=3.18 l=3.18
 xcp3_7 gp middle_p3 sky130_fd_pr__cap_mim_m3_1 w=3.18 l=3.18
 xcp3_8 gp middle_p3 sky130_fd_pr__cap_mim_m3_1 w=3.18 l=3.18
 xmp3 drive_p3 middle_p3 drive_p3 drive_p3 sky130_fd_pr__pfet_01v8 w=3.72 l=2 nf=8 ad=0.674 as=0.674 pd=7.55 ps=7.55
-xkp3 middle_p3 p1b clear_p vdd sky130_fd_pr__pfet_01v8_lvt w=3.36 l=0.35 ad=0.974 as=0.974 pd=7.3 ps=7.3
+xkp3 middle_p3 p1b clear_p vdd sky130_fd_pr__pfet_01v8_lvt w=3.36 l=1 ad=0.974 as=0.974 pd=7.3 ps=7.3
 xhp3 drive_p3 t3b vref vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.974 as=0.974 pd=7.3 ps=7.3
 xanp3 drive_p3 t3b low_p vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.974 as=0.974 pd=7.3 ps=7.3
 xapp3 drive_p3 t3 low_p vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.974 as=0.974 pd=7.3 ps=7.3
@@ -105,7 +105,7 @@ xcn3_6 gn middle_n3 sky130_fd_pr__cap_mim_m3_1 w=3.18 l=3.18
 xcn3_7 gn middle_n3 sky130_fd_pr__cap_mim_m3_1 w=3.18 l=3.18
 xcn3_8 gn middle_n3 sky130_fd_pr__cap_mim_m3_1 w=3.18 l=3.18
 xmn3 drive_n3 middle_n3 drive_n3 drive_n3 sky130_fd_pr__pfet_01v8 w=3.72 l=2 nf=8 ad=0.674 as=0.674 pd=7.55 ps=7.55
-xkn3 middle_n3 p1b clear_n vdd sky130_fd_pr__pfet_01v8_lvt w=3.36 l=0.35 ad=0.974 as=0.974 pd=7.3 ps=7.3
+xkn3 middle_n3 p1b clear_n vdd sky130_fd_pr__pfet_01v8_lvt w=3.36 l=1 ad=0.974 as=0.974 pd=7.3 ps=7.3
 xhn3 drive_n3 t3 vref vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.974 as=0.974 pd=7.3 ps=7.3
 xann3 drive_n3 t3 low_n vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.974 as=0.974 pd=7.3 ps=7.3
 xapn3 drive_n3 t3b low_n vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.974 as=0.974 pd=7.3 ps=7.3
@@ -128,7 +128,7 @@ xcp4_14 gp middle_p4 sky130_fd_pr__cap_mim_m3_1 w=3.18 l=3.18
 xcp4_15 gp middle_p4 sky130_fd_pr__cap_mim_m3_1 w=3.18 l=3.18
 xcp4_16 gp middle_p4 sky130_fd_pr__cap_mim_m3_1 w=3.18 l=3.18
 xmp4 drive_p4 middle_p4 drive_p4 drive_p4 sky130_fd_pr__pfet_01v8 w=7.44 l=2 nf=16 ad=1.214 as=1.214 pd=13.59 ps=13.59
-xkp4 middle_p4 p1b clear_p vdd sky130_fd_pr__pfet_01v8_lvt w=6.72 l=0.35 ad=1.949 as=1.949 pd=14.02 ps=14.02
+xkp4 middle_p4 p1b clear_p vdd sky130_fd_pr__pfet_01v8_lvt w=6.72 l=1 ad=1.949 as=1.949 pd=14.02 ps=14.02
 xhp4 drive_p4 t4b vref vdd sky130_fd_pr__pfet_01v8 w=6.72 l=0.15 ad=1.949 as=1.949 pd=14.02 ps=14.02
 xanp4 drive_p4 t4b low_p vss sky130_fd_pr__nfet_01v8 w=6.72 l=0.15 ad=1.949 as=1.949 pd=14.02 ps=14.02
 xapp4 drive_p4 t4 low_p vdd sky130_fd_pr__pfet_01v8 w=6.72 l=0.15 ad=1.949 as=1.949 pd=14.02 ps=14.02
@@ -149,7 +149,7 @@ xcn4_14 gn middle_n4 sky130_fd_pr__cap_mim_m3_1 w=3.18 l=3.18
 xcn4_15 gn middle_n4 sky130_fd_pr__cap_mim_m3_1 w=3.18 l=3.18
 xcn4_16 gn middle_n4 sky130_fd_pr__cap_mim_m3_1 w=3.18 l=3.18
 xmn4 drive_n4 middle_n4 drive_n4 drive_n4 sky130_fd_pr__pfet_01v8 w=7.44 l=2 nf=16 ad=1.214 as=1.214 pd=13.59 ps=13.59
-xkn4 middle_n4 p1b clear_n vdd sky130_fd_pr__pfet_01v8_lvt w=6.72 l=0.35 ad=1.949 as=1.949 pd=14.02 ps=14.02
+xkn4 middle_n4 p1b clear_n vdd sky130_fd_pr__pfet_01v8_lvt w=6.72 l=1 ad=1.949 as=1.949 pd=14.02 ps=14.02
 xhn4 drive_n4 t4 vref vdd sky130_fd_pr__pfet_01v8 w=6.72 l=0.15 ad=1.949 as=1.949 pd=14.02 ps=14.02
 xann4 drive_n4 t4 low_n vss sky130_fd_pr__nfet_01v8 w=6.72 l=0.15 ad=1.949 as=1.949 pd=14.02 ps=14.02
 xapn4 drive_n4 t4b low_n vdd sky130_fd_pr__pfet_01v8 w=6.72 l=0.15 ad=1.949 as=1.949 pd=14.02 ps=14.02
@@ -171,9 +171,8 @@ xirn reset_bar rst vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.1
 xirp reset_bar rst vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 * lvt pfets, because a standard pfet passing 0.9 V is near threshold at ss, 0 C and cleared the
 * middle nodes only in part, which left a memory of the last held level, and an nfet is off there
-* 0.42 um for each of the 33 units of a side clears a side in a few ns; off, they leak under
-* 1 fC a cycle at ff, 70 C, since their gates stay above the middle nodes except from the
-* sampling edge to p2, when the nodes rise up to 0.1 V over vdd at ss, 0 C
+* the switches beside the units are 1 um long: at 0.35 um their leakage in the amplify phase
+* followed the held level and bent the transfer by 1.1 mV at ff_hot, against 0.33 mV at 1 um
 xqp clear_p reset_bar vref vdd sky130_fd_pr__pfet_01v8_lvt w=13.86 l=0.35 nf=2 ad=4.019 as=4.019 pd=28.88 ps=28.88
 xqn clear_n reset_bar vref vdd sky130_fd_pr__pfet_01v8_lvt w=13.86 l=0.35 nf=2 ad=4.019 as=4.019 pd=28.88 ps=28.88
 
