@@ -59,16 +59,32 @@ half scale (0.096 V against 0.080 V), although the gain from the sampled input s
 near 2.02. A 5 ns ceiling agrees with a 2 ns one within 0.1%, at 1.7 s of CPU for each
 4 us cycle of the whole channel against 2.9 s at 2 ns (development runs at tt).
 
-Trim step below the specification
----------------------------------
+Trim step over the corners
+--------------------------
 
-With vtrim at 2/9 of vref the input-referred step was 1.31 mV and the span -21 to
-+19.6 mV (development run of the trim bench at tt, without mismatch), because the sample-phase gate capacitance grew to about
-6 pF with the larger MOS capacitor. vtrim is now 3/11 of vref (0.245 V). In the
-sign-off run the step of the 20 samples is 1.56 to 1.67 mV at tt, with a span of
--25.9 to +24.2 mV. The step grows to 1.84 mV at ss and the worst trimmed offset there is
--0.888 mV, so the margin to 1 mV is small; it shrinks to 1.37 mV at ff, where the span is
--22.3 to +20.9 mV against an untrimmed offset within 1.8 mV.
+The first cut's trim units were plain 3 by 3 um MIM capacitors switched between vref,
+vtrim and vss. The input-referred step is 2 vtrim Cu / Ctot1, and the MIM moves by about
+11.5% with its corner while Ctot1, two thirds of it the MOS capacitor's oxide, moves by
+about 4%. The step of 20 samples therefore ran from 1.37 mV at ff to 1.84 mV at ss, and
+the worst trimmed offset at ss was -0.888 mV. Each unit is now a 3.28 um MIM capacitor in
+series with a 0.495 by 2 um pfet held in accumulation, whose oxide does not move with
+corner, so the unit moves about as Ctot1 does. The drive node of a unit is held at vref or
+falls to vss at the amplify edge, so no vtrim divider is needed, and 21 plain units a side
+keep the array's share of the level shift. The middle nodes are cleared to vref while rst
+and p1 both hold. The units were scaled up by 6.6% when the capacitor grew to 28 fingers.
+The average step over the whole code range is then 1.611 mV at tt, 1.601 mV at ss_cold and
+1.615 mV at ff_hot, with a span of -25.6 to +24.0 mV or more (``signoff sim
+signoff/zamtic.toml trim --corner tt,ss_cold,ff_hot --samples 0``). The ``trim_step`` row
+holds every sample between 1.5 and 1.75 mV.
+
+Two faults of the new array were met on the way. The middle nodes were first cleared by
+minimum plain pfets, which pass 0.9 V poorly at ss, 0 C, and the first output after a
+full-scale step differed from the second by 4.07 mV. lvt pfets clear them, but their
+leakage in the amplify phase, from the middle nodes to the clear node held at vref, followed
+the held level and bent the transfer by 1.14 mV at ff_hot. The clear node is now driven only
+while rst and p1 both hold and floats behind two off switches in the amplify phase. The
+residual at ff_hot is then 0.40 mV, and the memory at ss_cold with the excitation 5% high is
+0.136 mV, close to its 0.15 mV limit (``signoff sim`` of the channel and settle benches).
 
 Races of the enable in the phase generator
 ------------------------------------------
@@ -81,6 +97,20 @@ in 1 ns steps up to 100 ns after each clock edge, and in 0.25 ns steps around it
 no overlap above 0.12 mV at tt, ss_cold and ff_hot (development runs of
 ``benches/blocks/clkgen.sp``). The l = 20 um limiters are 0.5 um wide, because
 ``nfet_01v8`` at 0.42 by 20 um does not converge at ss.
+
+The first sample phase after enable still sampled nothing: p1 started as soon as en rose,
+rst cleared the inputs while the excitation was already high, and the first amplify edge
+drove both floating gates to -0.50 V at every corner. The gate range of the channel bench
+began at 24 us and missed it. The phase generator now starts from a master-slave flip-flop
+that takes en at the next rise of clk and clears at once when en falls, so the first phase
+is a whole sample phase, while rst follows en and holds the inputs at vss until then. The
+block bench raises en at eleven places in the clock period and drops it at ten. It counts
+no early amplify edge and no short sample phase at tt and the 17 crossings, where the old
+netlist gave 26 and 5 at tt (``benches/blocks/clkgen.sp``, plain ngspice runs with the kit
+includes that signoff writes). The channel bench now measures the gate range from time
+zero through an en toggle. The p2 to p2d delay was 19.3 ns at ff, 1.98 V, 0 C, the fastest
+crossing and not the corner it had been sized at, and is now 22.3 ns or more everywhere.
+After each enable rst releases 192 to 412 ns after p1 rises, latest at ss, 1.62 V, 70 C.
 
 Noise bench held at the wrong level
 -----------------------------------

@@ -10,7 +10,7 @@ from zamtic import measure
 
 
 def channel(folder, target):
-    rows = measure.read_records(Path(folder) / "levels.txt", "level", 5)
+    rows = measure.read_records(Path(folder) / "levels.txt", "level", 7)
     fraction, vin, vout = rows[:, 1], rows[:, 2], rows[:, 3]
     gain, intercept, _ = measure.gain_fit(vin, vout)
     order = vin.argsort()

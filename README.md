@@ -36,42 +36,34 @@ written yet.
 
 ## Results
 
-Figures are from `signoff run signoff/zamtic.toml` on the schematic (no layout is
-extracted yet), with 20 fixed-seed mismatch samples for the offset rows. The corners are
-tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, resistors and capacitors high) and ff_hot (ff,
-1.98 V, 70 C, resistors and capacitors low); the offset rows run at 1.8 V and 27 C at each
-process corner, and noise at 70 C. The untrimmed offset is the mean plus or minus three
-sigma of the 20 samples; every other offset figure is the worst sample.
+The table below is written by `make results` from a whole sign-off run (`make signoff`, the
+drawn core extracted and every other block from its schematic) and a run of every block
+from its schematic (`make schematic`), side by side. The corners are tt (1.8 V, 27 C),
+ss_cold (ss, 1.62 V, 0 C, resistors and capacitors high), ff_hot (ff, 1.98 V, 70 C,
+resistors and capacitors low) and the project's ss_lowcap (ss, 1.62 V, 0 C, resistors and
+capacitors low); the offset rows run at 1.8 V and 27 C at each process corner, and noise at
+70 C. Each cell is the value nearest the row's limit over the samples and excitations that
+the row names.
 
-<!-- results: written by python/zamtic/results.py from the last signoff run -->
-| row | limit | tt | ss_cold | ff_hot | source |
-|---|---|---|---|---|---|
-| function_tt | 1.76 to 2.24 | 2.021 |  |  | schematic |
-| function | 1.76 to 2.24 | 2.021 | 1.959 | 2.161 | schematic |
-| gain | 1.76 to 2.24 | 2.023 | 2.026 | 2.164 | schematic |
-| offset_trimmed | -1.0 to 1.0 mV | -0.7617 | -0.8883 | 0.637 | schematic |
-| offset_untrimmed | -24.0 to 24.0 mV | 3.075 | 3.278 | 2.892 | schematic |
-| noise | at most 150 uV rms | 109.9 | 119.4 | 102.2 | schematic |
-| settling | at most 1000 ns | 109.7 | 99.43 | 133.2 | schematic |
-| supply_current | at most 40 uA | 17.52 |  |  | schematic |
-| offset_drift | -5.0 to 5.0 uV/C (stretch) | 5.504 |  |  | schematic |
-| stability | at least 60 deg | 70.25 | 68.39 | 73.11 | schematic |
-| startup | at most 100 us | 9.96 | 10.76 | 9.95 | schematic |
-| sensor_response | at least 5 mV/% | 10.67 | 10.09 | 10.95 | schematic |
-| headroom | at least 0.15 V | 0.3798 | 0.1971 | 0.5283 | schematic |
-| gate_range | at least 0 V | 0.1997 | 0.2004 | 0.1987 | schematic |
+<!-- results: written by python/zamtic/results.py from the last signoff runs -->
+The table of this revision has not been written yet: no whole sign-off run of it has
+finished here. The figures of single benches at the corners, each with the command that
+made it, are in `doc/design_notes.rst`.
 <!-- end of results -->
 
-The offset drift, a stretch row, is 5.50 uV/C at its worst sample against 5 uV/C; it is
-printed and gates nothing. The transfer of the channel at tt, from `make channel` on the
-schematic:
+The transfer of the channel at tt, from `make channel`:
 
 ![channel transfer at tt](doc/channel.png)
 
+The drawn core (`make layout-png`):
+
+![zamtic_core layout](doc/zamtic_core.png)
+
 Not yet built, and listed in `signoff/pending`: the real-number model (THD and model
-gain rows), the control logic and its flow rows, the drawn and extracted core, and the
-planted faults. The gain and settling rows are held on the schematic until the core is
-drawn.
+gain rows), the control logic and its flow rows, and two of the four planted faults. The
+worst crossing of supply, temperature and passives, ss at 1.62 V and 0 C with the passives
+low, misses its headroom and linearity rows with the excitation 5% high; it is pending
+too.
 
 ## Use
 
@@ -84,7 +76,11 @@ The tests of the measurement code:
 
     make test
 
-`make benches` runs every bench once at tt, and `make signoff` the whole sign-off.
+`make benches` runs every bench once at tt, and `make signoff` the whole sign-off. The
+recorded sweeps outside CI are `make crossings` (the crossings of supply, temperature and
+passives at both ends of the excitation tolerance, and each block's shortest bench there),
+`make skew` (sf and fs) and `make mismatch` (100 samples of the trim search at each
+process corner). Each writes its log and an rst table under `build/sweeps/`.
 
 ## Operation
 
