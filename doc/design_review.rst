@@ -21,10 +21,10 @@ block from its schematic, unless a row names another run.
      - Gain below the window at ss_cold (1.59 to 1.73) when Cox is taken for the
        inversion capacitance and the doping body factor for the depleted one.
      - high
-     - MOS capacitor sized from a Cgg(Vg) bench with the combined models: 26 fingers of
-       5 by 4 um a side, with the 1.47 pF shift capacitor and the trim array in place.
+     - MOS capacitor sized from a Cgg(Vg) bench with the combined models, then grown to
+       28 fingers of 5 by 4 um a side for the gain lost in extraction.
      - ``gain`` and ``function`` rows at tt, ss_cold and ff_hot.
-     - met: 1.96 to 2.16 (function), 2.02 to 2.16 (gain).
+     - met in single runs on the extracted core: 1.89 at ss_cold to 2.08 at ff_hot.
    * - R2
      - Output clips near vdd at 1.62 V, and a common-mode servo through the follower
        current collapses the current.
@@ -33,7 +33,7 @@ block from its schematic, unless a row names another run.
        reference, no common-mode servo.
      - ``settling`` and ``headroom`` rows at every corner (``settle.headroom_v`` at
        full-scale output).
-     - met: settling 99 to 133 ns; ``headroom`` row 0.197 V at ss_cold, 1.62 V.
+     - met at the locked corners in single runs (see C4); settling 230 to 300 ns.
    * - R3
      - Trim step grows with the MIM corner and the half step passes 1 mV.
      - high
@@ -41,8 +41,7 @@ block from its schematic, unless a row names another run.
        switch resistance per unit.
      - ``offset_trimmed`` and ``offset_untrimmed`` rows at every corner; ``trim.step_mv``
        and the span of every sample.
-     - met, with little margin: worst trimmed offset -0.888 mV at ss (step 1.82 mV);
-       untrimmed 3 sigma 3.3 mV.
+     - replaced by C5; the first cut's worst trimmed offset was -0.888 mV at ss.
    * - R4
      - A continuous loop around a clocked replica settles on the mean and starves the
        followers when the clock stops.
@@ -51,34 +50,34 @@ block from its schematic, unless a row names another run.
        clocked node.
      - ``stability`` row (loop probe and step) at every corner; clock stopped in the
        sample phase in the ``startup`` bench.
-     - met: 68.4 deg worst; vbp moves 0.26 mV or less and vpump 0.66 mV or less after
-       the clock stops.
+     - met in single runs: 66.8 to 72.5 deg at the four corners.
    * - R5
      - sf and fs move the capacitor and the follower in opposite senses.
      - medium
      - Follower current fixed from the reference.
      - Recorded skew run at sf and fs.
-     - not run yet: the skew target is not written.
+     - not run: ``make skew`` is written but did not run in this revision.
    * - R6
      - Code 16 leaves one unit of imbalance.
      - medium
      - One fixed unit on each side, to vss on the p side and to vtrim on the n side.
      - ``trim.offset_15_mv`` and ``trim.offset_17_mv`` with the mid-scale offset.
-     - met: -0.0003 mV at code 16 and -1.61 and +1.61 mV at codes 15 and 17
-       (development run of the trim bench at tt, without mismatch).
+     - met without mismatch: offsets of -1.59 to -1.61 and +1.59 to +1.64 mV at codes 15
+       and 17 at the three corners (``signoff sim`` of the trim bench).
    * - R7
      - A 32-code sweep with the logic at transistor level takes hours on 2 cores.
      - medium
      - The search runs inside one transient with stops; drift trims once and restarts
        at 0 and 70 C in the same run; the code pins are driven directly.
      - CPU time of each bench printed by CI.
-     - met: the spec check took 11 min on 8 cores, 70 CPU min in all.
+     - open: with the extracted core a channel run takes about five times the schematic's,
+       and the whole check is estimated at well over 30 minutes on 8 cores.
    * - R8
      - Gain 2.5% from the upper limit at ff_hot.
      - medium
      - Gain centred near 2.0 at tt.
      - ``gain`` row at ff_hot.
-     - met: 2.16 at ff_hot, 3.5% from the limit.
+     - met in single runs: 2.08 at ff_hot, 7% from the limit.
    * - S1
      - The sampled voltage does not depend on the sensor capacitance, so the output
        carries no pressure.
@@ -87,7 +86,7 @@ block from its schematic, unless a row names another run.
        vss early in the sample phase, then the excitation steps by 3.05 V.
      - ``sensor_response`` row at every corner (``channel.sensor_mv_per_pct``), pressure
        swept from -15% to +15%.
-     - fixed: 10.1 to 10.9 mV of input for each percent of pressure.
+     - fixed: about 10 to 10.5 mV of input for each percent of pressure.
    * - S2
      - The trim array's 0.63 pF a side is missing from the gain budget.
      - high
@@ -101,4 +100,82 @@ block from its schematic, unless a row names another run.
      - medium
      - The bottom plates move before the pump rises and return after it falls.
      - ``gate_range`` row at every corner (``channel.gate_margin_v``).
-     - fixed: margin 0.199 V or more at every corner.
+     - fixed: margin 0.199 V at every corner, now from time zero (C3).
+   * - C1
+     - Input sampling at ss_cold: the input transmission gates are 100 to 140 kOhm near
+       0.8 to 0.9 V, the lower input still falls at the sampling edge, and the transfer
+       bends by 4.9 mV.
+     - high
+     - Standard nfet of 4 um and pfet_01v8_lvt of 8 by 0.35 um, at most 3.9 kOhm at any
+       corner, with half-size dummies.
+     - ``linearity`` row (``channel.residual_mv``, at most 0.6 mV over seven levels) and
+       ``sample_settling`` row (``channel.sample_error_uv``, at most 30 uV), both at three
+       excitations; ``make crossings``.
+     - met at the locked corners in single runs: residual 0.12 to 0.40 mV, sample error
+       under 1 uV. Missed at crossings of ss and 1.62 V with the excitation 5% high (C7).
+   * - C2
+     - One-sample memory at ss_cold: the level-shift bottom plates are still settling to
+       vref when rst releases; 0.30% after a full-scale step.
+     - high
+     - lvt transmission gates on the level-shift plates; in the new trim array, lvt clear
+       switches on the middle nodes.
+     - ``memory`` row (``settle.memory_mv``, at most 0.15 mV) at every corner.
+     - met in single runs: 0.002 mV with the first trim array; 0.136 mV at ss_cold with
+       the excitation 5% high with the new array, close to the limit.
+   * - C3
+     - Floating gates at -0.5 V in the first amplify phase after every enable, because the
+       first sample phase starts mid-phase and samples nothing.
+     - high
+     - A master-slave flip-flop in the phase generator takes en at the next rise of clk,
+       so the first phase is a whole sample phase; rst holds the inputs until then.
+     - ``gate_range`` row measured from time zero through an en toggle; the block bench
+       ``benches/blocks/clkgen.sp`` counts early amplify edges and short sample phases.
+     - fixed: gate margin 0.199 V at all four corners; no early edge or short phase at tt
+       and the 17 crossings.
+   * - C4
+     - Excitation tolerance and headroom in both phases: with the step 5% high the
+       current source has 0.058 V at the sampling instant and 0.121 V at the end of the
+       amplify phase at ss_cold.
+     - high
+     - Excitation defined as an interface requirement in the README (3.05 V plus or minus
+       5%, timing against clk); follower 168 by 0.5 um at 2 uA, 0.19 V less Vsg.
+     - ``headroom`` and ``headroom_sample`` rows (at least 0.15 V) at the nominal and high
+       excitation; ``function_excitation``, ``linearity`` and ``sample_settling`` rows at
+       both ends.
+     - met at the locked corners in single runs: 0.27 V at the sampling instant and
+       0.33 V at the end of the amplify phase at ss_cold with the step 5% high.
+   * - C5
+     - Trim step over corners: 1.37 mV at ff to 1.84 mV at ss with plain MIM units.
+     - high
+     - Units of a MIM capacitor in series with a pfet accumulation capacitor, which move
+       with the corner as the sample-phase capacitance does.
+     - ``trim_step`` row (average step 1.5 to 1.75 mV, every sample, three corners);
+       ``make mismatch``.
+     - met without mismatch: 1.601 to 1.615 mV. The 100-sample record has not been run
+       (see ``doc/design_notes.rst``).
+   * - C6
+     - The ddt() sensor model drifts with the tolerance: 114.55 mV and 130.0 mV against
+       114.45 mV from charge sharing.
+     - medium
+     - Charge-form sensor capacitors.
+     - ``tests/test_sensor.py`` on ``tests/cases/sensor_alone.sp``: 114.447 mV at the
+       default reltol and at 1e-5.
+     - fixed.
+   * - C7
+     - Off-corner headroom: ff, 1.62 V, 70 C with the passives low is worse than any locked
+       corner.
+     - medium
+     - The crossings run the channel and settle benches at both ends of the excitation
+       tolerance. The worst is ss, 1.62 V, 0 C with the passives low, which is the
+       project's fourth corner, ss_lowcap.
+     - ``headroom_crossing`` and ``linearity_crossing`` rows at ss_lowcap; ``make
+       crossings``.
+     - open: 0.046 V of headroom and a 4.1 mV residual with the step 5% high after three
+       recorded attempts; pending. The crossings of ss, 1.62 V, 70 C also bend by 0.9 to
+       1.2 mV there. The fix is the output common-mode loop kept in the plan.
+   * - C8
+     - The CPU figure that CI printed was ngspice's analysis time, which is elapsed time.
+     - low
+     - The column is called wall time.
+     - ``python -m zamtic.runtime`` in ``.ci/run``.
+     - fixed.
