@@ -251,3 +251,166 @@ ngspice's ``rusage time`` reports analysis time, which is elapsed time and runs 
 CPU time when the machine is loaded (19.3 s against 15.6 s of CPU in one run of the first
 cut). The column that CI prints (``python -m zamtic.runtime``) is therefore called wall
 time.
+
+Figures of this revision
+------------------------
+
+No whole sign-off of this revision finished here, so these come from single runs of
+``signoff sim signoff/zamtic.toml BENCH --corner C`` with the core extracted, on the
+revision whose trim array is final. Noise is estimated from .noise in frozen phases at
+70 C.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss_cold
+     - ff_hot
+     - ss_lowcap
+   * - noise, uV rms (``noise``)
+     - 94.9
+     - 99.6
+     - 88.8
+     - 97.8
+   * - supply current, uA (``idd``)
+     - 10.3
+     - 9.4
+     - 12.1
+     - 12.4
+   * - phase margin, deg (``stability``)
+     - 69.2
+     - 66.8
+     - 71.2
+     - 72.5
+   * - average trim step, mV (``trim --samples 0``)
+     - 1.611
+     - 1.601
+     - 1.615
+     -
+   * - memory, mV (``settle``)
+     - 0.0087
+     - 0.136 (step 5% high)
+     -
+     - 0.038
+   * - residual, mV (``channel``)
+     -
+     -
+     - 0.40
+     -
+
+The noise misses the 90 uV budget at three corners, though it meets the 150 uV limit. The
+charge frozen when the input reset opens (57 to 65 uV) and the tracking noise of the
+sensor's resistance and the input switch (51 to 59 uV) are the larger parts. Both fall
+with the sample-phase capacitance, which the gain and the sensor's range fix, and the
+estimate integrates the reset noise from 1 Hz, so it holds the low-frequency noise of the
+reset switch that the next trim would take out. The budget is left as it is.
+
+Crossings, first part
+---------------------
+
+``make crossings`` runs the channel and settle benches at the 17 crossings of process,
+supply, temperature and passives at both ends of the excitation tolerance, and each
+block's shortest bench there. It did not finish in this revision. The run that was made
+(the same ``signoff sim`` command with ``-j 3``, stopped after 17 channel runs) used the
+revision before the last trim-array change and before the new phase generator, so its gate
+range is not shown. Its channel figures follow, each place named as corner and excitation.
+The residual passes 0.6 mV at ss, 1.62 V with the excitation 5% high, at 0 C with the
+passives low (the ss_lowcap rows) and at 70 C with either passives, which is the held
+common-mode fault of C7. No settle run of the crossings finished. The phase generator's
+block bench was run at all 17 crossings with no early amplify edge or short sample phase
+(see the entry on the enable).
+
+.. list-table::
+   :header-rows: 1
+
+   * - where
+     - channel.gain
+     - channel.residual_mv
+     - channel.sample_error_uv
+     - channel.out_cm_v
+   * - ff_1v62_0c_high_excitation_2.8975
+     - 1.854
+     - 0.5008
+     - 1.6
+     - 0.8379
+   * - ss_1v62_0c_high_excitation_2.8975
+     - 1.867
+     - 0.09914
+     - 0
+     - 1.016
+   * - ss_1v62_0c_high_excitation_3.2025
+     - 1.909
+     - 0.2241
+     - 0.1
+     - 1.148
+   * - ss_1v62_0c_low_excitation_2.8975
+     - 2.087
+     - 0.2109
+     - 0
+     - 1.257
+   * - ss_1v62_0c_low_excitation_3.2025
+     - 2.049
+     - 4.076
+     - 0.1
+     - 1.411
+   * - ss_1v62_70c_high_excitation_2.8975
+     - 1.844
+     - 0.3187
+     - 1.5
+     - 0.8874
+   * - ss_1v62_70c_high_excitation_3.2025
+     - 1.858
+     - 0.9203
+     - 4.7
+     - 1.017
+   * - ss_1v62_70c_low_excitation_2.8975
+     - 2.003
+     - 0.2054
+     - 1
+     - 1.134
+   * - ss_1v62_70c_low_excitation_3.2025
+     - 1.988
+     - 1.191
+     - 3
+     - 1.283
+   * - ss_1v98_0c_high_excitation_2.8975
+     - 1.87
+     - 0.1516
+     - 0
+     - 1.013
+   * - ss_1v98_0c_high_excitation_3.2025
+     - 1.915
+     - 0.1474
+     - 0
+     - 1.145
+   * - ss_1v98_0c_low_excitation_2.8975
+     - 2.094
+     - 0.3713
+     - 0
+     - 1.255
+   * - ss_1v98_0c_low_excitation_3.2025
+     - 2.14
+     - 0.3679
+     - 0
+     - 1.413
+   * - ss_1v98_70c_high_excitation_2.8975
+     - 1.856
+     - 0.2503
+     - 0
+     - 0.8874
+   * - ss_1v98_70c_high_excitation_3.2025
+     - 1.9
+     - 0.05557
+     - 0
+     - 1.019
+   * - ss_1v98_70c_low_excitation_2.8975
+     - 2.077
+     - 0.1703
+     - 0
+     - 1.137
+   * - ss_1v98_70c_low_excitation_3.2025
+     - 2.121
+     - 0.2144
+     - 0
+     - 1.295

@@ -106,7 +106,7 @@ excitation is held at both ends of its tolerance.
 |---|---|
 | step | 3.05 V from 0 V, plus or minus 5% (2.8975 to 3.2025 V) |
 | source resistance | 10 kOhm in series with each sensor capacitor, edges of 200 ns |
-| rising edge | starts after `rst` releases and ends at least 1.1 us before clk falls (the benches start it 0.6 us after clk rises) |
+| rising edge | starts after `rst` releases, which is at most 0.42 us after clk rises (the first cycle after enable at ss, 1.62 V, 70 C), and ends at least 1.2 us before clk falls; the benches start it 0.6 us after clk rises |
 | falling edge | within the amplify phase while `rst` holds (the benches start it 0.8 us after clk falls) |
 | while en is low | held low; the inputs float while the channel is disabled |
 
