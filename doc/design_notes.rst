@@ -302,9 +302,9 @@ revision whose trim array is final. Noise is estimated from .noise in frozen pha
 The noise misses the 90 uV budget at three corners, though it meets the 150 uV limit. The
 charge frozen when the input reset opens (57 to 65 uV) and the tracking noise of the
 sensor's resistance and the input switch (51 to 59 uV) are the larger parts. Both fall
-with the sample-phase capacitance, which the gain and the sensor's range fix, and the
-estimate integrates the reset noise from 1 Hz, so it holds the low-frequency noise of the
-reset switch that the next trim would take out. The budget is left as it is.
+with the sample-phase capacitance, which the gain and the sensor's range fix. The estimate
+integrates the reset noise from 1 Hz, so it also counts noise that varies far slower than
+one sample. The budget is not met and is left as it is.
 
 Crossings, first part
 ---------------------
