@@ -278,6 +278,11 @@ revision whose trim array is final. Noise is estimated from .noise in frozen pha
      - 9.4
      - 12.1
      - 12.4
+   * - start-up, us (``startup``)
+     -
+     - 65.0
+     - 9.9
+     - 64.9
    * - phase margin, deg (``stability``)
      - 69.2
      - 66.8
@@ -298,6 +303,12 @@ revision whose trim array is final. Noise is estimated from .noise in frozen pha
      -
      - 0.40
      -
+
+The start-up figure is 9.9 us at ff_hot but 65 us at ss_cold and ss_lowcap, against the
+100 us limit and the 50 us budget (``signoff sim signoff/zamtic.toml startup``). At ss the
+bias is settled by 10.2 us, but vpump is still more than 1% off 1 us after each lift of the
+28-finger capacitors, so the figure is the last lift before the clock stops rather than a
+start-up time. The regulator's recovery at ss, not its start-up, misses the budget.
 
 The noise misses the 90 uV budget at three corners, though it meets the 150 uV limit. The
 charge frozen when the input reset opens (57 to 65 uV) and the tracking noise of the
