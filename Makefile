@@ -57,7 +57,7 @@ crossings:
 	$(call record,$(SWEEP) $(BLOCK_BENCHES) --corner $(CROSSINGS),crossings-blocks,runs,crossings-blocks,$(BLOCK_FIGURES))
 
 skew:
-	$(call record,$(SWEEP) channel settle gain --corner $(SKEW) --at excitation=2.8975$(comma)3.05$(comma)3.2025,skew,runs,skew,$(CHANNEL_FIGURES) gain.gain)
+	$(call record,$(SWEEP) channel settle gain --corner $(SKEW) --at excitation=3.05$(comma)3.2025,skew,runs,skew,$(CHANNEL_FIGURES) gain.gain)
 
 mismatch:
 	$(call record,$(CONFIG) trim --corner tt$(comma)ss_cold$(comma)ff_hot --samples 100,mismatch,spread,mismatch,trim offset_trimmed_mv offset_untrimmed_mv step_mv step_mid_mv span_low_mv span_high_mv)
