@@ -304,6 +304,10 @@ revision whose trim array is final. Noise is estimated from .noise in frozen pha
      - 0.40
      -
 
+The offset drift after trim, a stretch row, is 2.37 uV/C at tt without mismatch
+(``signoff sim signoff/zamtic.toml drift --corner tt --samples 0``), against 5 uV/C. Its
+20-sample figure has not run in this revision; the first cut's was 5.50 uV/C.
+
 The start-up figure is 9.9 us at ff_hot but 65 us at ss_cold and ss_lowcap, against the
 100 us limit and the 50 us budget (``signoff sim signoff/zamtic.toml startup``). At ss the
 bias is settled by 10.2 us, but vpump is still more than 1% off 1 us after each lift of the
