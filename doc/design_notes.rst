@@ -429,3 +429,108 @@ block bench was run at all 17 crossings with no early amplify edge or short samp
      - 0.2144
      - 0
      - 1.295
+
+Skewed corners
+--------------
+
+``make skew`` ran the channel, settle and gain benches at sf and fs, at 1.62 V, 0 C and at
+1.98 V, 70 C, at the nominal and the high excitation, on the final revision. Gain (1.95 to
+2.02), memory, sample settling and gate range hold. With the excitation 5% high, three
+figures miss their limits: the settling takes 1195 ns at fs, 1.62 V, 0 C, the residual is
+0.75 mV at fs, 1.98 V, 70 C, and the headroom at the end of the amplify phase is 0.126 V
+at sf, 1.62 V, 0 C. They are the same held common-mode fault as at the ss crossings (C7).
+The skewed corners are recorded and gate nothing.
+
+.. list-table::
+   :header-rows: 1
+
+   * - where
+     - channel.gain
+     - channel.residual_mv
+     - channel.sample_error_uv
+     - channel.gate_margin_v
+     - gain.gain
+     - settle.headroom_sample_v
+     - settle.headroom_v
+     - settle.memory_mv
+     - settle.t_settle_ns
+   * - fs_1v62_0c_excitation_3.05
+     - 1.945
+     - 0.5637
+     - 5
+     - 0.1999
+     - 1.948
+     - 0.5261
+     - 0.5329
+     - 0.0001
+     - 818.9
+   * - fs_1v62_0c_excitation_3.2025
+     - 1.955
+     - 0.3101
+     - 5.2
+     - 0.1999
+     - 1.957
+     - 0.4897
+     - 0.458
+     - 0.0015
+     - 1195
+   * - fs_1v98_70c_excitation_3.05
+     - 1.957
+     - 0.2762
+     - 0
+     - 0.1997
+     - 1.961
+     - 1.049
+     - 1.004
+     - 0.005
+     - 290.5
+   * - fs_1v98_70c_excitation_3.2025
+     - 1.975
+     - 0.7473
+     - 0.1
+     - 0.1998
+     - 1.979
+     - 1.011
+     - 0.9241
+     - 0.0054
+     - 549.7
+   * - sf_1v62_0c_excitation_3.05
+     - 2.008
+     - 0.2231
+     - 0
+     - 0.199
+     - 2.01
+     - 0.2416
+     - 0.2067
+     - 0.008
+     - 282
+   * - sf_1v62_0c_excitation_3.2025
+     - 2.022
+     - 0.3011
+     - 0.1
+     - 0.1998
+     - 2.026
+     - 0.2033
+     - 0.126
+     - 0.007
+     - 305
+   * - sf_1v98_70c_excitation_3.05
+     - 1.998
+     - 0.2155
+     - 0
+     - 0.1999
+     - 1.998
+     - 0.7702
+     - 0.6878
+     - 0.0037
+     - 337.2
+   * - sf_1v98_70c_excitation_3.2025
+     - 2.015
+     - 0.066
+     - 0
+     - 0.1999
+     - 2.02
+     - 0.7318
+     - 0.6061
+     - 0.004
+     - 361.2

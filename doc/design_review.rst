@@ -56,7 +56,8 @@ block from its schematic, unless a row names another run.
      - medium
      - Follower current fixed from the reference.
      - Recorded skew run at sf and fs.
-     - not run: ``make skew`` is written but did not run in this revision.
+     - recorded: gain 1.95 to 2.02 at sf and fs; with the excitation 5% high, settling,
+       linearity and headroom miss at three of the eight cases (``doc/design_notes.rst``).
    * - R6
      - Code 16 leaves one unit of imbalance.
      - medium
