@@ -28,7 +28,7 @@ written yet.
                         (zamtic_mpa)              |                   (zamtic_follower)     1 pF
                                                   +-- MOS capacitors, pump drivers (zamtic_mpa)
                                                   +-- level shift to vref / vss (zamtic_shift)
-                                                  +-- trim array to vref / vss / vtrim (zamtic_trimdac)
+                                                  +-- trim array to vref / vss (zamtic_trimdac)
 
     clk, en ---- zamtic_clkgen ---- p1, pref, p2, p2d, rst
     vref, en --- zamtic_bias ------ vbp (followers), vpump (pump drivers)
@@ -89,7 +89,7 @@ rising edge of clk, so the first phase is a complete sample phase. Early in it `
 clears each input and, through the closed input switch, its gate to vss; the sensor
 excitation then steps up, and each gate settles near 0.9 V to a level that follows its
 sensor capacitance. The sampling instant is the fall of `p1`. At the amplify edge the
-level-shift and trim bottom plates leave vref (`pref` falls) and move to vss or vtrim
+level-shift and trim bottom plates leave vref (`pref` falls) and, by the code, move to vss or stay at vref
 (`p2` rises), and at least 20 ns later the pump drivers lift the capacitors' drain and
 source to vpump (`p2d`). The gate capacitance falls, the held difference grows by about
 two, and the followers drive it out. At the end of the amplify phase the pump falls first
@@ -122,7 +122,7 @@ full scale is reached near x = 15%.
 | clk | input | 250 kHz sample clock; high is the sample phase |
 | en | input | enable, active high; low opens every switch, holds the pump low and turns the bias off |
 | trim0 to trim4 | input | trim code, offset binary; 16 injects nothing |
-| vref | input | 0.9 V reference; sampled by the level shift, divided for vtrim, and the bias reference |
+| vref | input | 0.9 V reference; sampled by the level shift and the trim array, and the bias reference |
 | inp, inn | input | channel inputs, each in series with its sensor capacitor |
 | outp, outn | output | follower outputs, valid from 1 us after the amplify edge to the end of the amplify phase |
 
