@@ -190,8 +190,11 @@ Extraction of the drawn core adds about 50 fF of wiring to each held gate and lo
 gain by 2.5 to 3.3% (core bench, schematic against extracted). With 26 capacitor fingers
 the channel would have sat near 1.78 at ss_cold with the excitation 5% low, against the
 lower limit of 1.76. The capacitor has 28 fingers a side, and the channel gain with the
-extracted core is 1.863 at ss_cold with the excitation 5% low and 2.111 at ff_hot with it
-5% high (``signoff sim signoff/zamtic.toml channel`` at each corner).
+extracted core and the first trim array was 1.863 at ss_cold with the excitation 5% low and
+2.111 at ff_hot with it 5% high (``signoff sim signoff/zamtic.toml channel`` at each
+corner). With the new trim array it is 1.99 at tt, 1.89 at ss_cold and 2.08 at ff_hot at
+the nominal excitation (``signoff sim`` of the channel bench on the final array at ff_hot,
+and a clean-clone CI run stopped after its channel and gain runs for tt and ss_cold).
 
 Held common mode at the worst crossing
 --------------------------------------

@@ -178,9 +178,10 @@ xnna either_bar rst_bar vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 a
 xnnb either_bar p1b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xion reset_bar either_bar vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xiop reset_bar either_bar vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-* lvt pfets, because a standard pfet passing 0.9 V is near threshold at ss, 0 C and cleared the
-* middle nodes only in part, which left a memory of the last held level, and an nfet is off there
-* 0.42 um for each of the 33 units of a side clears a side in a few ns
+* lvt pfets here and beside the units, because a standard pfet passing 0.9 V is near threshold
+* at ss, 0 C and cleared the middle nodes only in part, which left a memory of the last held
+* level, and an nfet is off there; 0.42 um for each unit beside it, and here 13.86 um, the 33
+* units of a side together, so the shared clear node does not slow them
 xqp clear_p reset_bar vref vdd sky130_fd_pr__pfet_01v8_lvt w=13.86 l=0.35 nf=2 ad=4.019 as=4.019 pd=28.88 ps=28.88
 xqn clear_n reset_bar vref vdd sky130_fd_pr__pfet_01v8_lvt w=13.86 l=0.35 nf=2 ad=4.019 as=4.019 pd=28.88 ps=28.88
 
