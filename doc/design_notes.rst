@@ -192,9 +192,10 @@ the channel would have sat near 1.78 at ss_cold with the excitation 5% low, agai
 lower limit of 1.76. The capacitor has 28 fingers a side, and the channel gain with the
 extracted core and the first trim array was 1.863 at ss_cold with the excitation 5% low and
 2.111 at ff_hot with it 5% high (``signoff sim signoff/zamtic.toml channel`` at each
-corner). With the new trim array it is 1.99 at tt, 1.89 at ss_cold and 2.08 at ff_hot at
-the nominal excitation (``signoff sim`` of the channel bench on the final array at ff_hot,
-and a clean-clone CI run stopped after its channel and gain runs for tt and ss_cold).
+corner). With the final trim array it is 1.99 at tt (``make channel``) and 2.08 at
+ff_hot (``signoff sim`` of the channel bench), at the nominal excitation. At ss_cold it was
+1.89 with the array before its last change, in a clean-clone CI run that was stopped after
+its channel runs; the final array has not been run there.
 
 Held common mode at the worst crossing
 --------------------------------------
