@@ -112,6 +112,22 @@ zero through an en toggle. The p2 to p2d delay was 19.3 ns at ff, 1.98 V, 0 C, t
 crossing and not the corner it had been sized at, and is now 22.3 ns or more everywhere.
 After each enable rst releases 192 to 412 ns after p1 rises, latest at ss, 1.62 V, 70 C.
 
+Enable flip-flop lost en at a clock edge
+----------------------------------------
+
+In the sign-off run of this revision before the fix, the trim bench at tt, sample 1, kept
+rst high and p1 low for the first 40 us, so both cycles that the search reads for its gain
+held the same input and the post stopped. The master latch of the enable flip-flop had its
+keeper clocked by clk and its local copy. While the two crossed at a clk rise, the keeper's
+pull-up was on and its pull-down off, so the master node was driven one way only, and with
+that sample's mismatch and the 5 ns step ceiling it flipped to low at every clk rise. At a
+1 ns ceiling the same sample started at 4.5 us. Both keepers are now weak inverters that are
+always on (``zamtic_clkgen_keeper``, 0.42 by 1 um pfet and 0.42 by 2 um nfet), which the
+clocked inputs overdrive by four times or more. The same sample now starts at the first clk
+rise after en (``signoff sim signoff/zamtic.toml trim --corner tt --samples 2``), and the
+phase generator's block bench still counts no early amplify edge and no short sample phase
+at tt, ss_cold, ff_hot and ss_lowcap (``signoff sim sweeps/corners.toml clkgen``).
+
 Noise bench held at the wrong level
 -----------------------------------
 

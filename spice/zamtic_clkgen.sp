@@ -131,8 +131,16 @@ xnc out on down vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4
 xni down in vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 .ends zamtic_clkgen_clocked
 
+* weak inverter, long so that the clocked inputs overdrive it by four times or more
+.subckt zamtic_clkgen_keeper in out vdd vss
+xp out in vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xn out in vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
+.ends zamtic_clkgen_keeper
+
 * run rises at the first rise of clk after en rises, and falls as soon as en falls
 * both latches are cleared through their nor gates, so each keeper agrees with its input while en is low
+* the keepers are weak and always on; clocked keepers left each latch driven one way only while
+* clk and its local copy crossed, and the master lost a high en at a clk rise in a mismatch run
 .subckt zamtic_clkgen_enable en en_bar clk_bar run_bar vdd vss
 * local clock, sharper than the pin
 xclock clk_bar clock vdd vss zamtic_clkgen_inv
@@ -140,12 +148,12 @@ xclock clk_bar clock vdd vss zamtic_clkgen_inv
 * master, open while clk is low
 xmasterin en master_bar clk_bar clock vdd vss zamtic_clkgen_clocked
 xmastergate master_bar en_bar master vdd vss zamtic_clkgen_nor2
-xmasterkeep master master_bar clock clk_bar vdd vss zamtic_clkgen_clocked
+xmasterkeep master master_bar vdd vss zamtic_clkgen_keeper
 
 * slave, open while clk is high
 xslavein master slave_bar clock clk_bar vdd vss zamtic_clkgen_clocked
 xslavegate slave_bar en_bar run vdd vss zamtic_clkgen_nor2
-xslavekeep run slave_bar clk_bar clock vdd vss zamtic_clkgen_clocked
+xslavekeep run slave_bar vdd vss zamtic_clkgen_keeper
 xrunbar run run_bar vdd vss zamtic_clkgen_inv
 .ends zamtic_clkgen_enable
 
