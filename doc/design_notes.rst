@@ -86,6 +86,23 @@ while rst and p1 both hold and floats behind two off switches in the amplify pha
 residual at ff_hot is then 0.40 mV, and the memory at ss_cold with the excitation 5% high is
 0.136 mV, close to its 0.15 mV limit (``signoff sim`` of the channel and settle benches).
 
+In the sign-off run of that revision the residual at ff_hot with the excitation 5% high was
+0.68 mV, over the 0.6 mV limit. The differential output drooped toward zero in each hold,
+by 2.35 mV at full scale. The middle nodes sit 0.1 to 0.5 V below vdd in the amplify phase,
+where an lvt pfet of 0.35 um with its gate at vdd leaks 3.5 nA at ff, 70 C (a DC check of
+one device), and the units of a side leaked into each other through the shared clear node.
+Three attempts were recorded with ``signoff sim signoff/zamtic.toml channel --corner ff_hot
+--at excitation=3.2025`` and the settle bench at ss_cold. Pfets of 0.5 um gave 0.59 mV.
+Pfets of 1 um gave 0.35 mV, but a memory of 0.168 mV at ss_cold, because their 280 kOhm
+slows the clear. Pfets of 1 um three times as wide gave 0.88 mV, since the drain junctions,
+biased only 0.1 to 0.5 V in the n-well at vdd, add a capacitance on the middle nodes that
+moves with the signal. Each middle node now has its own lvt nfet to vref, 0.84 by 0.35 um a
+unit, with its gate on rst and p1 together. In the amplify phase its gate is 0.9 V or more
+below both terminals and its drain junction is reverse biased by more than 1 V. The
+residual at ff_hot with the excitation 5% high is now 0.22 mV, the memory at ss_cold 0.110
+mV (0.116 mV with the excitation 5% high), and the average trim step 1.586 to 1.600 mV in
+two samples at ss_cold and ff_hot (the same ``signoff sim`` commands).
+
 Races of the enable in the phase generator
 ------------------------------------------
 

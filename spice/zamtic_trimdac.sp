@@ -22,10 +22,10 @@ xip4 t4b t4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1
 * the p side is pulled down and the n side held at vref, so code 16 injects nothing
 xcpf_1 gp middle_pf sky130_fd_pr__cap_mim_m3_1 w=3.28 l=3.28
 xmpf low_p middle_pf low_p low_p sky130_fd_pr__pfet_01v8 w=0.495 l=2 ad=0.1435 as=0.1435 pd=1.57 ps=1.57
-xkpf middle_pf p1b clear_p vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xkpf middle_pf reset vref vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.35 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xcnf_1 gn middle_nf sky130_fd_pr__cap_mim_m3_1 w=3.28 l=3.28
 xmnf vref middle_nf vref vref sky130_fd_pr__pfet_01v8 w=0.495 l=2 ad=0.1435 as=0.1435 pd=1.57 ps=1.57
-xknf middle_nf p1b clear_n vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xknf middle_nf reset vref vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.35 ad=0.244 as=0.244 pd=2.26 ps=2.26
 
 * bit 0, 1 unit a side
 * a high bit holds the driven node at vref and a low bit ties it to the low node, which
@@ -36,13 +36,13 @@ xknf middle_nf p1b clear_n vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12
 * fingers of a bit share one device
 xcp0_1 gp middle_p0 sky130_fd_pr__cap_mim_m3_1 w=3.28 l=3.28
 xmp0 drive_p0 middle_p0 drive_p0 drive_p0 sky130_fd_pr__pfet_01v8 w=0.495 l=2 ad=0.1435 as=0.1435 pd=1.57 ps=1.57
-xkp0 middle_p0 p1b clear_p vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xkp0 middle_p0 reset vref vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.35 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xhp0 drive_p0 t0b vref vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xanp0 drive_p0 t0b low_p vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xapp0 drive_p0 t0 low_p vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xcn0_1 gn middle_n0 sky130_fd_pr__cap_mim_m3_1 w=3.28 l=3.28
 xmn0 drive_n0 middle_n0 drive_n0 drive_n0 sky130_fd_pr__pfet_01v8 w=0.495 l=2 ad=0.1435 as=0.1435 pd=1.57 ps=1.57
-xkn0 middle_n0 p1b clear_n vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xkn0 middle_n0 reset vref vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.35 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xhn0 drive_n0 t0 vref vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xann0 drive_n0 t0 low_n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xapn0 drive_n0 t0b low_n vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -51,14 +51,14 @@ xapn0 drive_n0 t0b low_n vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0
 xcp1_1 gp middle_p1 sky130_fd_pr__cap_mim_m3_1 w=3.28 l=3.28
 xcp1_2 gp middle_p1 sky130_fd_pr__cap_mim_m3_1 w=3.28 l=3.28
 xmp1 drive_p1 middle_p1 drive_p1 drive_p1 sky130_fd_pr__pfet_01v8 w=0.99 l=2 nf=2 ad=0.2871 as=0.2871 pd=3.14 ps=3.14
-xkp1 middle_p1 p1b clear_p vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xkp1 middle_p1 reset vref vss sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.35 ad=0.487 as=0.487 pd=3.94 ps=3.94
 xhp1 drive_p1 t1b vref vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xanp1 drive_p1 t1b low_p vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xapp1 drive_p1 t1 low_p vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xcn1_1 gn middle_n1 sky130_fd_pr__cap_mim_m3_1 w=3.28 l=3.28
 xcn1_2 gn middle_n1 sky130_fd_pr__cap_mim_m3_1 w=3.28 l=3.28
 xmn1 drive_n1 middle_n1 drive_n1 drive_n1 sky130_fd_pr__pfet_01v8 w=0.99 l=2 nf=2 ad=0.2871 as=0.2871 pd=3.14 ps=3.14
-xkn1 middle_n1 p1b clear_n vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xkn1 middle_n1 reset vref vss sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.35 ad=0.487 as=0.487 pd=3.94 ps=3.94
 xhn1 drive_n1 t1 vref vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xann1 drive_n1 t1 low_n vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xapn1 drive_n1 t1b low_n vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
@@ -69,7 +69,7 @@ xcp2_2 gp middle_p2 sky130_fd_pr__cap_mim_m3_1 w=3.28 l=3.28
 xcp2_3 gp middle_p2 sky130_fd_pr__cap_mim_m3_1 w=3.28 l=3.28
 xcp2_4 gp middle_p2 sky130_fd_pr__cap_mim_m3_1 w=3.28 l=3.28
 xmp2 drive_p2 middle_p2 drive_p2 drive_p2 sky130_fd_pr__pfet_01v8 w=1.98 l=2 nf=4 ad=0.5742 as=0.5742 pd=6.28 ps=6.28
-xkp2 middle_p2 p1b clear_p vdd sky130_fd_pr__pfet_01v8_lvt w=1.68 l=0.35 ad=0.487 as=0.487 pd=3.94 ps=3.94
+xkp2 middle_p2 reset vref vss sky130_fd_pr__nfet_01v8_lvt w=3.36 l=0.35 ad=0.974 as=0.974 pd=7.3 ps=7.3
 xhp2 drive_p2 t2b vref vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
 xanp2 drive_p2 t2b low_p vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
 xapp2 drive_p2 t2 low_p vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
@@ -78,7 +78,7 @@ xcn2_2 gn middle_n2 sky130_fd_pr__cap_mim_m3_1 w=3.28 l=3.28
 xcn2_3 gn middle_n2 sky130_fd_pr__cap_mim_m3_1 w=3.28 l=3.28
 xcn2_4 gn middle_n2 sky130_fd_pr__cap_mim_m3_1 w=3.28 l=3.28
 xmn2 drive_n2 middle_n2 drive_n2 drive_n2 sky130_fd_pr__pfet_01v8 w=1.98 l=2 nf=4 ad=0.5742 as=0.5742 pd=6.28 ps=6.28
-xkn2 middle_n2 p1b clear_n vdd sky130_fd_pr__pfet_01v8_lvt w=1.68 l=0.35 ad=0.487 as=0.487 pd=3.94 ps=3.94
+xkn2 middle_n2 reset vref vss sky130_fd_pr__nfet_01v8_lvt w=3.36 l=0.35 ad=0.974 as=0.974 pd=7.3 ps=7.3
 xhn2 drive_n2 t2 vref vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
 xann2 drive_n2 t2 low_n vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
 xapn2 drive_n2 t2b low_n vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
@@ -93,7 +93,7 @@ xcp3_6 gp middle_p3 sky130_fd_pr__cap_mim_m3_1 w=3.28 l=3.28
 xcp3_7 gp middle_p3 sky130_fd_pr__cap_mim_m3_1 w=3.28 l=3.28
 xcp3_8 gp middle_p3 sky130_fd_pr__cap_mim_m3_1 w=3.28 l=3.28
 xmp3 drive_p3 middle_p3 drive_p3 drive_p3 sky130_fd_pr__pfet_01v8 w=3.96 l=2 nf=8 ad=1.1484 as=1.1484 pd=12.56 ps=12.56
-xkp3 middle_p3 p1b clear_p vdd sky130_fd_pr__pfet_01v8_lvt w=3.36 l=0.35 ad=0.974 as=0.974 pd=7.3 ps=7.3
+xkp3 middle_p3 reset vref vss sky130_fd_pr__nfet_01v8_lvt w=6.72 l=0.35 ad=1.949 as=1.949 pd=14.02 ps=14.02
 xhp3 drive_p3 t3b vref vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.974 as=0.974 pd=7.3 ps=7.3
 xanp3 drive_p3 t3b low_p vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.974 as=0.974 pd=7.3 ps=7.3
 xapp3 drive_p3 t3 low_p vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.974 as=0.974 pd=7.3 ps=7.3
@@ -106,7 +106,7 @@ xcn3_6 gn middle_n3 sky130_fd_pr__cap_mim_m3_1 w=3.28 l=3.28
 xcn3_7 gn middle_n3 sky130_fd_pr__cap_mim_m3_1 w=3.28 l=3.28
 xcn3_8 gn middle_n3 sky130_fd_pr__cap_mim_m3_1 w=3.28 l=3.28
 xmn3 drive_n3 middle_n3 drive_n3 drive_n3 sky130_fd_pr__pfet_01v8 w=3.96 l=2 nf=8 ad=1.1484 as=1.1484 pd=12.56 ps=12.56
-xkn3 middle_n3 p1b clear_n vdd sky130_fd_pr__pfet_01v8_lvt w=3.36 l=0.35 ad=0.974 as=0.974 pd=7.3 ps=7.3
+xkn3 middle_n3 reset vref vss sky130_fd_pr__nfet_01v8_lvt w=6.72 l=0.35 ad=1.949 as=1.949 pd=14.02 ps=14.02
 xhn3 drive_n3 t3 vref vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.974 as=0.974 pd=7.3 ps=7.3
 xann3 drive_n3 t3 low_n vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.974 as=0.974 pd=7.3 ps=7.3
 xapn3 drive_n3 t3b low_n vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.974 as=0.974 pd=7.3 ps=7.3
@@ -129,7 +129,7 @@ xcp4_14 gp middle_p4 sky130_fd_pr__cap_mim_m3_1 w=3.28 l=3.28
 xcp4_15 gp middle_p4 sky130_fd_pr__cap_mim_m3_1 w=3.28 l=3.28
 xcp4_16 gp middle_p4 sky130_fd_pr__cap_mim_m3_1 w=3.28 l=3.28
 xmp4 drive_p4 middle_p4 drive_p4 drive_p4 sky130_fd_pr__pfet_01v8 w=7.92 l=2 nf=16 ad=2.2968 as=2.2968 pd=25.12 ps=25.12
-xkp4 middle_p4 p1b clear_p vdd sky130_fd_pr__pfet_01v8_lvt w=6.72 l=0.35 ad=1.949 as=1.949 pd=14.02 ps=14.02
+xkp4 middle_p4 reset vref vss sky130_fd_pr__nfet_01v8_lvt w=13.44 l=0.35 ad=3.898 as=3.898 pd=27.7 ps=27.7
 xhp4 drive_p4 t4b vref vdd sky130_fd_pr__pfet_01v8 w=6.72 l=0.15 ad=1.949 as=1.949 pd=14.02 ps=14.02
 xanp4 drive_p4 t4b low_p vss sky130_fd_pr__nfet_01v8 w=6.72 l=0.15 ad=1.949 as=1.949 pd=14.02 ps=14.02
 xapp4 drive_p4 t4 low_p vdd sky130_fd_pr__pfet_01v8 w=6.72 l=0.15 ad=1.949 as=1.949 pd=14.02 ps=14.02
@@ -150,7 +150,7 @@ xcn4_14 gn middle_n4 sky130_fd_pr__cap_mim_m3_1 w=3.28 l=3.28
 xcn4_15 gn middle_n4 sky130_fd_pr__cap_mim_m3_1 w=3.28 l=3.28
 xcn4_16 gn middle_n4 sky130_fd_pr__cap_mim_m3_1 w=3.28 l=3.28
 xmn4 drive_n4 middle_n4 drive_n4 drive_n4 sky130_fd_pr__pfet_01v8 w=7.92 l=2 nf=16 ad=2.2968 as=2.2968 pd=25.12 ps=25.12
-xkn4 middle_n4 p1b clear_n vdd sky130_fd_pr__pfet_01v8_lvt w=6.72 l=0.35 ad=1.949 as=1.949 pd=14.02 ps=14.02
+xkn4 middle_n4 reset vref vss sky130_fd_pr__nfet_01v8_lvt w=13.44 l=0.35 ad=3.898 as=3.898 pd=27.7 ps=27.7
 xhn4 drive_n4 t4 vref vdd sky130_fd_pr__pfet_01v8 w=6.72 l=0.15 ad=1.949 as=1.949 pd=14.02 ps=14.02
 xann4 drive_n4 t4 low_n vss sky130_fd_pr__nfet_01v8 w=6.72 l=0.15 ad=1.949 as=1.949 pd=14.02 ps=14.02
 xapn4 drive_n4 t4b low_n vdd sky130_fd_pr__pfet_01v8 w=6.72 l=0.15 ad=1.949 as=1.949 pd=14.02 ps=14.02
@@ -168,8 +168,7 @@ xlgn low_n p2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58
 * middle node reset
 * the middle nodes are cleared to vref while rst and p1 both hold, with the gates at vss, and
 * float from then on, so each unit loads its gate in series in both phases
-* reset_bar is low only while rst and p1 both hold, so in the amplify phase the clear nodes
-* float behind two off switches and the held level does not leak through them; minimum size
+* reset is high only while rst and p1 both hold; minimum size
 xirn rst_bar rst vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xirp rst_bar rst vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xnpa either_bar rst_bar vdd_either vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
@@ -178,12 +177,16 @@ xnna either_bar rst_bar vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 a
 xnnb either_bar p1b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xion reset_bar either_bar vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xiop reset_bar either_bar vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-* lvt pfets here and beside the units, because a standard pfet passing 0.9 V is near threshold
-* at ss, 0 C and cleared the middle nodes only in part, which left a memory of the last held
-* level, and an nfet is off there; 0.42 um for each unit beside it, and here 13.86 um, the 33
-* units of a side together, so the shared clear node does not slow them
-xqp clear_p reset_bar vref vdd sky130_fd_pr__pfet_01v8_lvt w=13.86 l=0.35 nf=2 ad=4.019 as=4.019 pd=28.88 ps=28.88
-xqn clear_n reset_bar vref vdd sky130_fd_pr__pfet_01v8_lvt w=13.86 l=0.35 nf=2 ad=4.019 as=4.019 pd=28.88 ps=28.88
+* twice minimum, for the 56 um of clear switches on reset
+xron reset reset_bar vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xrop reset reset_bar vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+* each middle node has its own lvt nfet to vref, 0.84 by 0.35 um for each unit of weight,
+* about 70 kOhm a unit at ss, 1.62 V, 0 C. A plain nfet is off there, and a plain pfet
+* passing 0.9 V is near threshold and left a memory of the last held level. lvt pfets of
+* 0.35 um leaked 3.5 nA each at ff, 70 C in the amplify phase, where the middle nodes sit
+* 0.1 to 0.5 V below vdd, between nodes held apart through a shared clear node, and the held
+* output drooped by up to 2.4 mV. The nfet's gate is 0.9 V or more below both its terminals
+* there (2 pA), and its drain junction is reverse biased by more than 1 V
 
 * shift units
 * 21 plain units a side (0.47 pF), moved from vref to vss and switched as in the level shift,
