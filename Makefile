@@ -1,5 +1,6 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
+JOBS ?= $(shell nproc)
 CONFIG = signoff/zamtic.toml
 BENCHES = channel gain settle noise idd trim drift stability startup
 export PYTHONPATH := $(CURDIR)/python
@@ -22,14 +23,14 @@ $(addprefix bench-,$(BENCHES)): bench-%:
 	$(SIGNOFF) sim $(CONFIG) $* --corner tt
 
 signoff: layout
-	$(SIGNOFF) run $(CONFIG) -j $$(nproc)
+	$(SIGNOFF) run $(CONFIG) -j $(JOBS)
 
 clean:
 	rm -rf build
 
 # the schematic run simulates every block from its schematic, the drawn core too
 schematic:
-	$(SIGNOFF) sim $(CONFIG) $(BENCHES) --schematic -j $$(nproc) --out build/signoff/zamtic.schematic
+	$(SIGNOFF) sim $(CONFIG) $(BENCHES) --schematic -j $(JOBS) --out build/signoff/zamtic.schematic
 
 results:
 	$(PYTHON) -m zamtic.results build/signoff/zamtic/spec/values.csv build/signoff/zamtic.schematic/spec/values.csv README.md signoff/zamtic.limits.toml signoff/zamtic.toml
@@ -46,7 +47,7 @@ BLOCK_FIGURES = clkgen.early_amplify_edges clkgen.short_sample_phases clkgen.ove
 # leaves its table, with 'none' where a figure is missing, and then fails the target
 define record
 mkdir -p build/sweeps
-$(SIGNOFF) sim $(1) -j $$(nproc) --out build/sweeps/$(2) > build/sweeps/$(2).log 2>&1; \
+$(SIGNOFF) sim $(1) -j $(JOBS) --out build/sweeps/$(2) > build/sweeps/$(2).log 2>&1; \
 status=$$?; \
 $(PYTHON) -m zamtic.sweep $(3) build/sweeps/$(4) build/sweeps/$(2).rst $(5) && \
 grep '^row' build/sweeps/$(2).log; exit $$status

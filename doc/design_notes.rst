@@ -292,10 +292,11 @@ time.
 Figures of this revision
 ------------------------
 
-No whole sign-off of this revision finished here, so these come from single runs of
-``signoff sim signoff/zamtic.toml BENCH --corner C`` with the core extracted, on the
-revision whose trim array is final. Noise is estimated from .noise in frozen phases at
-70 C.
+These come from single runs of ``signoff sim signoff/zamtic.toml BENCH --corner C`` with
+the core extracted. Memory, residual and trim step were run with the final clear switches
+of the trim array and the final enable flip-flop. Noise, supply current, start-up and phase
+margin were run on the revision before those two changes, which touch none of them by more
+than a few small gates. Noise is estimated from .noise in frozen phases at 70 C.
 
 .. list-table::
    :header-rows: 1
@@ -325,21 +326,21 @@ revision whose trim array is final. Noise is estimated from .noise in frozen pha
      - 66.8
      - 71.2
      - 72.5
-   * - average trim step, mV (``trim --samples 0``)
-     - 1.611
-     - 1.601
-     - 1.615
+   * - average trim step, mV (``trim --samples 2``)
+     - 1.598 to 1.599
+     - 1.586 to 1.591
+     - 1.593 to 1.600
      -
    * - memory, mV (``settle``)
-     - 0.0087
-     - 0.136 (step 5% high)
-     -
-     - 0.038
+     - 0.0018 (step 5% high)
+     - 0.110, 0.116 (step 5% high)
+     - 0.046 (step 5% high)
+     - 0.037
    * - residual, mV (``channel``)
-     -
-     -
-     - 0.40
-     -
+     - 0.14
+     - 0.16 (step 5% low), 0.11 (step 5% high)
+     - 0.22 (step 5% high)
+     - 0.28, 2.91 (step 5% high)
 
 The offset drift after trim, a stretch row, is 2.37 uV/C at tt without mismatch
 (``signoff sim signoff/zamtic.toml drift --corner tt --samples 0``), against 5 uV/C. Its

@@ -112,23 +112,24 @@ block from its schematic, unless a row names another run.
      - ``linearity`` row (``channel.residual_mv``, at most 0.6 mV over seven levels) and
        ``sample_settling`` row (``channel.sample_error_uv``, at most 30 uV), both at three
        excitations; ``make crossings``.
-     - met at the locked corners in single runs: residual 0.12 to 0.40 mV, sample error
+     - met at the locked corners in single runs: residual 0.11 to 0.22 mV, sample error
        under 1 uV. Missed at crossings of ss and 1.62 V with the excitation 5% high (C7).
    * - C2
      - One-sample memory at ss_cold: the level-shift bottom plates are still settling to
        vref when rst releases; 0.30% after a full-scale step.
      - high
-     - lvt transmission gates on the level-shift plates; in the new trim array, lvt clear
-       switches on the middle nodes.
+     - lvt transmission gates on the level-shift plates; in the new trim array, an lvt
+       nfet from each middle node to vref, on only while rst and p1 both hold.
      - ``memory`` row (``settle.memory_mv``, at most 0.15 mV) at every corner.
-     - met in single runs: 0.002 mV with the first trim array; 0.136 mV at ss_cold with
-       the excitation 5% high with the new array, close to the limit.
+     - met in single runs: 0.110 mV at ss_cold, 0.116 mV there with the excitation 5%
+       high.
    * - C3
      - Floating gates at -0.5 V in the first amplify phase after every enable, because the
        first sample phase starts mid-phase and samples nothing.
      - high
      - A master-slave flip-flop in the phase generator takes en at the next rise of clk,
-       so the first phase is a whole sample phase; rst holds the inputs until then.
+       so the first phase is a whole sample phase; rst holds the inputs until then. Its
+       keepers are weak and always on, since a clocked keeper lost en in a mismatch run.
      - ``gate_range`` row measured from time zero through an en toggle; the block bench
        ``benches/blocks/clkgen.sp`` counts early amplify edges and short sample phases.
      - fixed: gate margin 0.199 V at all four corners; no early edge or short phase at tt
@@ -152,8 +153,8 @@ block from its schematic, unless a row names another run.
        with the corner as the sample-phase capacitance does.
      - ``trim_step`` row (average step 1.5 to 1.75 mV, every sample, three corners);
        ``make mismatch``.
-     - met without mismatch: 1.601 to 1.615 mV. The 100-sample record has not been run
-       (see ``doc/design_notes.rst``).
+     - met in two samples at ss_cold and ff_hot with the final clear switches: 1.586 to
+       1.600 mV. The 100-sample record has not been run (see ``doc/design_notes.rst``).
    * - C6
      - The ddt() sensor model drifts with the tolerance: 114.55 mV and 130.0 mV against
        114.45 mV from charge sharing.

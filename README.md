@@ -80,7 +80,8 @@ The tests of the measurement code:
 recorded sweeps outside CI are `make crossings` (the crossings of supply, temperature and
 passives at both ends of the excitation tolerance, and each block's shortest bench there),
 `make skew` (sf and fs) and `make mismatch` (100 samples of the trim search at each
-process corner). Each writes its log and an rst table under `build/sweeps/`.
+process corner). Each writes its log and an rst table under `build/sweeps/`. They use every
+core unless `JOBS=N` is given.
 
 ## Operation
 
