@@ -44,6 +44,10 @@ rreference_step vref_step_source vref_step 1k
 xbias vdd 0 vref_step en vbp_step vpump_step zamtic_bias
 xload_step vdd vbp_step vpump_step loaded_load
 
+* Gear integration: after the vref step the trapezoid rule held the step near 1 ns for 40 us
+* at ff_hot with no ringing in the waveform, 22 minutes a run; Gear gives the same levels
+.option method=gear
+
 .control
 save v(a) v(a_loop) v(feedback) v(feedback_loop)
 ac dec 40 10 100meg
