@@ -103,6 +103,17 @@ residual at ff_hot with the excitation 5% high is now 0.22 mV, the memory at ss_
 mV (0.116 mV with the excitation 5% high), and the average trim step 1.586 to 1.600 mV in
 two samples at ss_cold and ff_hot (the same ``signoff sim`` commands).
 
+Stability bench held at 1 ns steps
+----------------------------------
+
+In the whole sign-off the stability bench took 1319 s at ff_hot and 358 s at tt, against
+14 to 28 s at ss, and the replica-load fault ran it again, so it made up 25 minutes of the
+check on its own. After the 10 mV vref step the trapezoid rule held the time step near 1 ns
+for the remaining 40 us, with no ringing in the waveform. With Gear integration the bench
+runs in 12 s at every corner, vbp and vpump settle to the same levels within 10 uV, and the
+phase margin, which comes from the AC analysis, is unchanged (``signoff sim
+signoff/zamtic.toml stability``).
+
 Races of the enable in the phase generator
 ------------------------------------------
 
@@ -161,9 +172,11 @@ Offset drift above the stretch target
 -------------------------------------
 
 After the phase order changed, the trimmed offset drift of the worst of 20 samples at tt
-is 5.50 uV/C against the stretch target of 5 uV/C (two samples outside). Before the
-change it was -3.83 uV/C. The row is a stretch row, printed and not gated, and is listed
-in ``signoff/pending``.
+was 5.50 uV/C against the stretch target of 5 uV/C (two samples outside). Before the
+change it was -3.83 uV/C. With the trim array's final clear switches, which no longer leak
+from the held nodes at 70 C, the worst of the 20 samples is 1.91 uV/C (``signoff run
+signoff/zamtic.toml``, the whole sign-off of that revision). The row is a stretch row,
+printed and not gated.
 
 Input switches at the slow corner
 ---------------------------------
@@ -292,68 +305,175 @@ time.
 Figures of this revision
 ------------------------
 
-These come from single runs of ``signoff sim signoff/zamtic.toml BENCH --corner C`` with
-the core extracted. Memory, residual and trim step were run with the final clear switches
-of the trim array and the final enable flip-flop. Noise, supply current, start-up and phase
-margin were run on the revision before those two changes, which touch none of them by more
-than a few small gates. Noise is estimated from .noise in frozen phases at 70 C.
+The whole sign-off of this revision (``signoff run signoff/zamtic.toml``, from ``.ci/run``
+on a clean clone, with the core extracted and 20 mismatch samples a corner where a row has
+samples) ended in SIGNOFF OPEN, with only the pending rows failing. The replica-load fault
+was caught by the stability row. The stability bench has since moved to Gear integration,
+which leaves its phase margin, taken from the AC analysis, as it was (the same four values
+from ``signoff sim signoff/zamtic.toml stability``). Noise is estimated from .noise in
+frozen phases at 70 C. The step is the excitation step.
 
 .. list-table::
    :header-rows: 1
 
-   * - figure
+   * - row
+     - limit
+     - worst
+     - where
+     - range
+     - state
+   * - function_tt
+     - 1.76 to 2.24
+     - 1.975
      - tt
+     - 1.975
+     - met
+   * - function
+     - 1.76 to 2.24
+     - 1.876
      - ss_cold
+     - 1.876 to 2.094
+     - met
+   * - gain
+     - 1.76 to 2.24
+     - 1.881
+     - ss_cold
+     - 1.881 to 2.098
+     - met
+   * - offset_trimmed, mV
+     - -1 to 1
+     - 0.797
+     - ss_cold, sample 6
+     - -0.740 to 0.797
+     - met
+   * - offset_untrimmed, mV
+     - -24 to 24
+     - -2.48
+     - ss_cold, 3 sigma
+     - -2.48 to 2.25
+     - met
+   * - noise, uV rms
+     - at most 150
+     - 99.3
+     - ss_cold, 70 C
+     - 86.5 to 99.3
+     - met
+   * - settling, ns
+     - at most 1000
+     - 333
      - ff_hot
-     - ss_lowcap
-   * - noise, uV rms (``noise``)
-     - 94.9
-     - 99.6
-     - 88.8
-     - 97.8
-   * - supply current, uA (``idd``)
+     - 245 to 333
+     - met
+   * - supply_current, uA
+     - at most 40
      - 10.3
-     - 9.4
-     - 12.1
-     - 12.4
-   * - start-up, us (``startup``)
+     - tt
+     - 10.3
+     - met
+   * - thd, model_gain
      -
-     - 65.0
-     - 9.9
-     - 64.9
-   * - phase margin, deg (``stability``)
-     - 69.2
+     -
+     -
+     -
+     - not built
+   * - offset_drift, uV/C (stretch)
+     - -5 to 5
+     - 1.91
+     - tt, sample 20
+     - -1.05 to 1.91
+     - met
+   * - stability, deg
+     - at least 60
      - 66.8
-     - 71.2
-     - 72.5
-   * - average trim step, mV (``trim --samples 2``)
-     - 1.598 to 1.599
-     - 1.586 to 1.591
-     - 1.593 to 1.600
+     - ss_cold
+     - 66.8 to 72.5
+     - met
+   * - startup, us
+     - at most 100
+     - 65.0
+     - ss_cold
+     - 9.9 to 65.0
+     - met
+   * - logic and flow rows
      -
-   * - memory, mV (``settle``)
-     - 0.0018 (step 5% high)
-     - 0.110, 0.116 (step 5% high)
-     - 0.046 (step 5% high)
-     - 0.037
-   * - residual, mV (``channel``)
-     - 0.14
-     - 0.16 (step 5% low), 0.11 (step 5% high)
-     - 0.22 (step 5% high)
-     - 0.28, 2.91 (step 5% high)
+     -
+     -
+     -
+     - not built
+   * - sensor_response, mV/%
+     - at least 5
+     - 9.98
+     - ss_cold
+     - 9.98 to 10.49
+     - met
+   * - function_excitation
+     - 1.76 to 2.24
+     - 1.852
+     - ss_cold, step 5% low
+     - 1.852 to 2.102
+     - met
+   * - linearity, mV
+     - at most 0.6
+     - 0.317
+     - tt, step 5% low
+     - 0.111 to 0.317
+     - met
+   * - sample_settling, uV
+     - at most 30
+     - 0.1
+     - ss_lowcap, step 5% high
+     - 0 to 0.1
+     - met
+   * - memory, mV
+     - at most 0.15
+     - 0.110
+     - ss_cold
+     - 0.0015 to 0.110
+     - met
+   * - headroom, V
+     - at least 0.15
+     - 0.334
+     - ss_cold, step 5% high
+     - 0.334 to 0.794
+     - met
+   * - headroom_sample, V
+     - at least 0.15
+     - 0.273
+     - ss_cold, step 5% high
+     - 0.273 to 0.973
+     - met
+   * - headroom_crossing, V
+     - at least 0.15
+     - 0.058
+     - ss_lowcap, step 5% high
+     - 0.058 to 0.137
+     - missed, pending
+   * - linearity_crossing, mV
+     - at most 0.6
+     - 2.91
+     - ss_lowcap, step 5% high
+     - 0.217 to 2.91
+     - missed, pending
+   * - gate_range, V
+     - at least 0
+     - 0.175
+     - ff_hot
+     - 0.175 to 0.190
+     - met
+   * - trim_step, mV
+     - 1.5 to 1.75
+     - 1.586
+     - ss_cold, sample 1
+     - 1.586 to 1.610
+     - met
 
-The offset drift after trim, a stretch row, is 2.37 uV/C at tt without mismatch
-(``signoff sim signoff/zamtic.toml drift --corner tt --samples 0``), against 5 uV/C. Its
-20-sample figure has not run in this revision; the first cut's was 5.50 uV/C.
-
-The start-up figure is 9.9 us at ff_hot but 65 us at ss_cold and ss_lowcap, against the
-100 us limit and the 50 us budget (``signoff sim signoff/zamtic.toml startup``). At ss the
-bias is settled by 10.2 us, but vpump is still more than 1% off 1 us after each lift of the
-28-finger capacitors, so the figure is the last lift before the clock stops rather than a
+The start-up figure is 9.9 us at ff_hot but 65 us at tt, ss_cold and ss_lowcap, against
+the 100 us limit and the 50 us budget. At ss the bias is settled by 10.2 us, but vpump is
+still more than 1% off 1 us after each lift of the 28-finger capacitors, so the figure is the last lift before the clock stops rather than a
 start-up time. The regulator's recovery at ss, not its start-up, misses the budget.
 
-The noise misses the 90 uV budget at three corners, though it meets the 150 uV limit. The
-charge frozen when the input reset opens (57 to 65 uV) and the tracking noise of the
+The noise, 86.5 to 99.3 uV, misses the 90 uV budget at three corners, though it meets the
+150 uV limit. The charge frozen when the input reset opens (57 to 65 uV) and the tracking noise of the
 sensor's resistance and the input switch (51 to 59 uV) are the larger parts. Both fall
 with the sample-phase capacitance, which the gain and the sensor's range fix. The estimate
 integrates the reset noise from 1 Hz, so it also counts noise that varies far slower than
@@ -472,12 +592,14 @@ Skewed corners
 --------------
 
 ``make skew`` ran the channel, settle and gain benches at sf and fs, at 1.62 V, 0 C and at
-1.98 V, 70 C, at the nominal and the high excitation, on the final revision. Gain (1.95 to
-2.02), memory, sample settling and gate range hold. With the excitation 5% high, three
-figures miss their limits: the settling takes 1195 ns at fs, 1.62 V, 0 C, the residual is
-0.75 mV at fs, 1.98 V, 70 C, and the headroom at the end of the amplify phase is 0.126 V
-at sf, 1.62 V, 0 C. They are the same held common-mode fault as at the ss crossings (C7).
-The skewed corners are recorded and gate nothing.
+1.98 V, 70 C, at the nominal and the high excitation, with the final clear switches of the
+trim array. Gain, residual, memory, sample settling, settling and gate range hold. One figure
+misses: with the excitation 5% high, the headroom at the end of the amplify phase is 0.131 V
+at sf, 1.62 V, 0 C, the same held common-mode fault as at the ss crossings (C7). On the
+revision before, the settling took 1195 ns at fs, 1.62 V, 0 C and the residual was 0.75 mV
+at fs, 1.98 V, 70 C; both came from the leakage of the old clear switches. The skewed
+corners are recorded and gate nothing. The table is the one that ``make skew`` writes to
+``build/sweeps/skew.rst``.
 
 .. list-table::
    :header-rows: 1
@@ -486,89 +608,107 @@ The skewed corners are recorded and gate nothing.
      - channel.gain
      - channel.residual_mv
      - channel.sample_error_uv
+     - channel.input_drift_uv
      - channel.gate_margin_v
-     - gain.gain
+     - channel.out_cm_v
      - settle.headroom_sample_v
      - settle.headroom_v
      - settle.memory_mv
      - settle.t_settle_ns
+     - gain.gain
    * - fs_1v62_0c_excitation_3.05
-     - 1.945
-     - 0.5637
-     - 5
-     - 0.1999
-     - 1.948
-     - 0.5261
-     - 0.5329
-     - 0.0001
-     - 818.9
+     - 1.96
+     - 0.1411
+     - 0
+     - 0.1
+     - 0.1899
+     - 0.9411
+     - 0.5212
+     - 0.532
+     - 0.0029
+     - 252.8
+     - 1.962
    * - fs_1v62_0c_excitation_3.2025
-     - 1.955
-     - 0.3101
-     - 5.2
-     - 0.1999
-     - 1.957
-     - 0.4897
-     - 0.458
+     - 1.983
+     - 0.1567
+     - 0
+     - 0
+     - 0.1899
+     - 1.012
+     - 0.4828
+     - 0.4514
      - 0.0015
-     - 1195
+     - 274.1
+     - 1.985
    * - fs_1v98_70c_excitation_3.05
-     - 1.957
-     - 0.2762
+     - 1.942
+     - 0.1874
      - 0
-     - 0.1997
-     - 1.961
-     - 1.049
-     - 1.004
-     - 0.005
-     - 290.5
+     - 0.1
+     - 0.1763
+     - 0.8076
+     - 1.05
+     - 1.018
+     - 0.0142
+     - 305.5
+     - 1.944
    * - fs_1v98_70c_excitation_3.2025
-     - 1.975
-     - 0.7473
+     - 1.966
+     - 0.2018
+     - 0
      - 0.1
-     - 0.1998
-     - 1.979
-     - 1.011
-     - 0.9241
-     - 0.0054
-     - 549.7
+     - 0.1757
+     - 0.8792
+     - 1.012
+     - 0.9373
+     - 0.0149
+     - 326.9
+     - 1.968
    * - sf_1v62_0c_excitation_3.05
-     - 2.008
-     - 0.2231
+     - 1.998
+     - 0.2138
      - 0
-     - 0.199
-     - 2.01
-     - 0.2416
-     - 0.2067
-     - 0.008
-     - 282
-   * - sf_1v62_0c_excitation_3.2025
-     - 2.022
-     - 0.3011
      - 0.1
-     - 0.1998
-     - 2.026
-     - 0.2033
-     - 0.126
+     - 0.187
+     - 1.257
+     - 0.2403
+     - 0.212
      - 0.007
-     - 305
+     - 280
+     - 2
+   * - sf_1v62_0c_excitation_3.2025
+     - 2.014
+     - 0.2156
+     - 0
+     - 0.1
+     - 0.1868
+     - 1.329
+     - 0.2019
+     - 0.1311
+     - 0.007
+     - 303
+     - 2.016
    * - sf_1v98_70c_excitation_3.05
-     - 1.998
-     - 0.2155
+     - 1.982
+     - 0.1291
      - 0
-     - 0.1999
-     - 1.998
-     - 0.7702
-     - 0.6878
-     - 0.0037
-     - 337.2
+     - 0.1
+     - 0.1739
+     - 1.123
+     - 0.7704
+     - 0.6976
+     - 0.0172
+     - 334.3
+     - 1.981
    * - sf_1v98_70c_excitation_3.2025
-     - 2.015
-     - 0.066
+     - 2.002
+     - 0.4539
      - 0
-     - 0.1999
-     - 2.02
-     - 0.7318
-     - 0.6061
-     - 0.004
-     - 361.2
+     - 0.1
+     - 0.1739
+     - 1.2
+     - 0.7319
+     - 0.6163
+     - 0.019
+     - 357.2
+     - 2.004
