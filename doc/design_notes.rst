@@ -72,18 +72,18 @@ corner, so the unit moves about as Ctot1 does. The drive node of a unit is held 
 falls to vss at the amplify edge, so no vtrim divider is needed, and 21 plain units a side
 keep the array's share of the level shift. The middle nodes are cleared to vref while rst
 and p1 both hold. The units were scaled up by 6.6% when the capacitor grew to 28 fingers.
-The average step over the whole code range is then 1.611 mV at tt, 1.601 mV at ss_cold and
+The average step over the whole code range was then 1.611 mV at tt, 1.601 mV at ss_cold and
 1.615 mV at ff_hot, with a span of -25.6 to +24.0 mV or more (``signoff sim
 signoff/zamtic.toml trim --corner tt,ss_cold,ff_hot --samples 0``). The ``trim_step`` row
 holds every sample between 1.5 and 1.75 mV.
 
 Two faults of the new array were met on the way. The middle nodes were first cleared by
 minimum plain pfets, which pass 0.9 V poorly at ss, 0 C, and the first output after a
-full-scale step differed from the second by 4.07 mV. lvt pfets clear them, but their
+full-scale step differed from the second by 4.07 mV. lvt pfets cleared them, but their
 leakage in the amplify phase, from the middle nodes to the clear node held at vref, followed
-the held level and bent the transfer by 1.14 mV at ff_hot. The clear node is now driven only
-while rst and p1 both hold and floats behind two off switches in the amplify phase. The
-residual at ff_hot is then 0.40 mV, and the memory at ss_cold with the excitation 5% high is
+the held level and bent the transfer by 1.14 mV at ff_hot. The clear node was then driven
+only while rst and p1 both hold and floated behind two off switches in the amplify phase. The
+residual at ff_hot was then 0.40 mV, and the memory at ss_cold with the excitation 5% high
 0.136 mV, close to its 0.15 mV limit (``signoff sim`` of the channel and settle benches).
 
 In the sign-off run of that revision the residual at ff_hot with the excitation 5% high was
@@ -203,7 +203,8 @@ restore it in time at ss_cold. The first output after a full-scale step then dif
 from the second by 0.61 mV (settle bench at ss_cold with the excitation 5% high). The
 plates now return through lvt devices (nfet 4 um, pfet 8 by 0.35 um), and the difference
 is 0.002 mV in the same run. The new trim array met the same fault at its middle nodes,
-which minimum plain pfets cleared too slowly (4.07 mV), and lvt pfets mend it.
+which minimum plain pfets cleared too slowly (4.07 mV). lvt pfets mended it, and lvt nfets
+now clear them (see the trim step entry).
 
 Follower headroom at the sampling instant
 -----------------------------------------
