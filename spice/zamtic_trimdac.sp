@@ -14,11 +14,12 @@ xip4 t4b t4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1
 
 * fixed units
 * A unit is a 3.28 um MIM capacitor (23 fF) in series with one 0.495 x 2 um pfet finger, gate
-* on the middle node and well, drain and source on the driven node, kept in accumulation at
-* 0.5 to 1.2 V (7.5 fF). The pfet oxide does not move with corner, so the 5.6 fF unit moves by
-* about 4% at the cap corners, as the held gate's sample-phase capacitance does, and the step
-* 2 vref Cunit / Ctot1 holds; plain MIM units moved it by about 12%. The unit was scaled up
-* by 6.6% when the parametric capacitor grew to 28 fingers, which had cut the step to 1.52 mV.
+* on the middle node and well, drain and source on the driven node, kept in accumulation with
+* the gate 0.5 to 1.7 V above the well (7.5 fF). The pfet oxide does not move with corner, so
+* the 5.6 fF unit moves by about 4% at the cap corners, as the held gate's sample-phase
+* capacitance does, and the step 2 vref Cunit / Ctot1 holds; plain MIM units moved it by about
+* 12%. The unit was scaled up by 6.6% when the parametric capacitor grew to 28 fingers, which
+* had cut the step to 1.52 mV.
 * the p side is pulled down and the n side held at vref, so code 16 injects nothing
 xcpf_1 gp middle_pf sky130_fd_pr__cap_mim_m3_1 w=3.28 l=3.28
 xmpf low_p middle_pf low_p low_p sky130_fd_pr__pfet_01v8 w=0.495 l=2 ad=0.1435 as=0.1435 pd=1.57 ps=1.57
@@ -31,7 +32,7 @@ xknf middle_nf reset vref vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.35 ad=0.244
 * a high bit holds the driven node at vref and a low bit ties it to the low node, which
 * falls to vss at p2; complementary codes on the two sides give steps of 2 vref Cunit with
 * no trim level divided from vref
-* every switch is 0.42 um per unit of weight; pfets pass vref, as for the reset
+* every switch is 0.42 um per unit of weight; pfets pass vref
 * one pfet finger per unit; Vth mismatch barely moves an accumulation capacitor, so the
 * fingers of a bit share one device
 xcp0_1 gp middle_p0 sky130_fd_pr__cap_mim_m3_1 w=3.28 l=3.28
