@@ -24,7 +24,7 @@ block from its schematic, unless a row names another run.
      - MOS capacitor sized from a Cgg(Vg) bench with the combined models, then grown to
        28 fingers of 5 by 4 um a side for the gain lost in extraction.
      - ``gain`` and ``function`` rows at tt, ss_cold and ff_hot.
-     - met in single runs on the extracted core: 1.89 at ss_cold to 2.08 at ff_hot.
+     - met: 1.88 at ss_cold to 2.10 at ss_lowcap.
    * - R2
      - Output clips near vdd at 1.62 V, and a common-mode servo through the follower
        current collapses the current.
@@ -33,7 +33,7 @@ block from its schematic, unless a row names another run.
        reference, no common-mode servo.
      - ``settling`` and ``headroom`` rows at every corner (``settle.headroom_v`` at
        full-scale output).
-     - met at the locked corners in single runs (see C4); settling 230 to 300 ns.
+     - met (see C4); settling 245 to 333 ns.
    * - R3
      - Trim step grows with the MIM corner and the half step passes 1 mV.
      - high
@@ -50,14 +50,14 @@ block from its schematic, unless a row names another run.
        clocked node.
      - ``stability`` row (loop probe and step) at every corner; clock stopped in the
        sample phase in the ``startup`` bench.
-     - met in single runs: 66.8 to 72.5 deg at the four corners.
+     - met: 66.8 to 72.5 deg at the four corners.
    * - R5
      - sf and fs move the capacitor and the follower in opposite senses.
      - medium
      - Follower current fixed from the reference.
      - Recorded skew run at sf and fs.
-     - recorded: gain 1.95 to 2.02 at sf and fs; with the excitation 5% high, settling,
-       linearity and headroom miss at three of the eight cases (``doc/design_notes.rst``).
+     - recorded by ``make skew``: gain and linearity hold at sf and fs; with the excitation
+       5% high the headroom misses at sf, 1.62 V, 0 C, 0.131 V (``doc/design_notes.rst``).
    * - R6
      - Code 16 leaves one unit of imbalance.
      - medium
@@ -78,7 +78,7 @@ block from its schematic, unless a row names another run.
      - medium
      - Gain centred near 2.0 at tt.
      - ``gain`` row at ff_hot.
-     - met in single runs: 2.08 at ff_hot, 7% from the limit.
+     - met: 2.08 at ff_hot, 7% from the limit.
    * - S1
      - The sampled voltage does not depend on the sensor capacitance, so the output
        carries no pressure.
@@ -112,8 +112,8 @@ block from its schematic, unless a row names another run.
      - ``linearity`` row (``channel.residual_mv``, at most 0.6 mV over seven levels) and
        ``sample_settling`` row (``channel.sample_error_uv``, at most 30 uV), both at three
        excitations; ``make crossings``.
-     - met at the locked corners in single runs: residual 0.11 to 0.22 mV, sample error
-       under 1 uV. Missed at crossings of ss and 1.62 V with the excitation 5% high (C7).
+     - met at the locked corners: residual 0.11 to 0.32 mV, sample error 0.1 uV or
+       less. Missed at crossings of ss and 1.62 V with the excitation 5% high (C7).
    * - C2
      - One-sample memory at ss_cold: the level-shift bottom plates are still settling to
        vref when rst releases; 0.30% after a full-scale step.
@@ -121,8 +121,8 @@ block from its schematic, unless a row names another run.
      - lvt transmission gates on the level-shift plates; in the new trim array, an lvt
        nfet from each middle node to vref, on only while rst and p1 both hold.
      - ``memory`` row (``settle.memory_mv``, at most 0.15 mV) at every corner.
-     - met in single runs: 0.110 mV at ss_cold, 0.116 mV there with the excitation 5%
-       high.
+     - met: 0.110 mV at ss_cold; 0.116 mV there with the excitation 5% high in a
+       ``signoff sim`` of the settle bench.
    * - C3
      - Floating gates at -0.5 V in the first amplify phase after every enable, because the
        first sample phase starts mid-phase and samples nothing.
@@ -144,8 +144,8 @@ block from its schematic, unless a row names another run.
      - ``headroom`` and ``headroom_sample`` rows (at least 0.15 V) at the nominal and high
        excitation; ``function_excitation``, ``linearity`` and ``sample_settling`` rows at
        both ends.
-     - met at the locked corners in single runs: 0.27 V at the sampling instant and
-       0.33 V at the end of the amplify phase at ss_cold with the step 5% high.
+     - met at the locked corners: 0.27 V at the sampling instant and 0.33 V at the end
+       of the amplify phase at ss_cold with the step 5% high.
    * - C5
      - Trim step over corners: 1.37 mV at ff to 1.84 mV at ss with plain MIM units.
      - high
@@ -153,8 +153,8 @@ block from its schematic, unless a row names another run.
        with the corner as the sample-phase capacitance does.
      - ``trim_step`` row (average step 1.5 to 1.75 mV, every sample, three corners);
        ``make mismatch``.
-     - met in two samples at ss_cold and ff_hot with the final clear switches: 1.586 to
-       1.600 mV. The 100-sample record has not been run (see ``doc/design_notes.rst``).
+     - met: 1.586 to 1.610 mV over 20 samples at each of three corners; worst trimmed
+       offset 0.797 mV. The 100-sample record has not been run.
    * - C6
      - The ddt() sensor model drifts with the tolerance: 114.55 mV and 130.0 mV against
        114.45 mV from charge sharing.
@@ -172,9 +172,9 @@ block from its schematic, unless a row names another run.
        project's fourth corner, ss_lowcap.
      - ``headroom_crossing`` and ``linearity_crossing`` rows at ss_lowcap; ``make
        crossings``.
-     - open: 0.046 V of headroom and a 4.1 mV residual with the step 5% high after three
-       recorded attempts; pending. The crossings of ss, 1.62 V, 70 C also bend by 0.9 to
-       1.2 mV there. The fix is the output common-mode loop kept in the plan.
+     - open: 0.058 V of headroom and a 2.91 mV residual with the step 5% high, after
+       three recorded attempts; pending. In a partial ``make crossings`` of an earlier
+       revision the crossings of ss, 1.62 V, 70 C also bent by 0.9 to 1.2 mV there. The fix is the output common-mode loop kept in the plan.
    * - C8
      - The CPU figure that CI printed was ngspice's analysis time, which is elapsed time.
      - low
