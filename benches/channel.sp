@@ -3,21 +3,24 @@ Zamtic channel from enable with the sensor model at its input
 .include stimulus.sp
 .param vdd=1.8 full=0.15
 
-* en falls in the sample phase of cycle 20 and rises again in its amplify phase
-.param disable_at=80.6u enable_again_at=83.1u
+* en falls in the sample phase of cycle 17 and rises again in its amplify phase
+.param disable_at=68.6u enable_again_at=71.1u
 
-* pressure: seven levels, two cycles each from cycle 6, stepped while the input reset holds
-vpressure pressure 0 pwl(0 0 31.4u 0 31.5u {full} 39.4u {full} 39.5u {-full}
-+ 47.4u {-full} 47.5u {full/3} 55.4u {full/3} 55.5u {-full/3} 63.4u {-full/3} 63.5u {2*full/3}
-+ 71.4u {2*full/3} 71.5u {-2*full/3})
+* pressure: seven levels, two cycles each from cycle 3, stepped while the input reset holds
+vpressure pressure 0 pwl(0 0 19.4u 0 19.5u {full} 27.4u {full} 27.5u {-full}
++ 35.4u {-full} 35.5u {full/3} 43.4u {full/3} 43.5u {-full/3} 51.4u {-full/3} 51.5u {2*full/3}
++ 59.4u {2*full/3} 59.5u {-2*full/3})
+
+* trap integration rang by up to 0.18 mV in the residual at 5 ns steps
+.option method=gear
 
 .control
 save v(inp) v(inn) v(outp) v(outn) v(xchannel.gp) v(xchannel.gn) v(vdd)
-tran 5n 88u
+tran 5n 76u
 rusage time
 let period = 4u
 let full = 0.15
-let first = 6
+let first = 3
 let levels = vector(7)
 let levels[0] = 0
 let levels[1] = 1
@@ -56,7 +59,7 @@ meas tran gate_high_p max v(xchannel.gp)
 meas tran gate_high_n max v(xchannel.gn)
 meas tran gate_low_p min v(xchannel.gp)
 meas tran gate_low_n min v(xchannel.gn)
-meas tran supply find v(vdd) at=87u
+meas tran supply find v(vdd) at=75u
 let gate_high = max(gate_high_p, gate_high_n)
 let gate_low = min(gate_low_p, gate_low_n)
 echo "gates $&gate_high $&gate_low $&supply" >> levels.txt

@@ -3,18 +3,20 @@ Zamtic gain from the sampled input to the follower outputs
 .include stimulus.sp
 .param vdd=1.8 full=0.15
 
-* pressure: half scale down, zero, half scale up, two cycles each from cycle 6
-vpressure pressure 0 pwl(0 {-full/2} 31.4u {-full/2} 31.5u 0 39.4u 0 39.5u {full/2})
+* pressure: half scale down, zero, half scale up, two cycles each from cycle 2
+vpressure pressure 0 pwl(0 {-full/2} 15.4u {-full/2} 15.5u 0 23.4u 0 23.5u {full/2})
+
+.option method=gear
 
 .control
 save v(inp) v(inn) v(outp) v(outn) v(xchannel.gp) v(xchannel.gn)
-tran 5n 48u
+tran 20n 32u
 rusage time
 let period = 4u
 echo "columns index vin vgate vout" > gain.txt
 let k = 0
 while k < 3
-  let cycle = 7 + 2*k
+  let cycle = 3 + 2*k
   let tin = cycle*period + period/2 - 10n
   let tout = (cycle + 1)*period - 10n
   meas tran vinp find v(inp) at=$&tin

@@ -3,37 +3,37 @@ Zamtic output settling and memory after a full-scale step from the opposite full
 .include stimulus.sp
 .param vdd=1.8 full=0.15
 
-* pressure: full scale down up to cycle 7, full scale up from cycle 8
-vpressure pressure 0 pwl(0 {-full} 31.4u {-full} 31.5u {full})
+* pressure: full scale down up to cycle 4, full scale up from cycle 5
+vpressure pressure 0 pwl(0 {-full} 19.4u {-full} 19.5u {full})
 
 .control
 save v(outp) v(outn) v(xchannel.p2d) v(xchannel.p1) v(vdd)
-tran 1n 40u
+tran 1n 28u
 rusage time
-meas tran edge when v(xchannel.p2d)=0.9 rise=1 from=34u
-meas tran supply find v(vdd) at=35.99u
+meas tran edge when v(xchannel.p2d)=0.9 rise=1 from=22u
+meas tran supply find v(vdd) at=23.99u
 
-* headroom at the sampling instant of cycle 9 and at the end of its amplify phase
-meas tran sampled when v(xchannel.p1)=0.9 fall=1 from=37u
+* headroom at the sampling instant of cycle 6 and at the end of its amplify phase
+meas tran sampled when v(xchannel.p1)=0.9 fall=1 from=25u
 let before = sampled - 2n
 meas tran sample_high_p find v(outp) at=$&before
 meas tran sample_high_n find v(outn) at=$&before
-meas tran hold_high_p find v(outp) at=39.99u
-meas tran hold_high_n find v(outn) at=39.99u
+meas tran hold_high_p find v(outp) at=27.99u
+meas tran hold_high_n find v(outn) at=27.99u
 let headroom_sample_v = supply - max(sample_high_p, sample_high_n)
 let headroom_v = supply - max(hold_high_p, hold_high_n)
 print headroom_sample_v headroom_v
 
 * memory: the first reading after the step against the second
-meas tran first_p find v(outp) at=35.99u
-meas tran first_n find v(outn) at=35.99u
-meas tran second_p find v(outp) at=39.99u
-meas tran second_n find v(outn) at=39.99u
+meas tran first_p find v(outp) at=23.99u
+meas tran first_n find v(outn) at=23.99u
+meas tran second_p find v(outp) at=27.99u
+meas tran second_n find v(outn) at=27.99u
 let memory_mv = 1e3*abs((first_p - first_n) - (second_p - second_n))
 print memory_mv
 
 let differential = v(outp) - v(outn)
-echo "window $&edge 35.99e-6" > settle.txt
+echo "window $&edge 23.99e-6" > settle.txt
 wrdata settle_wave.txt differential
 .endc
 .end

@@ -1,10 +1,13 @@
 * the search runs inside one transient: it stops in the sample phase of each cycle,
 * reads the last cycle's output and sets the code for the coming amplify phase
+* trap integration put 50 uV of ringing on the inputs at 5 ns steps; gear holds 3 uV at 50 ns
+.option method=gear
 .control
 save v(inp) v(inn) v(outp) v(outn) v(vdd)
 let period = 4u
-let first = 6
-let last = 18
+* the bias settles within two cycles of enable at 1.8 V from 0 to 70 C
+let first = 3
+let last = 12
 let weights = vector(4)
 let weights[0] = 8
 let weights[1] = 4
@@ -16,7 +19,7 @@ while cycle <= last
   stop when time = $&pause
   let cycle = cycle + 1
 end
-tran 5n 76u
+tran 50n 52u
 
 echo "columns kind code vin vout" > trim.txt
 let cycle = first
@@ -41,7 +44,7 @@ while cycle < first + 2
 end
 let supply = v(vdd)[length(v(vdd)) - 1]
 
-* successive approximation from the mid-scale reading, then the neighbours
+* successive approximation from the mid-scale reading, then the codes for the step and span
 let code = 16
 if vout_mid > 0
   let code = 0
@@ -55,21 +58,15 @@ while cycle <= last
     let trial = code + weights[cycle - first - 2]
   end
   if cycle = first + 6
-    let trial = code - 1
-  end
-  if cycle = first + 8
-    let trial = code + 1
-  end
-  if cycle = first + 9
     let trial = 15
   end
-  if cycle = first + 10
+  if cycle = first + 7
     let trial = 17
   end
-  if cycle = first + 11
+  if cycle = first + 8
     let trial = 0
   end
-  if cycle = first + 12
+  if cycle = first + 9
     let trial = 31
   end
   if trial < 0

@@ -19,18 +19,18 @@ def run_table():
 
 def test_schematic_and_extracted_side_by_side():
     lines = run_table()
-    assert lines[0] == "| gain | 1.76 to 2.24 | 2.02 | 1.95 | 1.96 | 1.88 |  |  |"
+    assert lines[0] == "| gain | 1.76 to 2.24 | 2.02 | 1.95 | 1.96 | 1.88 |  |  |  |  |"
 
 
 def test_worst_sample_in_both_orders():
     # tt samples +0.4 then -0.7, ss_cold -0.2 then +0.9: the one nearer a limit each time
-    assert run_table()[1] == "| offset_trimmed | -1 to 1 mV | -0.7 |  | 0.9 |  |  |  |"
+    assert run_table()[1] == "| offset_trimmed | -1 to 1 mV | -0.7 |  | 0.9 |  |  |  |  |  |"
 
 
 def test_a_lower_limit_takes_the_least_and_an_upper_the_greatest():
     lines = run_table()
-    assert lines[2] == "| headroom | at least 0.15 V |  | 0.22 |  | 0.19 |  |  |"
-    assert lines[3] == "| settling | at most 1000 ns |  | 310 |  |  |  |  |"
+    assert lines[2] == "| headroom | at least 0.15 V |  | 0.22 |  | 0.19 |  |  |  | 0.058 |"
+    assert lines[3] == "| settling | at most 1000 ns |  | 310 |  |  |  |  |  |  |"
     assert len(lines) == 4
 
 

@@ -6,7 +6,7 @@ from pathlib import Path
 
 from zamtic import measure
 
-CORNERS = ("tt", "ss_cold", "ff_hot")
+CORNERS = ("tt", "ss_cold", "ff_hot", "ss_lowcap")
 BEGIN = "<!-- results: written by python/zamtic/results.py from the last signoff runs -->"
 END = "<!-- end of results -->"
 
