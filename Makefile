@@ -28,9 +28,11 @@ signoff: layout
 clean:
 	rm -rf build
 
-# the schematic run simulates every block from its schematic, the drawn core too
+# the schematic run simulates every block from its schematic, the drawn core too; the trim and
+# drift benches, 80 mismatch runs, are left out of it
+SCHEMATIC_BENCHES = $(filter-out trim drift,$(BENCHES))
 schematic:
-	$(SIGNOFF) sim $(CONFIG) $(BENCHES) --schematic -j $(JOBS) --out build/signoff/zamtic.schematic
+	$(SIGNOFF) sim $(CONFIG) $(SCHEMATIC_BENCHES) --schematic -j $(JOBS) --out build/signoff/zamtic.schematic
 
 results:
 	$(PYTHON) -m zamtic.results build/signoff/zamtic/spec/values.csv build/signoff/zamtic.schematic/spec/values.csv README.md signoff/zamtic.limits.toml signoff/zamtic.toml

@@ -3,8 +3,8 @@ Zamtic trimmed offset at 0 and 70 C after a trim at 27 C
 .include stimulus.sp
 .param vdd=1.8 full=0.15
 
-* pressure: zero, but half scale up in cycle 4 for the gain
-vpressure pressure 0 pwl(0 0 15.4u 0 15.5u {full/2} 19.4u {full/2} 19.5u 0)
+* pressure: zero, but half scale up in cycle 3 for the gain
+vpressure pressure 0 pwl(0 0 11.4u 0 11.5u {full/2} 15.4u {full/2} 15.5u 0)
 
 .include trim_search.sp
 
@@ -32,17 +32,17 @@ foreach temperature 0 70
   alter vtrim2 dc = $level2
   alter vtrim3 dc = $level3
   alter vtrim4 dc = $level4
-  tran 50n 20u
+  tran 50n 16u
+  meas tran vinp find v(inp) at=9.99u
+  meas tran vinn find v(inn) at=9.99u
+  meas tran voutp find v(outp) at=11.99u
+  meas tran voutn find v(outn) at=11.99u
+  let vin_zero = vinp - vinn
+  let vout_zero = voutp - voutn
   meas tran vinp find v(inp) at=13.99u
   meas tran vinn find v(inn) at=13.99u
   meas tran voutp find v(outp) at=15.99u
   meas tran voutn find v(outn) at=15.99u
-  let vin_zero = vinp - vinn
-  let vout_zero = voutp - voutn
-  meas tran vinp find v(inp) at=17.99u
-  meas tran vinn find v(inn) at=17.99u
-  meas tran voutp find v(outp) at=19.99u
-  meas tran voutn find v(outn) at=19.99u
   let vin_half = vinp - vinn
   let vout_half = voutp - voutn
   echo "temperature $temperature $chosen $&vin_zero $&vout_zero $&vin_half $&vout_half" >> drift.txt

@@ -3,8 +3,8 @@ Zamtic trim code search of one sample at 1.8 V and 27 C
 .include stimulus.sp
 .param vdd=1.8 full=0.15
 
-* pressure: zero, but half scale up in cycle 4 for the gain of this sample
-vpressure pressure 0 pwl(0 0 15.4u 0 15.5u {full/2} 19.4u {full/2} 19.5u 0)
+* pressure: zero, but half scale up in cycle 3 for the gain of this sample
+vpressure pressure 0 pwl(0 0 11.4u 0 11.5u {full/2} 15.4u {full/2} 15.5u 0)
 
 .include trim_search.sp
 .end

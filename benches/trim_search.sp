@@ -5,9 +5,9 @@
 .control
 save v(inp) v(inn) v(outp) v(outn) v(vdd)
 let period = 4u
-* the bias settles within two cycles of enable at 1.8 V from 0 to 70 C
-let first = 3
-let last = 12
+* at 1.8 V from 0 to 70 C the output at cycle 2 is within 3 uV of its settled value
+let first = 2
+let last = 11
 let weights = vector(4)
 let weights[0] = 8
 let weights[1] = 4
@@ -19,7 +19,7 @@ while cycle <= last
   stop when time = $&pause
   let cycle = cycle + 1
 end
-tran 50n 52u
+tran 50n 48u
 
 echo "columns kind code vin vout" > trim.txt
 let cycle = first

@@ -303,6 +303,38 @@ CPU time when the machine is loaded (19.3 s against 15.6 s of CPU in one run of 
 cut). The column that CI prints (``python -m zamtic.runtime``) is therefore called wall
 time.
 
+Bench windows and integration
+-----------------------------
+
+The whole check took 65 minutes on 8 cores in a clean-clone run, against the 30-minute
+aim. The trim and drift benches read from cycle 6 and the channel bench from cycle 7,
+while the bias settles within two cycles of enable. In development runs of the trim deck
+at a fixed code and zero input, the output at cycle 2 was within 3 uV of its value at cycle
+6 at tt, ss and ff at 1.8 V, and at tt at 0 and 70 C. At ss_cold it was within 27 uV at
+cycle 2 and 1 uV at cycle 4. The channel, gain, trim and drift benches now read from cycle
+3, the settle bench steps the input after cycle 4 and reads cycles 5 and 6, and the supply
+current is the average of cycles 3 to 6. The trim search no longer reads the neighbours of
+its result again: every code that it can end on, and the code above it, has been read by
+the search itself or by the span readings.
+
+The step ceiling and the integration method were set by comparing runs of the same deck.
+With the trapezoid rule at 5 ns the inputs of the trim bench at ss_cold, sample 1, read
+-43 to +29 uV at zero input from one cycle to the next, where Gear integration at 5 to 50 ns
+reads -26 to -28 uV, and the outputs agree within 3 uV. The channel bench at tt with the
+excitation 5% low gave a residual of 0.317 mV with the trapezoid rule at 5 ns, and 0.140
+mV with Gear at 5 ns and at 2 ns, but 0.169 mV at 10 ns and 0.177 mV at 20 ns. In the settle
+bench at tt the memory was 0.0015 mV with the trapezoid rule at 1 ns and 0.0018 mV with
+Gear at 1 ns, but 0.017 and 0.032 mV with Gear at 2 and 5 ns and 0.115 mV with the
+trapezoid rule at 2 ns. Large swings need the fine step. At ss_cold, where the memory is
+real, the two methods at 1 ns differ: 0.110 mV with the trapezoid rule and 0.087 mV with
+Gear; the bench keeps the trapezoid rule, the larger of the two. The trim and drift benches now run
+Gear at 50 ns, the channel bench Gear at 5 ns, the gain bench Gear at 20 ns, and the settle
+bench the trapezoid rule at 1 ns as before. One trim sample at tt now takes 111 s of
+analysis on a quiet machine, where it took 200 s (development runs of the deck that
+``signoff sim`` writes). The rows that name both ends of the excitation tolerance now run
+only the two ends, and the nominal excitation is judged on the default run, which the
+locked rows need anyway, so the channel and settle benches no longer run it twice.
+
 Figures of this revision
 ------------------------
 

@@ -110,8 +110,8 @@ block from its schematic, unless a row names another run.
      - Standard nfet of 4 um and pfet_01v8_lvt of 8 by 0.35 um, at most 3.9 kOhm at any
        corner, with half-size dummies.
      - ``linearity`` row (``channel.residual_mv``, at most 0.6 mV over seven levels) and
-       ``sample_settling`` row (``channel.sample_error_uv``, at most 30 uV), both at three
-       excitations; ``make crossings``.
+       ``sample_settling`` row (``channel.sample_error_uv``, at most 30 uV) at the nominal
+       excitation, and their ``_excitation`` rows at both ends; ``make crossings``.
      - met at the locked corners: residual 0.11 to 0.32 mV, sample error 0.1 uV or
        less. Missed at crossings of ss and 1.62 V with the excitation 5% high (C7).
    * - C2
@@ -141,9 +141,9 @@ block from its schematic, unless a row names another run.
      - high
      - Excitation defined as an interface requirement in the README (3.05 V plus or minus
        5%, timing against clk); follower 168 by 0.5 um at 2 uA, 0.19 V less Vsg.
-     - ``headroom`` and ``headroom_sample`` rows (at least 0.15 V) at the nominal and high
-       excitation; ``function_excitation``, ``linearity`` and ``sample_settling`` rows at
-       both ends.
+     - ``headroom`` and ``headroom_sample`` rows (at least 0.15 V) at the nominal
+       excitation and their ``_excitation`` rows with it 5% high; ``function_excitation``,
+       ``linearity_excitation`` and ``sample_settling_excitation`` rows at both ends.
      - met at the locked corners: 0.27 V at the sampling instant and 0.33 V at the end
        of the amplify phase at ss_cold with the step 5% high.
    * - C5
@@ -170,8 +170,8 @@ block from its schematic, unless a row names another run.
      - The crossings run the channel and settle benches at both ends of the excitation
        tolerance. The worst is ss, 1.62 V, 0 C with the passives low, which is the
        project's fourth corner, ss_lowcap.
-     - ``headroom_crossing`` and ``linearity_crossing`` rows at ss_lowcap; ``make
-       crossings``.
+     - ``headroom_crossing`` and ``linearity_crossing`` rows and their ``_excitation``
+       rows at ss_lowcap; ``make crossings``.
      - open: 0.058 V of headroom and a 2.91 mV residual with the step 5% high, after
        three recorded attempts; pending. In a partial ``make crossings`` of an earlier
        revision the crossings of ss, 1.62 V, 70 C also bent by 0.9 to 1.2 mV there. The fix is the output common-mode loop kept in the plan.

@@ -38,7 +38,8 @@ written yet.
 
 The table below is written by `make results` from a whole sign-off run (`make signoff`, the
 drawn core extracted and every other block from its schematic) and a run of every block
-from its schematic (`make schematic`), side by side. The corners are tt (1.8 V, 27 C),
+from its schematic (`make schematic`), side by side. The schematic run leaves out the trim
+and drift benches and their 80 mismatch runs, so their rows hold extracted figures alone. The corners are tt (1.8 V, 27 C),
 ss_cold (ss, 1.62 V, 0 C, resistors and capacitors high), ff_hot (ff, 1.98 V, 70 C,
 resistors and capacitors low) and the project's ss_lowcap (ss, 1.62 V, 0 C, resistors and
 capacitors low); the offset rows run at 1.8 V and 27 C at each process corner, and noise at
