@@ -45,25 +45,30 @@ BLOCK_BENCHES = clkgen trimdac stability follower core
 CHANNEL_FIGURES = channel.gain channel.residual_mv channel.sample_error_uv channel.input_drift_uv channel.gate_margin_v channel.out_cm_v settle.headroom_sample_v settle.headroom_v settle.memory_mv settle.t_settle_ns
 BLOCK_FIGURES = clkgen.early_amplify_edges clkgen.short_sample_phases clkgen.overlap_max_v clkgen.p2_to_p2d_min_ns clkgen.rst_release_max_ns trimdac.step_mv trimdac.dnl_lsb_max stability.phase_margin_deg follower.gain follower.t_settle_ns core.gain
 
-# each runs signoff sim, keeps its log, and writes an rst table of the figures; a run that fails still
-# leaves its table, with 'none' where a figure is missing, and then fails the target
+# each runs signoff sim, keeps its log and exit status, and writes an rst table of the figures; a run
+# that fails still leaves its table, with 'none' where a figure is missing, and the target then fails
 define record
 mkdir -p build/sweeps
 $(SIGNOFF) sim $(1) -j $(JOBS) --out build/sweeps/$(2) > build/sweeps/$(2).log 2>&1; \
-status=$$?; \
-$(PYTHON) -m zamtic.sweep $(3) build/sweeps/$(4) build/sweeps/$(2).rst $(5) && \
-grep '^row' build/sweeps/$(2).log; exit $$status
+echo $$? > build/sweeps/$(2).status; \
+$(PYTHON) -m zamtic.sweep $(3) build/sweeps/$(4) build/sweeps/$(2).rst $(5) || echo 1 >> build/sweeps/$(2).status; \
+grep '^row' build/sweeps/$(2).log || true
 endef
+passed = test "$$(cat $(foreach name,$(1),build/sweeps/$(name).status) | sort -u)" = 0
 
+# the block benches run even where a channel row missed
 crossings:
 	$(call record,$(SWEEP) channel settle --corner $(CROSSINGS) --at excitation=2.8975$(comma)3.2025,crossings,runs,crossings,$(CHANNEL_FIGURES))
 	$(call record,$(SWEEP) $(BLOCK_BENCHES) --corner $(CROSSINGS),crossings-blocks,runs,crossings-blocks,$(BLOCK_FIGURES))
+	$(call passed,crossings crossings-blocks)
 
 skew:
 	$(call record,$(SWEEP) channel settle gain --corner $(SKEW) --at excitation=3.05$(comma)3.2025,skew,runs,skew,$(CHANNEL_FIGURES) gain.gain)
+	$(call passed,skew)
 
 mismatch:
 	$(call record,$(CONFIG) trim --corner tt$(comma)ss_cold$(comma)ff_hot --samples 100,mismatch,spread,mismatch,trim offset_trimmed_mv offset_untrimmed_mv step_mv step_mid_mv span_low_mv span_high_mv)
+	$(call passed,mismatch)
 
 # stdin closed, so a script error ends magic instead of waiting for input
 layout:

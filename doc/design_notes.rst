@@ -309,31 +309,35 @@ Bench windows and integration
 The whole check took 65 minutes on 8 cores in a clean-clone run, against the 30-minute
 aim. The trim and drift benches read from cycle 6 and the channel bench from cycle 7,
 while the bias settles within two cycles of enable. In development runs of the trim deck
-at a fixed code and zero input, the output at cycle 2 was within 3 uV of its value at cycle
-6 at tt, ss and ff at 1.8 V, and at tt at 0 and 70 C. At ss_cold it was within 27 uV at
-cycle 2 and 1 uV at cycle 4. The channel, gain, trim and drift benches now read from cycle
-3, the settle bench steps the input after cycle 4 and reads cycles 5 and 6, and the supply
-current is the average of cycles 3 to 6. The trim search no longer reads the neighbours of
-its result again: every code that it can end on, and the code above it, has been read by
-the search itself or by the span readings.
+at a fixed code and zero input, the output at cycle 2 was within 3 uV of its value at
+cycle 6 at tt, ss and ff at 1.8 V, and at tt at 0 and 70 C. At ss_cold it was within 27 uV
+at cycle 2 and 1 uV at cycle 4. The trim and drift benches, which run at 1.8 V, now read
+from cycle 2, the channel and gain benches from cycle 3, and the settle bench steps the
+input after cycle 4 and reads cycles 5 and 6. The supply current is the average of cycles
+3 to 6. Two trim samples at tt read the same trimmed offset within 0.4 uV from cycle 2 at
+50 ns as from cycle 3 at 20 ns, and two drift samples the same drift within 0.03 uV/C
+(``signoff sim signoff/zamtic.toml trim --corner tt --samples 2`` and the same for drift).
+The trim search no longer reads the neighbours of its result again: every code that it can
+end on, and the code above it, has been read by the search itself or by the span readings.
 
 The step ceiling and the integration method were set by comparing runs of the same deck.
 With the trapezoid rule at 5 ns the inputs of the trim bench at ss_cold, sample 1, read
--43 to +29 uV at zero input from one cycle to the next, where Gear integration at 5 to 50 ns
-reads -26 to -28 uV, and the outputs agree within 3 uV. The channel bench at tt with the
-excitation 5% low gave a residual of 0.317 mV with the trapezoid rule at 5 ns, and 0.140
-mV with Gear at 5 ns and at 2 ns, but 0.169 mV at 10 ns and 0.177 mV at 20 ns. In the settle
-bench at tt the memory was 0.0015 mV with the trapezoid rule at 1 ns and 0.0018 mV with
-Gear at 1 ns, but 0.017 and 0.032 mV with Gear at 2 and 5 ns and 0.115 mV with the
+-43 to +29 uV at zero input from one cycle to the next, where Gear integration at 5 to 50
+ns reads -26 to -28 uV, and the outputs agree within 3 uV. The channel bench at tt with
+the excitation 5% low gave a residual of 0.317 mV with the trapezoid rule at 5 ns, and
+0.140 mV with Gear at 5 ns and at 2 ns, but 0.169 mV at 10 ns and 0.177 mV at 20 ns. In
+the settle bench at tt the memory was 0.0015 mV with the trapezoid rule at 1 ns and 0.0018
+mV with Gear at 1 ns, but 0.017 and 0.032 mV with Gear at 2 and 5 ns and 0.115 mV with the
 trapezoid rule at 2 ns. Large swings need the fine step. At ss_cold, where the memory is
 real, the two methods at 1 ns differ: 0.110 mV with the trapezoid rule and 0.087 mV with
-Gear; the bench keeps the trapezoid rule, the larger of the two. The trim and drift benches now run
-Gear at 50 ns, the channel bench Gear at 5 ns, the gain bench Gear at 20 ns, and the settle
-bench the trapezoid rule at 1 ns as before. One trim sample at tt now takes 111 s of
-analysis on a quiet machine, where it took 200 s (development runs of the deck that
-``signoff sim`` writes). The rows that name both ends of the excitation tolerance now run
-only the two ends, and the nominal excitation is judged on the default run, which the
-locked rows need anyway, so the channel and settle benches no longer run it twice.
+Gear; the bench keeps the trapezoid rule, the larger of the two. The trim and drift
+benches now run Gear at 50 ns, the channel bench Gear at 5 ns, the gain bench Gear at 20
+ns, and the settle bench the trapezoid rule at 1 ns as before. One trim sample at tt now
+takes 111 s of analysis on a quiet machine, where it took 200 s (development runs of the
+deck that ``signoff sim`` writes). The rows that name both ends of the excitation
+tolerance now run only the two ends, and the nominal excitation is judged on the default
+run, which the locked rows need anyway, so the channel and settle benches no longer run it
+twice.
 
 Figures of this revision
 ------------------------
@@ -512,20 +516,80 @@ with the sample-phase capacitance, which the gain and the sensor's range fix. Th
 integrates the reset noise from 1 Hz, so it also counts noise that varies far slower than
 one sample. The budget is not met and is left as it is.
 
-Crossings, first part
----------------------
+Crossings
+---------
 
 ``make crossings`` runs the channel and settle benches at the 17 crossings of process,
-supply, temperature and passives at both ends of the excitation tolerance, and each
-block's shortest bench there. It did not finish in this revision. The run that was made
-(the same ``signoff sim`` command with ``-j 3``, stopped after 17 channel runs) used the
-revision before the last trim-array change and before the new phase generator, so its gate
-range is not shown. Its channel figures follow, each place named as corner and excitation.
-The residual passes 0.6 mV at ss, 1.62 V with the excitation 5% high, at 0 C with the
-passives low (the ss_lowcap rows) and at 70 C with either passives, which is the held
-common-mode fault of C7. No settle run of the crossings finished. The phase generator's
-block bench was run at all 17 crossings with no early amplify edge or short sample phase
-(see the entry on the enable).
+supply, temperature and passives at both ends of the excitation tolerance, 68 runs, and
+then each block's shortest bench at the same crossings. On this revision its first part
+ran in full. The target then stopped, because the missed rows failed the first command
+before the block benches began; it now runs both parts and fails at the end. The block
+benches were started by hand with the target's second command. Each place below is named
+as the crossing and the excitation. The tables are the ones that the target writes to
+``build/sweeps/crossings.rst`` and ``build/sweeps/crossings-blocks.rst``.
+
+One crossing misses, ss at 1.62 V and 0 C with the passives low and the excitation 5% high,
+which is the project's corner ss_lowcap. There the follower current source has 0.058 V at
+the end of the amplify phase and the residual is 3.21 mV. These are the held common-mode
+fault of C7, and the rows ``headroom_crossing_excitation`` and
+``linearity_crossing_excitation`` stay pending. Every other figure holds at every crossing.
+The gain runs from 1.835 to 2.125, the residual is at most 0.30 mV, the sample error at
+most 0.1 uV, the gate margin at least 0.171 V and the settling at most 362 ns. The memory
+is highest at ff, 1.98 V, 0 C with the passives low and the excitation 5% high, 0.140 mV
+against the 0.15 mV limit, and 0.104 mV with the passives high. At ss, 1.62 V, 70 C, where
+a partial run of an earlier revision bent the transfer by 0.9 to 1.2 mV with the
+excitation 5% high, the residual is now 0.14 and 0.30 mV. That run used the trapezoid rule
+at 5 ns and the old trim-array clear switches.
+
+Of the block benches, the stability bench ran at all 17 crossings. Its worst phase margin
+is 63.1 deg at ff, 1.98 V, 0 C with the passives high, and 64.0 deg at ff, 1.62 V, 0 C with
+the passives high, above the 60 deg limit but under the 65 deg budget; at the other 15
+crossings it is 65.6 to 74.8 deg. The benches of the phase generator, the trim array, the
+follower and the core were stopped unfinished in this revision, to leave the machine to
+the whole check. The phase generator's bench alone runs 93.5 us at a 0.5 ns ceiling at each
+crossing. Their crossings stay open in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - where
+     - stability.phase_margin_deg
+   * - ff_1v62_0c_high
+     - 64.04
+   * - ff_1v62_0c_low
+     - 70.17
+   * - ff_1v62_70c_high
+     - 66.29
+   * - ff_1v62_70c_low
+     - 71.86
+   * - ff_1v98_0c_high
+     - 63.1
+   * - ff_1v98_0c_low
+     - 69.18
+   * - ff_1v98_70c_high
+     - 65.65
+   * - ff_1v98_70c_low
+     - 71.21
+   * - ss_1v62_0c_high
+     - 66.85
+   * - ss_1v62_0c_low
+     - 72.5
+   * - ss_1v62_70c_high
+     - 69.77
+   * - ss_1v62_70c_low
+     - 74.84
+   * - ss_1v98_0c_high
+     - 65.83
+   * - ss_1v98_0c_low
+     - 71.49
+   * - ss_1v98_70c_high
+     - 69.1
+   * - ss_1v98_70c_low
+     - 74.19
+   * - tt_1v62_70c
+     - 70.61
+
+The channel and settle benches gave the table below.
 
 .. list-table::
    :header-rows: 1
@@ -534,92 +598,387 @@ block bench was run at all 17 crossings with no early amplify edge or short samp
      - channel.gain
      - channel.residual_mv
      - channel.sample_error_uv
+     - channel.input_drift_uv
+     - channel.gate_margin_v
      - channel.out_cm_v
+     - settle.headroom_sample_v
+     - settle.headroom_v
+     - settle.memory_mv
+     - settle.t_settle_ns
    * - ff_1v62_0c_high_excitation_2.8975
-     - 1.854
-     - 0.5008
-     - 1.6
-     - 0.8379
-   * - ss_1v62_0c_high_excitation_2.8975
-     - 1.867
-     - 0.09914
+     - 1.853
+     - 0.1299
      - 0
-     - 1.016
-   * - ss_1v62_0c_high_excitation_3.2025
-     - 1.909
-     - 0.2241
+     - 0
+     - 0.1847
+     - 0.8269
+     - 0.5484
+     - 0.6632
+     - 0.005
+     - 242.6
+   * - ff_1v62_0c_high_excitation_3.2025
+     - 1.896
+     - 0.1219
+     - 0
      - 0.1
-     - 1.148
-   * - ss_1v62_0c_low_excitation_2.8975
-     - 2.087
-     - 0.2109
+     - 0.1846
+     - 0.9584
+     - 0.4738
+     - 0.5149
+     - 0.006
+     - 284.4
+   * - ff_1v62_0c_low_excitation_2.8975
+     - 2.078
+     - 0.1727
      - 0
-     - 1.257
-   * - ss_1v62_0c_low_excitation_3.2025
-     - 2.049
-     - 4.076
      - 0.1
-     - 1.411
-   * - ss_1v62_70c_high_excitation_2.8975
-     - 1.844
-     - 0.3187
-     - 1.5
-     - 0.8874
-   * - ss_1v62_70c_high_excitation_3.2025
-     - 1.858
-     - 0.9203
-     - 4.7
-     - 1.017
-   * - ss_1v62_70c_low_excitation_2.8975
-     - 2.003
-     - 0.2054
-     - 1
-     - 1.134
-   * - ss_1v62_70c_low_excitation_3.2025
-     - 1.988
-     - 1.191
-     - 3
-     - 1.283
-   * - ss_1v98_0c_high_excitation_2.8975
-     - 1.87
-     - 0.1516
+     - 0.185
+     - 1.069
+     - 0.484
+     - 0.4006
+     - 0.009
+     - 259.3
+   * - ff_1v62_0c_low_excitation_3.2025
+     - 2.124
+     - 0.1831
      - 0
+     - 0.1
+     - 0.1757
+     - 1.226
+     - 0.4051
+     - 0.2246
+     - 0.012
+     - 304
+   * - ff_1v62_70c_high_excitation_2.8975
+     - 1.836
+     - 0.1377
+     - 0
+     - 0.1
+     - 0.1842
+     - 0.6991
+     - 0.7171
+     - 0.7898
+     - 0.005
+     - 305.8
+   * - ff_1v62_70c_high_excitation_3.2025
+     - 1.88
+     - 0.1402
+     - 0.1
+     - 0.1
+     - 0.1837
+     - 0.8304
+     - 0.6426
+     - 0.6419
+     - 0.001
+     - 349.2
+   * - ff_1v62_70c_low_excitation_2.8975
+     - 2.059
+     - 0.1947
+     - 0
+     - 0.1
+     - 0.1846
+     - 0.9484
+     - 0.6521
+     - 0.5204
+     - 0.0011
+     - 314.4
+   * - ff_1v62_70c_low_excitation_3.2025
+     - 2.103
+     - 0.2316
+     - 0
+     - 0.1
+     - 0.1836
+     - 1.104
+     - 0.5731
+     - 0.3455
+     - 0.0031
+     - 362.1
+   * - ff_1v98_0c_high_excitation_2.8975
+     - 1.852
+     - 0.1235
+     - 0
+     - 0.1
+     - 0.1715
+     - 0.8248
+     - 0.9093
+     - 1.025
+     - 0.0696
+     - 235.7
+   * - ff_1v98_0c_high_excitation_3.2025
+     - 1.895
+     - 0.1693
+     - 0
+     - 0.1
+     - 0.1715
+     - 0.9563
+     - 0.8347
+     - 0.8768
+     - 0.1035
+     - 277.5
+   * - ff_1v98_0c_low_excitation_2.8975
+     - 2.076
+     - 0.2451
+     - 0
+     - 0.1
+     - 0.1735
+     - 1.067
+     - 0.8449
+     - 0.7624
+     - 0.0278
+     - 253.8
+   * - ff_1v98_0c_low_excitation_3.2025
+     - 2.125
+     - 0.1836
+     - 0
+     - 0.1
+     - 0.172
+     - 1.224
+     - 0.7659
+     - 0.5862
+     - 0.14
+     - 298.4
+   * - ff_1v98_70c_high_excitation_2.8975
+     - 1.835
+     - 0.126
+     - 0
+     - 0.1
+     - 0.1708
+     - 0.6971
+     - 1.078
+     - 1.152
+     - 0.0163
+     - 298.6
+   * - ff_1v98_70c_high_excitation_3.2025
+     - 1.879
+     - 0.1189
+     - 0.1
+     - 0.2
+     - 0.1728
+     - 0.8283
+     - 1.003
+     - 1.004
+     - 0.0272
+     - 342.3
+   * - ff_1v98_70c_low_excitation_2.8975
+     - 2.058
+     - 0.1655
+     - 0
+     - 0.1
+     - 0.1713
+     - 0.9466
      - 1.013
+     - 0.8822
+     - 0.0178
+     - 309.6
+   * - ff_1v98_70c_low_excitation_3.2025
+     - 2.103
+     - 0.2787
+     - 0.1
+     - 0.1
+     - 0.1734
+     - 1.102
+     - 0.934
+     - 0.7073
+     - 0.0457
+     - 358.2
+   * - ss_1v62_0c_high_excitation_2.8975
+     - 1.853
+     - 0.1636
+     - 0.1
+     - 0.1
+     - 0.188
+     - 1.007
+     - 0.3481
+     - 0.4829
+     - 0.104
+     - 226.1
+   * - ss_1v62_0c_high_excitation_3.2025
+     - 1.897
+     - 0.202
+     - 0
+     - 0.1
+     - 0.1881
+     - 1.139
+     - 0.2731
+     - 0.3343
+     - 0.1157
+     - 266
+   * - ss_1v62_0c_low_excitation_2.8975
+     - 2.074
+     - 0.1769
+     - 0.1
+     - 0.1
+     - 0.1885
+     - 1.247
+     - 0.2837
+     - 0.2239
+     - 0.035
+     - 240.1
+   * - ss_1v62_0c_low_excitation_3.2025
+     - 2.075
+     - 3.211
+     - 0
+     - 1
+     - 0.1885
+     - 1.401
+     - 0.2045
+     - 0.05802
+     - 0.034
+     - 267
+   * - ss_1v62_70c_high_excitation_2.8975
+     - 1.837
+     - 0.1624
+     - 0
+     - 0.1
+     - 0.1869
+     - 0.8776
+     - 0.5178
+     - 0.6113
+     - 0.0004
+     - 284.7
+   * - ss_1v62_70c_high_excitation_3.2025
+     - 1.881
+     - 0.1403
+     - 0.1
+     - 0.1
+     - 0.1865
+     - 1.009
+     - 0.4427
+     - 0.4629
+     - 0.0008
+     - 327
+   * - ss_1v62_70c_low_excitation_2.8975
+     - 2.056
+     - 0.2833
+     - 0
+     - 0.1
+     - 0.1872
+     - 1.125
+     - 0.4519
+     - 0.3437
+     - 0.001
+     - 292
+   * - ss_1v62_70c_low_excitation_3.2025
+     - 2.099
+     - 0.3008
+     - 0
+     - 0.1
+     - 0.1867
+     - 1.281
+     - 0.3725
+     - 0.1689
+     - 0.003
+     - 337
+   * - ss_1v98_0c_high_excitation_2.8975
+     - 1.853
+     - 0.1868
+     - 0
+     - 0.1
+     - 0.1761
+     - 1.003
+     - 0.7098
+     - 0.8466
+     - 0.0033
+     - 219.3
    * - ss_1v98_0c_high_excitation_3.2025
-     - 1.915
-     - 0.1474
+     - 1.897
+     - 0.1367
      - 0
-     - 1.145
+     - 0.1
+     - 0.1751
+     - 1.135
+     - 0.6347
+     - 0.6978
+     - 0.0006
+     - 259.4
    * - ss_1v98_0c_low_excitation_2.8975
-     - 2.094
-     - 0.3713
+     - 2.075
+     - 0.1656
      - 0
-     - 1.255
+     - 0.1
+     - 0.1749
+     - 1.244
+     - 0.6446
+     - 0.5858
+     - 0.021
+     - 235.3
    * - ss_1v98_0c_low_excitation_3.2025
-     - 2.14
-     - 0.3679
+     - 2.122
+     - 0.1061
      - 0
-     - 1.413
+     - 0.1
+     - 0.1749
+     - 1.401
+     - 0.5652
+     - 0.4097
+     - 0.027
+     - 276.3
    * - ss_1v98_70c_high_excitation_2.8975
-     - 1.856
-     - 0.2503
+     - 1.838
+     - 0.1415
      - 0
-     - 0.8874
+     - 0.1
+     - 0.1743
+     - 0.8757
+     - 0.8787
+     - 0.9732
+     - 0.0093
+     - 279.1
    * - ss_1v98_70c_high_excitation_3.2025
-     - 1.9
-     - 0.05557
+     - 1.882
+     - 0.126
      - 0
-     - 1.019
+     - 0
+     - 0.1738
+     - 1.007
+     - 0.8035
+     - 0.8246
+     - 0.0092
+     - 320.4
    * - ss_1v98_70c_low_excitation_2.8975
-     - 2.077
-     - 0.1703
+     - 2.058
+     - 0.152
      - 0
-     - 1.137
+     - 0.1
+     - 0.1749
+     - 1.123
+     - 0.8125
+     - 0.7049
+     - 0.0115
+     - 287.2
    * - ss_1v98_70c_low_excitation_3.2025
-     - 2.121
-     - 0.2144
+     - 2.104
+     - 0.2119
      - 0
-     - 1.295
+     - 0.9
+     - 0.1748
+     - 1.28
+     - 0.7332
+     - 0.5299
+     - 0.005
+     - 331.3
+   * - tt_1v62_70c_excitation_2.8975
+     - 1.942
+     - 0.1521
+     - 0
+     - 0.1
+     - 0.185
+     - 0.906
+     - 0.5854
+     - 0.5735
+     - 0.0001
+     - 302.7
+   * - tt_1v62_70c_excitation_3.2025
+     - 1.987
+     - 0.283
+     - 0
+     - 0.1
+     - 0.1859
+     - 1.049
+     - 0.5084
+     - 0.4124
+     - 0.0009
+     - 348.1
 
 Skewed corners
 --------------
@@ -632,7 +991,9 @@ at sf, 1.62 V, 0 C, the same held common-mode fault as at the ss crossings (C7).
 revision before, the settling took 1195 ns at fs, 1.62 V, 0 C and the residual was 0.75 mV
 at fs, 1.98 V, 70 C; both came from the leakage of the old clear switches. The skewed
 corners are recorded and gate nothing. The table is the one that ``make skew`` writes to
-``build/sweeps/skew.rst``.
+``build/sweeps/skew.rst``. It was made with the bench windows and integration that came
+before the entry above on them, so its residuals carry the trapezoid rule's error of up to
+0.18 mV; ``make skew`` has not run again since.
 
 .. list-table::
    :header-rows: 1

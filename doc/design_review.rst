@@ -172,9 +172,9 @@ block from its schematic, unless a row names another run.
        project's fourth corner, ss_lowcap.
      - ``headroom_crossing`` and ``linearity_crossing`` rows and their ``_excitation``
        rows at ss_lowcap; ``make crossings``.
-     - open: 0.058 V of headroom and a 2.91 mV residual with the step 5% high, after
-       three recorded attempts; pending. In a partial ``make crossings`` of an earlier
-       revision the crossings of ss, 1.62 V, 70 C also bent by 0.9 to 1.2 mV there. The fix is the output common-mode loop kept in the plan.
+     - open: 0.058 V of headroom and a 3.21 mV residual with the step 5% high, after
+       three recorded attempts; pending. ``make crossings`` of this revision misses at no
+       other crossing. The fix is the output common-mode loop kept in the plan.
    * - C8
      - The CPU figure that CI printed was ngspice's analysis time, which is elapsed time.
      - low
