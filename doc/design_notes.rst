@@ -332,9 +332,9 @@ trapezoid rule at 2 ns. Large swings need the fine step. At ss_cold, where the m
 real, the two methods at 1 ns differ: 0.110 mV with the trapezoid rule and 0.087 mV with
 Gear; the bench keeps the trapezoid rule, the larger of the two. The trim and drift
 benches now run Gear at 50 ns, the channel bench Gear at 5 ns, the gain bench Gear at 20
-ns, and the settle bench the trapezoid rule at 1 ns as before. One trim sample at tt now
-takes 111 s of analysis on a quiet machine, where it took 200 s (development runs of the
-deck that ``signoff sim`` writes). The rows that name both ends of the excitation
+ns, and the settle bench the trapezoid rule at 1 ns as before. One trim sample at tt took
+111 s of analysis on a quiet machine from cycle 3 at 20 ns, where it took 200 s before
+(development runs of the deck that ``signoff sim`` writes). The rows that name both ends of the excitation
 tolerance now run only the two ends, and the nominal excitation is judged on the default
 run, which the locked rows need anyway, so the channel and settle benches no longer run it
 twice.
@@ -342,167 +342,19 @@ twice.
 Figures of this revision
 ------------------------
 
-The whole sign-off of this revision (``signoff run signoff/zamtic.toml``, from ``.ci/run``
-on a clean clone, with the core extracted and 20 mismatch samples a corner where a row has
-samples) ended in SIGNOFF OPEN, with only the pending rows failing. The replica-load fault
-was caught by the stability row. The stability bench has since moved to Gear integration,
-which leaves its phase margin, taken from the AC analysis, as it was (the same four values
-from ``signoff sim signoff/zamtic.toml stability``). Noise is estimated from .noise in
-frozen phases at 70 C. The step is the excitation step.
+The whole sign-off of this revision ran as ``.ci/run`` on a clean clone, with an empty HOME,
+the core extracted and 20 mismatch samples a corner where a row has samples. It ended in
+SIGNOFF OPEN, with only the pending rows failing, and zamtic_core in SIGNOFF PASS. The
+replica-load fault was caught by the stability row and the finger fault by LVS. Its
+figures, beside those of ``make schematic``, are the results table of ``README.md``. Noise
+is estimated from .noise in frozen phases at 70 C.
 
-.. list-table::
-   :header-rows: 1
-
-   * - row
-     - limit
-     - worst
-     - where
-     - range
-     - state
-   * - function_tt
-     - 1.76 to 2.24
-     - 1.975
-     - tt
-     - 1.975
-     - met
-   * - function
-     - 1.76 to 2.24
-     - 1.876
-     - ss_cold
-     - 1.876 to 2.094
-     - met
-   * - gain
-     - 1.76 to 2.24
-     - 1.881
-     - ss_cold
-     - 1.881 to 2.098
-     - met
-   * - offset_trimmed, mV
-     - -1 to 1
-     - 0.797
-     - ss_cold, sample 6
-     - -0.740 to 0.797
-     - met
-   * - offset_untrimmed, mV
-     - -24 to 24
-     - -2.48
-     - ss_cold, 3 sigma
-     - -2.48 to 2.25
-     - met
-   * - noise, uV rms
-     - at most 150
-     - 99.3
-     - ss_cold, 70 C
-     - 86.5 to 99.3
-     - met
-   * - settling, ns
-     - at most 1000
-     - 333
-     - ff_hot
-     - 245 to 333
-     - met
-   * - supply_current, uA
-     - at most 40
-     - 10.3
-     - tt
-     - 10.3
-     - met
-   * - thd, model_gain
-     -
-     -
-     -
-     -
-     - not built
-   * - offset_drift, uV/C (stretch)
-     - -5 to 5
-     - 1.91
-     - tt, sample 20
-     - -1.05 to 1.91
-     - met
-   * - stability, deg
-     - at least 60
-     - 66.8
-     - ss_cold
-     - 66.8 to 72.5
-     - met
-   * - startup, us
-     - at most 100
-     - 65.0
-     - ss_cold
-     - 9.9 to 65.0
-     - met
-   * - logic and flow rows
-     -
-     -
-     -
-     -
-     - not built
-   * - sensor_response, mV/%
-     - at least 5
-     - 9.98
-     - ss_cold
-     - 9.98 to 10.49
-     - met
-   * - function_excitation
-     - 1.76 to 2.24
-     - 1.852
-     - ss_cold, step 5% low
-     - 1.852 to 2.102
-     - met
-   * - linearity, mV
-     - at most 0.6
-     - 0.317
-     - tt, step 5% low
-     - 0.111 to 0.317
-     - met
-   * - sample_settling, uV
-     - at most 30
-     - 0.1
-     - ss_lowcap, step 5% high
-     - 0 to 0.1
-     - met
-   * - memory, mV
-     - at most 0.15
-     - 0.110
-     - ss_cold
-     - 0.0015 to 0.110
-     - met
-   * - headroom, V
-     - at least 0.15
-     - 0.334
-     - ss_cold, step 5% high
-     - 0.334 to 0.794
-     - met
-   * - headroom_sample, V
-     - at least 0.15
-     - 0.273
-     - ss_cold, step 5% high
-     - 0.273 to 0.973
-     - met
-   * - headroom_crossing, V
-     - at least 0.15
-     - 0.058
-     - ss_lowcap, step 5% high
-     - 0.058 to 0.137
-     - missed, pending
-   * - linearity_crossing, mV
-     - at most 0.6
-     - 2.91
-     - ss_lowcap, step 5% high
-     - 0.217 to 2.91
-     - missed, pending
-   * - gate_range, V
-     - at least 0
-     - 0.175
-     - ff_hot
-     - 0.175 to 0.190
-     - met
-   * - trim_step, mV
-     - 1.5 to 1.75
-     - 1.586
-     - ss_cold, sample 1
-     - 1.586 to 1.610
-     - met
+The whole check took 47.8 minutes here on 8 cores, with three trim runs of ``make
+mismatch`` sharing the cores for its first 20 minutes, and 295 CPU-minutes. The benches
+took 19,120 s of analysis in all, against 25,300 s in the run of the revision before. The
+trim bench took 8,842 s for its 60 runs, the channel bench 4,143 s for 12, the settle bench
+2,606 s for 8 and the drift bench 2,104 s for 20. The runs with an excitation at the ends
+of its tolerance start last, so the check ends with 12 channel and settle runs on 8 cores.
 
 The start-up figure is 9.9 us at ff_hot but 65 us at tt, ss_cold and ss_lowcap, against
 the 100 us limit and the 50 us budget. At ss the bias is settled by 10.2 us, but vpump is
@@ -979,6 +831,156 @@ The channel and settle benches gave the table below.
      - 0.4124
      - 0.0009
      - 348.1
+
+Mismatch, 100 samples
+---------------------
+
+``make mismatch`` runs the trim bench with 100 fixed-seed samples at tt, ss_cold and ff_hot,
+each at 1.8 V and 27 C. On this revision the target ran tt and ss_cold in full. To use the
+cores that stood idle, ff_hot ran beside it as ``signoff sim signoff/zamtic.toml trim
+--corner ff_hot --samples 100``, which is the same command for one corner, and the target
+was stopped once its own ff_hot runs began. The table below comes from ``python -m
+zamtic.sweep spread`` over both runs. All 300 samples meet every limit. The worst trimmed
+offset is 0.795 mV at tt, under the 0.9 mV budget. The untrimmed offset has a mean of 0.05
+to 0.08 mV and a 3 sigma of 2.51 to 2.81 mV. The average step is 1.589 to 1.602 mV, and
+the DAC spans at least 25.36 mV down and 23.83 mV up from the untrimmed offset.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - corner
+     - samples
+     - least
+     - greatest
+     - mean
+     - 3 sigma
+   * - offset_trimmed_mv
+     - ff_hot
+     - 100
+     - -0.7652
+     - 0.7846
+     - -0.01909
+     - 1.426
+   * - offset_trimmed_mv
+     - ss_cold
+     - 100
+     - -0.7789
+     - 0.788
+     - -0.02478
+     - 1.418
+   * - offset_trimmed_mv
+     - tt
+     - 100
+     - -0.7523
+     - 0.7946
+     - -0.01529
+     - 1.429
+   * - offset_untrimmed_mv
+     - ff_hot
+     - 100
+     - -1.519
+     - 2.763
+     - 0.0776
+     - 2.507
+   * - offset_untrimmed_mv
+     - ss_cold
+     - 100
+     - -1.783
+     - 3.084
+     - 0.05412
+     - 2.814
+   * - offset_untrimmed_mv
+     - tt
+     - 100
+     - -1.646
+     - 2.92
+     - 0.06498
+     - 2.66
+   * - step_mv
+     - ff_hot
+     - 100
+     - 1.589
+     - 1.595
+     - 1.592
+     - 0.003555
+   * - step_mv
+     - ss_cold
+     - 100
+     - 1.592
+     - 1.595
+     - 1.593
+     - 0.001637
+   * - step_mv
+     - tt
+     - 100
+     - 1.598
+     - 1.602
+     - 1.6
+     - 0.002598
+   * - step_mid_mv
+     - ff_hot
+     - 100
+     - 1.578
+     - 1.605
+     - 1.593
+     - 0.01106
+   * - step_mid_mv
+     - ss_cold
+     - 100
+     - 1.585
+     - 1.601
+     - 1.592
+     - 0.008011
+   * - step_mid_mv
+     - tt
+     - 100
+     - 1.594
+     - 1.609
+     - 1.601
+     - 0.008619
+   * - span_low_mv
+     - ff_hot
+     - 100
+     - -25.54
+     - -25.36
+     - -25.46
+     - 0.09227
+   * - span_low_mv
+     - ss_cold
+     - 100
+     - -25.5
+     - -25.45
+     - -25.48
+     - 0.03379
+   * - span_low_mv
+     - tt
+     - 100
+     - -25.65
+     - -25.52
+     - -25.6
+     - 0.06294
+   * - span_high_mv
+     - ff_hot
+     - 100
+     - 23.83
+     - 23.96
+     - 23.89
+     - 0.05676
+   * - span_high_mv
+     - ss_cold
+     - 100
+     - 23.88
+     - 23.94
+     - 23.9
+     - 0.03463
+   * - span_high_mv
+     - tt
+     - 100
+     - 23.98
+     - 24.05
+     - 24.01
+     - 0.03579
 
 Skewed corners
 --------------

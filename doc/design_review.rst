@@ -101,7 +101,7 @@ block from its schematic, unless a row names another run.
      - medium
      - The bottom plates move before the pump rises and return after it falls.
      - ``gate_range`` row at every corner (``channel.gate_margin_v``).
-     - fixed: margin 0.199 V at every corner, now from time zero (C3).
+     - fixed: margin 0.17 V or more at every corner, now from time zero (C3).
    * - C1
      - Input sampling at ss_cold: the input transmission gates are 100 to 140 kOhm near
        0.8 to 0.9 V, the lower input still falls at the sampling edge, and the transfer
@@ -112,8 +112,9 @@ block from its schematic, unless a row names another run.
      - ``linearity`` row (``channel.residual_mv``, at most 0.6 mV over seven levels) and
        ``sample_settling`` row (``channel.sample_error_uv``, at most 30 uV) at the nominal
        excitation, and their ``_excitation`` rows at both ends; ``make crossings``.
-     - met at the locked corners: residual 0.11 to 0.32 mV, sample error 0.1 uV or
-       less. Missed at crossings of ss and 1.62 V with the excitation 5% high (C7).
+     - met at the locked corners: residual 0.14 to 0.28 mV, sample error 0.1 uV or
+       less. Missed only at ss, 1.62 V, 0 C with the passives low and the excitation 5%
+       high (C7).
    * - C2
      - One-sample memory at ss_cold: the level-shift bottom plates are still settling to
        vref when rst releases; 0.30% after a full-scale step.
@@ -122,7 +123,8 @@ block from its schematic, unless a row names another run.
        nfet from each middle node to vref, on only while rst and p1 both hold.
      - ``memory`` row (``settle.memory_mv``, at most 0.15 mV) at every corner.
      - met: 0.110 mV at ss_cold; 0.116 mV there with the excitation 5% high in a
-       ``signoff sim`` of the settle bench.
+       ``signoff sim`` of the settle bench; at most 0.140 mV at the crossings, at ff,
+       1.98 V, 0 C with the passives low and the excitation 5% high.
    * - C3
      - Floating gates at -0.5 V in the first amplify phase after every enable, because the
        first sample phase starts mid-phase and samples nothing.
@@ -132,8 +134,9 @@ block from its schematic, unless a row names another run.
        keepers are weak and always on, since a clocked keeper lost en in a mismatch run.
      - ``gate_range`` row measured from time zero through an en toggle; the block bench
        ``benches/blocks/clkgen.sp`` counts early amplify edges and short sample phases.
-     - fixed: gate margin 0.199 V at all four corners; no early edge or short phase at tt
-       and the 17 crossings.
+     - fixed: gate margin 0.17 V or more at all four corners and the 17 crossings; no
+       early edge or short phase in the block bench, at tt and the 17 crossings before the
+       keeper change and at the four corners after it.
    * - C4
      - Excitation tolerance and headroom in both phases: with the step 5% high the
        current source has 0.058 V at the sampling instant and 0.121 V at the end of the
@@ -153,8 +156,8 @@ block from its schematic, unless a row names another run.
        with the corner as the sample-phase capacitance does.
      - ``trim_step`` row (average step 1.5 to 1.75 mV, every sample, three corners);
        ``make mismatch``.
-     - met: 1.586 to 1.610 mV over 20 samples at each of three corners; worst trimmed
-       offset 0.797 mV. The 100-sample record has not been run.
+     - met: 1.589 to 1.602 mV over 100 samples at each of three corners in ``make
+       mismatch``; worst trimmed offset 0.795 mV.
    * - C6
      - The ddt() sensor model drifts with the tolerance: 114.55 mV and 130.0 mV against
        114.45 mV from charge sharing.

@@ -36,20 +36,48 @@ written yet.
 
 ## Results
 
-The table below is written by `make results` from a whole sign-off run (`make signoff`, the
-drawn core extracted and every other block from its schematic) and a run of every block
-from its schematic (`make schematic`), side by side. The schematic run leaves out the trim
-and drift benches and their 80 mismatch runs, so their rows hold extracted figures alone. The corners are tt (1.8 V, 27 C),
-ss_cold (ss, 1.62 V, 0 C, resistors and capacitors high), ff_hot (ff, 1.98 V, 70 C,
-resistors and capacitors low) and the project's ss_lowcap (ss, 1.62 V, 0 C, resistors and
-capacitors low); the offset rows run at 1.8 V and 27 C at each process corner, and noise at
-70 C. Each cell is the value nearest the row's limit over the samples and excitations that
-the row names.
+The table below is written by `make results` from a whole sign-off run (`make signoff`,
+the drawn core extracted and every other block from its schematic) and a run of every
+block from its schematic (`make schematic`), side by side. The schematic run leaves out
+the trim and drift benches and their 80 mismatch runs, so their rows hold extracted
+figures alone. The table comes from a clean-clone `.ci/run` of this revision's circuits
+and benches and from `make schematic`. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C,
+resistors and capacitors high), ff_hot (ff, 1.98 V, 70 C, resistors and capacitors low)
+and the project's ss_lowcap (ss, 1.62 V, 0 C, resistors and capacitors low); the offset
+rows run at 1.8 V and 27 C at each process corner, and noise at 70 C. Each cell is the
+value nearest the row's limit over the samples and excitations that the row names.
 
 <!-- results: written by python/zamtic/results.py from the last signoff runs -->
-The table of this revision has not been written yet: no whole sign-off run of it has
-finished here. The figures of single benches at the corners, each with the command that
-made it, are in `doc/design_notes.rst`.
+| row | limit | tt schematic | tt extracted | ss_cold schematic | ss_cold extracted | ff_hot schematic | ff_hot extracted | ss_lowcap schematic | ss_lowcap extracted |
+|---|---|---|---|---|---|---|---|---|---|
+| function_tt | 1.76 to 2.24 | 2.033 | 1.976 |  |  |  |  |  |  |
+| function | 1.76 to 2.24 | 2.033 | 1.976 | 1.924 | 1.876 | 2.152 | 2.082 | 2.164 | 2.095 |
+| gain | 1.76 to 2.24 | 2.036 | 1.978 | 1.926 | 1.879 | 2.157 | 2.085 | 2.168 | 2.099 |
+| offset_trimmed | -1.0 to 1.0 mV |  | 0.7946 |  | 0.7805 |  | 0.7692 |  |  |
+| offset_untrimmed | -24.0 to 24.0 mV |  | -2.331 |  | -2.491 |  | -2.179 |  |  |
+| noise | at most 150 uV rms | 98.23 | 92.65 | 107.3 | 99.35 | 90.66 | 86.47 | 105.5 | 97.47 |
+| settling | at most 1000 ns | 265.3 | 282.7 | 227.1 | 245 | 316.3 | 332.8 | 245.2 | 261 |
+| supply_current | at most 40 uA | 10.22 | 10.34 |  |  |  |  |  |  |
+| offset_drift | -5.0 to 5.0 uV/C (stretch) |  | 1.072 |  |  |  |  |  |  |
+| stability | at least 60 deg | 69.18 | 69.2 | 66.82 | 66.85 | 71.18 | 71.21 | 72.48 | 72.5 |
+| startup | at most 100 us | 64.91 | 64.91 | 64.99 | 64.99 | 9.949 | 9.949 | 64.93 | 64.93 |
+| sensor_response | at least 5 mV/% | 10.35 | 10.22 | 10.11 | 9.98 | 10.64 | 10.5 | 10.43 | 10.29 |
+| function_excitation | 1.76 to 2.24 | 2.056 | 1.952 | 1.899 | 1.853 | 2.173 | 2.103 |  |  |
+| linearity | at most 0.6 mV | 0.1623 | 0.1492 | 0.1592 | 0.1525 | 0.2094 | 0.2206 |  |  |
+| linearity_excitation | at most 0.6 mV | 0.2355 | 0.1443 | 0.1565 | 0.202 | 0.3175 | 0.2787 |  |  |
+| sample_settling | at most 30 uV | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| sample_settling_excitation | at most 30 uV | 0.1 | 0 | 0.1 | 0.1 | 0.1 | 0.1 | 0.1 | 0.1 |
+| memory | at most 0.15 mV | 0.02 | 0.0015 | 0.1091 | 0.11 | 0.0074 | 0.0345 | 0.034 | 0.014 |
+| headroom | at least 0.15 V | 0.5901 | 0.5992 | 0.4058 | 0.4089 | 0.7779 | 0.7938 |  |  |
+| headroom_excitation | at least 0.15 V | 0.506 | 0.5179 | 0.3287 | 0.3343 | 0.6867 | 0.7073 |  |  |
+| headroom_sample | at least 0.15 V | 0.6124 | 0.6245 | 0.3004 | 0.3105 | 0.9594 | 0.9729 |  |  |
+| headroom_sample_excitation | at least 0.15 V | 0.5734 | 0.586 | 0.2625 | 0.2731 | 0.9194 | 0.934 |  |  |
+| headroom_crossing | at least 0.15 V |  |  |  |  |  |  | 0.1234 | 0.1368 |
+| headroom_crossing_excitation | at least 0.15 V |  |  |  |  |  |  | 0.04635 | 0.05802 |
+| linearity_crossing | at most 0.6 mV |  |  |  |  |  |  | 0.4566 | 0.2754 |
+| linearity_crossing_excitation | at most 0.6 mV |  |  |  |  |  |  | 4.786 | 3.211 |
+| gate_range | at least 0 V | 0.1792 | 0.1792 | 0.1878 | 0.1882 | 0.1699 | 0.1735 | 0.1877 | 0.1881 |
+| trim_step | 1.5 to 1.75 mV |  | 1.599 |  | 1.592 |  | 1.589 |  |  |
 <!-- end of results -->
 
 The transfer of the channel at tt, from `make channel`:
@@ -63,8 +91,8 @@ The drawn core (`make layout-png`):
 Not yet built, and listed in `signoff/pending`: the real-number model (THD and model
 gain rows), the control logic and its flow rows, and two of the four planted faults. The
 worst crossing of supply, temperature and passives, ss at 1.62 V and 0 C with the passives
-low, misses its headroom and linearity rows with the excitation 5% high; it is pending
-too.
+low, misses its headroom rows at the nominal excitation and with it 5% high, and its
+linearity row with it 5% high; these rows are pending too.
 
 ## Use
 
