@@ -176,8 +176,8 @@ block from its schematic, unless a row names another run.
      - ``headroom_crossing`` and ``linearity_crossing`` rows and their ``_excitation``
        rows at ss_lowcap; ``make crossings``.
      - open: 0.058 V of headroom and a 3.21 mV residual with the step 5% high, after
-       three recorded attempts; pending. ``make crossings`` of this revision misses at no
-       other crossing. The fix is the output common-mode loop kept in the plan.
+       three recorded attempts; pending. In ``make crossings`` of this revision the
+       channel, settle and stability benches miss at no other crossing. The fix is the output common-mode loop kept in the plan.
    * - C8
      - The CPU figure that CI printed was ngspice's analysis time, which is elapsed time.
      - low
