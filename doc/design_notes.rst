@@ -334,10 +334,14 @@ Gear; the bench keeps the trapezoid rule, the larger of the two. The trim and dr
 benches now run Gear at 50 ns, the channel bench Gear at 5 ns, the gain bench Gear at 20
 ns, and the settle bench the trapezoid rule at 1 ns as before. One trim sample at tt took
 111 s of analysis on a quiet machine from cycle 3 at 20 ns, where it took 200 s before
-(development runs of the deck that ``signoff sim`` writes). The rows that name both ends of the excitation
-tolerance now run only the two ends, and the nominal excitation is judged on the default
-run, which the locked rows need anyway, so the channel and settle benches no longer run it
-twice.
+(development runs of the deck that ``signoff sim`` writes). The rows that name both ends
+of the excitation tolerance now run only the two ends, and the nominal excitation is
+judged on the default run, which the locked rows need anyway, so the channel and settle
+benches no longer run it twice. The drift bench resets the circuit before each
+temperature. ngspice's ``option`` listing shows the trapezoid rule after a ``reset``, but
+the runs keep the deck's Gear: an explicit ``option method = gear`` after the reset gave
+the same drift.txt to the last digit in two samples at tt (development run of ``signoff
+sim signoff/zamtic.toml drift --corner tt --samples 2``), so the bench has no such line.
 
 Figures of this revision
 ------------------------
@@ -380,16 +384,18 @@ benches were started by hand with the target's second command. Each place below 
 as the crossing and the excitation. The tables are the ones that the target writes to
 ``build/sweeps/crossings.rst`` and ``build/sweeps/crossings-blocks.rst``.
 
-One crossing misses, ss at 1.62 V and 0 C with the passives low and the excitation 5% high,
-which is the project's corner ss_lowcap. There the follower current source has 0.058 V at
-the end of the amplify phase and the residual is 3.21 mV. These are the held common-mode
-fault of C7, and the rows ``headroom_crossing_excitation`` and
-``linearity_crossing_excitation`` stay pending. Every other figure holds at every crossing.
-The gain runs from 1.835 to 2.125, the residual is at most 0.30 mV, the sample error at
-most 0.1 uV, the gate margin at least 0.171 V and the settling at most 362 ns. The memory
-is highest at ff, 1.98 V, 0 C with the passives low and the excitation 5% high, 0.140 mV
-against the 0.15 mV limit, and 0.104 mV with the passives high. At ss, 1.62 V, 70 C, where
-a partial run of an earlier revision bent the transfer by 0.9 to 1.2 mV with the
+One crossing misses, ss at 1.62 V and 0 C with the passives low and the excitation 5%
+high, which is the project's corner ss_lowcap. There the follower current source has 0.058
+V at the end of the amplify phase and the residual is 3.21 mV. These are the held common-
+mode fault of C7, and the rows ``headroom_crossing_excitation`` and
+``linearity_crossing_excitation`` stay pending. Every other figure holds at every
+crossing. The gain runs from 1.835 to 2.125, the residual is at most 0.30 mV, the sample
+error at most 0.1 uV, the gate margin at least 0.171 V and the settling at most 362 ns.
+The memory is highest at ff, 1.98 V, 0 C with the passives low and the excitation 5% high,
+0.140 mV against the 0.15 mV limit, and 0.104 mV with the passives high. That margin is
+thin: at ss_cold the two integration methods put the memory 20% apart, so this crossing is
+the one to watch when the level shift or the trim array changes. At ss, 1.62 V, 70 C,
+where a partial run of an earlier revision bent the transfer by 0.9 to 1.2 mV with the
 excitation 5% high, the residual is now 0.14 and 0.30 mV. That run used the trapezoid rule
 at 5 ns and the old trim-array clear switches.
 

@@ -41,11 +41,11 @@ the drawn core extracted and every other block from its schematic) and a run of 
 block from its schematic (`make schematic`), side by side. The schematic run leaves out
 the trim and drift benches and their 80 mismatch runs, so their rows hold extracted
 figures alone. The table comes from a clean-clone `.ci/run` of this revision's circuits
-and benches and from `make schematic`. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C,
-resistors and capacitors high), ff_hot (ff, 1.98 V, 70 C, resistors and capacitors low)
-and the project's ss_lowcap (ss, 1.62 V, 0 C, resistors and capacitors low); the offset
-rows run at 1.8 V and 27 C at each process corner, and noise at 70 C. Each cell is the
-value nearest the row's limit over the samples and excitations that the row names.
+and benches and from `make schematic`. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62
+V, 0 C, resistors and capacitors high), ff_hot (ff, 1.98 V, 70 C, resistors and capacitors
+low) and the project's ss_lowcap (ss, 1.62 V, 0 C, resistors and capacitors low); the
+offset rows run at 1.8 V and 27 C at each process corner, and noise at 70 C. Each cell is
+the value nearest the row's limit over the samples and excitations that the row names.
 
 <!-- results: written by python/zamtic/results.py from the last signoff runs -->
 | row | limit | tt schematic | tt extracted | ss_cold schematic | ss_cold extracted | ff_hot schematic | ff_hot extracted | ss_lowcap schematic | ss_lowcap extracted |
