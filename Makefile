@@ -6,7 +6,7 @@ BENCHES = channel gain settle noise idd trim drift stability startup
 export PYTHONPATH := $(CURDIR)/python
 comma := ,
 
-.PHONY: channel test benches $(addprefix bench-,$(BENCHES)) signoff schematic results clean crossings skew mismatch layout layout-png
+.PHONY: channel test benches $(addprefix bench-,$(BENCHES)) signoff schematic results clean crossings crossings-channel crossings-blocks skew mismatch layout layout-png
 
 channel: doc/channel.png
 
@@ -56,11 +56,21 @@ grep '^row' build/sweeps/$(2).log || true
 endef
 passed = test "$$(cat $(foreach name,$(1),build/sweeps/$(name).status) | sort -u)" = 0
 
-# the block benches run even where a channel row missed
+# the block benches run even where a channel row missed; each part also has a target of its own
+CROSSINGS_CHANNEL = $(call record,$(SWEEP) channel settle --corner $(CROSSINGS) --at excitation=2.8975$(comma)3.2025,crossings,runs,crossings,$(CHANNEL_FIGURES))
+CROSSINGS_BLOCKS = $(call record,$(SWEEP) $(BLOCK_BENCHES) --corner $(CROSSINGS),crossings-blocks,runs,crossings-blocks,$(BLOCK_FIGURES))
 crossings:
-	$(call record,$(SWEEP) channel settle --corner $(CROSSINGS) --at excitation=2.8975$(comma)3.2025,crossings,runs,crossings,$(CHANNEL_FIGURES))
-	$(call record,$(SWEEP) $(BLOCK_BENCHES) --corner $(CROSSINGS),crossings-blocks,runs,crossings-blocks,$(BLOCK_FIGURES))
+	$(CROSSINGS_CHANNEL)
+	$(CROSSINGS_BLOCKS)
 	$(call passed,crossings crossings-blocks)
+
+crossings-channel:
+	$(CROSSINGS_CHANNEL)
+	$(call passed,crossings)
+
+crossings-blocks:
+	$(CROSSINGS_BLOCKS)
+	$(call passed,crossings-blocks)
 
 skew:
 	$(call record,$(SWEEP) channel settle gain --corner $(SKEW) --at excitation=3.05$(comma)3.2025,skew,runs,skew,$(CHANNEL_FIGURES) gain.gain)

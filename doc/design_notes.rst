@@ -175,8 +175,10 @@ After the phase order changed, the trimmed offset drift of the worst of 20 sampl
 was 5.50 uV/C against the stretch target of 5 uV/C (two samples outside). Before the
 change it was -3.83 uV/C. With the trim array's final clear switches, which no longer leak
 from the held nodes at 70 C, the worst of the 20 samples is 1.91 uV/C (``signoff run
-signoff/zamtic.toml``, the whole sign-off of that revision). The row is a stretch row,
-printed and not gated.
+signoff/zamtic.toml``, the whole sign-off of that revision). With the trim and drift benches
+reading from cycle 2 under Gear integration at 50 ns, the 20 samples at tt lie between -0.51
+and +1.07 uV/C (the latest clean-clone ``.ci/run``). The row is a stretch row, printed and
+not gated.
 
 Input switches at the slow corner
 ---------------------------------
@@ -353,12 +355,67 @@ replica-load fault was caught by the stability row and the finger fault by LVS. 
 figures, beside those of ``make schematic``, are the results table of ``README.md``. Noise
 is estimated from .noise in frozen phases at 70 C.
 
-The whole check took 47.8 minutes here on 8 cores, with three trim runs of ``make
-mismatch`` sharing the cores for its first 20 minutes, and 295 CPU-minutes. The benches
-took 19,120 s of analysis in all, against 25,300 s in the run of the revision before. The
-trim bench took 8,842 s for its 60 runs, the channel bench 4,143 s for 12, the settle bench
-2,606 s for 8 and the drift bench 2,104 s for 20. The runs with an excitation at the ends
-of its tolerance start last, so the check ends with 12 channel and settle runs on 8 cores.
+The whole check took 47.8 minutes in a clean-clone run on an earlier 8-core machine, with
+three trim runs of ``make mismatch`` sharing the cores for its first 20 minutes, and 44.6
+minutes there in a second run with nothing else on the cores. Its benches took 19,120 s of
+analysis in all, against 25,300 s in the run of the revision before. On the 8-core machine
+of the latest run, with nothing else on the cores, the same decks took 8,201 s of analysis
+and the whole ``.ci/run`` of a clean clone, with an empty HOME, took 21.4 minutes, under
+the 30-minute aim. A trim run took 53 s on average there against 147 s on the earlier
+machine, so the machine, not the benches, made most of that difference. The benches of
+that run took, in wall time of analysis:
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - runs
+     - in all (s)
+     - worst run (s)
+   * - trim
+     - 60
+     - 3,153
+     - 67
+   * - channel
+     - 12
+     - 1,817
+     - 167
+   * - settle
+     - 8
+     - 1,398
+     - 182
+   * - drift
+     - 20
+     - 1,217
+     - 75
+   * - startup
+     - 4
+     - 347
+     - 95
+   * - gain
+     - 4
+     - 165
+     - 45
+   * - idd
+     - 1
+     - 47
+     - 47
+   * - stability
+     - 4
+     - 34
+     - 9
+   * - noise
+     - 4
+     - 24
+     - 7
+   * - core (zamtic_core)
+     - 3
+     - 47
+     - 17
+
+The runs with an excitation at the ends of its tolerance start last, so the check ends
+with channel and settle runs. The control logic at transistor level and the model bench
+will add to these times.
 
 The start-up figure is 9.9 us at ff_hot but 65 us at tt, ss_cold and ss_lowcap, against
 the 100 us limit and the 50 us budget. At ss the bias is settled by 10.2 us, but vpump is
@@ -379,8 +436,9 @@ Crossings
 supply, temperature and passives at both ends of the excitation tolerance, 68 runs, and
 then each block's shortest bench at the same crossings. On this revision its first part
 ran in full. The target then stopped, because the missed rows failed the first command
-before the block benches began; it now runs both parts and fails at the end. The block
-benches were started by hand with the target's second command. Each place below is named
+before the block benches began; it now runs both parts and fails at the end, and each part
+has a target of its own. The block benches ran later on the same circuit as ``make
+crossings-blocks``, 85 runs in 23.6 minutes on 8 cores. Each place below is named
 as the crossing and the excitation. The tables are the ones that the target writes to
 ``build/sweeps/crossings.rst`` and ``build/sweeps/crossings-blocks.rst``.
 
@@ -399,53 +457,248 @@ where a partial run of an earlier revision bent the transfer by 0.9 to 1.2 mV wi
 excitation 5% high, the residual is now 0.14 and 0.30 mV. That run used the trapezoid rule
 at 5 ns and the old trim-array clear switches.
 
-Of the block benches, the stability bench ran at all 17 crossings. Its worst phase margin
-is 63.1 deg at ff, 1.98 V, 0 C with the passives high, and 64.0 deg at ff, 1.62 V, 0 C with
-the passives high, above the 60 deg limit but under the 65 deg budget; at the other 15
-crossings it is 65.6 to 74.8 deg. The benches of the phase generator, the trim array, the
-follower and the core were stopped unfinished in this revision, to leave the machine to
-the whole check. The phase generator's bench alone runs 93.5 us at a 0.5 ns ceiling at each
-crossing. Their crossings stay open in ``signoff/pending``.
+Every block bench works at every crossing, and no block misses a row there. The phase
+generator gives no amplify edge before a complete sample phase and no short sample phase,
+its phases overlap by at most 0.1 mV, p2d follows p2 by at least 22.3 ns, and the input
+reset releases at most 412 ns after the clock edge, at ss, 1.62 V, 70 C, which leaves 188
+ns before the excitation rises. The trim array's step is 1.504 to 1.595 mV, inside the
+1.5 to 1.75 mV of the ``trim_step`` row, which holds it at 1.8 V and 27 C. Its lowest step
+is at ss, 1.62 V, 70 C with the passives low, 0.3% above the floor. Its differential
+nonlinearity is at most 0.144 LSB, at ss, 1.62 V, 0 C with the passives high, against
+under 0.01 LSB at 1.8 V. It is largest where the supply is 1.62 V and the vref switches
+are weakest. No row holds it off 1.8 V and 27 C. The followers' gain is 0.960 to 0.972 and
+they settle in 228 to 256 ns. The drawn core's gain is 1.861 to 2.106 against the 1.76 to
+2.24 of ``core_gain``. The stability bench's worst phase margin is 63.1 deg at ff, 1.98 V,
+0 C with the passives high, and 64.0 deg at ff, 1.62 V, 0 C with the passives high, above
+the 60 deg limit but under the 65 deg budget. At the other 15 crossings it is 65.6 to 74.8
+deg.
+
+The first table that the target wrote held only the stability and core columns, and the
+target passed. The script that writes it read only runs with a post script, so the phase
+generator, trim array and follower runs, whose decks print their own figures, were
+left out. It now reads every run that signoff set up, and it fails where a bench ran and
+a figure is missing. The table below was written again by the mended script from the same
+run folders.
 
 .. list-table::
    :header-rows: 1
 
    * - where
+     - clkgen.early_amplify_edges
+     - clkgen.short_sample_phases
+     - clkgen.overlap_max_v
+     - clkgen.p2_to_p2d_min_ns
+     - clkgen.rst_release_max_ns
+     - trimdac.step_mv
+     - trimdac.dnl_lsb_max
      - stability.phase_margin_deg
+     - follower.gain
+     - follower.t_settle_ns
+     - core.gain
    * - ff_1v62_0c_high
+     - 0
+     - 0
+     - 2.024e-05
+     - 31.36
+     - 256.9
+     - 1.529
+     - 0.1198
      - 64.04
+     - 0.9663
+     - 230.2
+     - 1.878
    * - ff_1v62_0c_low
+     - 0
+     - 0
+     - 2.635e-05
+     - 31.2
+     - 256.8
+     - 1.523
+     - 0.09405
      - 70.17
+     - 0.9663
+     - 230.2
+     - 2.106
    * - ff_1v62_70c_high
+     - 0
+     - 0
+     - 5.047e-05
+     - 37.67
+     - 326.8
+     - 1.55
+     - 0.002605
      - 66.29
+     - 0.9601
+     - 255.1
+     - 1.861
    * - ff_1v62_70c_low
+     - 0
+     - 0
+     - 6.493e-05
+     - 37.7
+     - 326.8
+     - 1.595
+     - 0.009217
      - 71.86
+     - 0.9601
+     - 255.1
+     - 2.085
    * - ff_1v98_0c_high
+     - 0
+     - 0
+     - 4.917e-05
+     - 22.27
+     - 191.7
+     - 1.587
+     - 0.003372
      - 63.1
+     - 0.9665
+     - 228.3
+     - 1.877
    * - ff_1v98_0c_low
+     - 0
+     - 0
+     - 7.621e-05
+     - 22.55
+     - 191.5
+     - 1.586
+     - 0.006206
      - 69.18
+     - 0.9665
+     - 228.3
+     - 2.106
    * - ff_1v98_70c_high
+     - 0
+     - 0
+     - 9.213e-05
+     - 28.33
+     - 254.2
+     - 1.583
+     - 0.003694
      - 65.65
+     - 0.9603
+     - 253.3
+     - 1.861
    * - ff_1v98_70c_low
+     - 0
+     - 0
+     - 0.0001029
+     - 28.58
+     - 254.1
+     - 1.589
+     - 0.003834
      - 71.21
+     - 0.9603
+     - 253.3
+     - 2.086
    * - ss_1v62_0c_high
+     - 0
+     - 0
+     - 1.902e-05
+     - 41.97
+     - 330.8
+     - 1.528
+     - 0.1438
      - 66.85
+     - 0.9714
+     - 230.6
+     - 1.879
    * - ss_1v62_0c_low
+     - 0
+     - 0
+     - 1.959e-05
+     - 41.66
+     - 331
+     - 1.52
+     - 0.1048
      - 72.5
+     - 0.9714
+     - 230.6
+     - 2.101
    * - ss_1v62_70c_high
+     - 0
+     - 0
+     - 1.494e-05
+     - 49.12
+     - 412.4
+     - 1.525
+     - 0.0157
      - 69.77
+     - 0.9662
+     - 256.3
+     - 1.863
    * - ss_1v62_70c_low
+     - 0
+     - 0
+     - 1.598e-05
+     - 48.95
+     - 412
+     - 1.504
+     - 0.1216
      - 74.84
+     - 0.9662
+     - 256.3
+     - 2.086
    * - ss_1v98_0c_high
+     - 0
+     - 0
+     - 2.313e-05
+     - 29.44
+     - 240.7
+     - 1.586
+     - 0.002786
      - 65.83
+     - 0.9718
+     - 228.1
+     - 1.879
    * - ss_1v98_0c_low
+     - 0
+     - 0
+     - 7.792e-05
+     - 29.18
+     - 240.7
+     - 1.583
+     - 0.004875
      - 71.49
+     - 0.9718
+     - 228.1
+     - 2.103
    * - ss_1v98_70c_high
+     - 0
+     - 0
+     - 2.264e-05
+     - 36.58
+     - 316.2
+     - 1.582
+     - 0.004428
      - 69.1
+     - 0.9665
+     - 254.2
+     - 1.864
    * - ss_1v98_70c_low
+     - 0
+     - 0
+     - 2.81e-05
+     - 36.75
+     - 316.2
+     - 1.586
+     - 0.002578
      - 74.19
+     - 0.9665
+     - 254.2
+     - 2.085
    * - tt_1v62_70c
+     - 0
+     - 0
+     - 1.969e-05
+     - 42.71
+     - 365
+     - 1.563
+     - 0.01308
      - 70.61
+     - 0.9634
+     - 255.7
+     - 1.969
 
 The channel and settle benches gave the table below.
 
@@ -992,16 +1245,17 @@ Skewed corners
 --------------
 
 ``make skew`` ran the channel, settle and gain benches at sf and fs, at 1.62 V, 0 C and at
-1.98 V, 70 C, at the nominal and the high excitation, with the final clear switches of the
-trim array. Gain, residual, memory, sample settling, settling and gate range hold. One figure
-misses: with the excitation 5% high, the headroom at the end of the amplify phase is 0.131 V
-at sf, 1.62 V, 0 C, the same held common-mode fault as at the ss crossings (C7). On the
-revision before, the settling took 1195 ns at fs, 1.62 V, 0 C and the residual was 0.75 mV
-at fs, 1.98 V, 70 C; both came from the leakage of the old clear switches. The skewed
-corners are recorded and gate nothing. The table is the one that ``make skew`` writes to
-``build/sweeps/skew.rst``. It was made with the bench windows and integration that came
-before the entry above on them, so its residuals carry the trapezoid rule's error of up to
-0.18 mV; ``make skew`` has not run again since.
+1.98 V, 70 C, at the nominal and the high excitation, 24 runs in 6.5 minutes on 8 cores,
+with the bench windows and integration described above. Gain, residual, memory, sample
+settling, settling and gate range hold. The residual is 0.144 to 0.281 mV, where the run
+of an earlier revision, with the trapezoid rule at 5 ns, gave up to 0.454 mV. One figure
+misses: with the excitation 5% high, the headroom at the end of the amplify phase is 0.131
+V at sf, 1.62 V, 0 C, the same held common-mode fault as at the ss crossings (C7). The
+target therefore ends in failure. On the revision before the final clear switches of the
+trim array, the settling took 1195 ns at fs, 1.62 V, 0 C and the residual was 0.75 mV at
+fs, 1.98 V, 70 C; both came from the leakage of the old clear switches. The skewed corners
+are recorded and gate nothing. The table is the one that ``make skew`` writes to
+``build/sweeps/skew.rst``.
 
 .. list-table::
    :header-rows: 1
@@ -1019,98 +1273,98 @@ before the entry above on them, so its residuals carry the trapezoid rule's erro
      - settle.t_settle_ns
      - gain.gain
    * - fs_1v62_0c_excitation_3.05
-     - 1.96
-     - 0.1411
+     - 1.962
+     - 0.1452
      - 0
      - 0.1
-     - 0.1899
-     - 0.9411
+     - 0.1879
+     - 0.9417
      - 0.5212
      - 0.532
      - 0.0029
      - 252.8
-     - 1.962
+     - 1.965
    * - fs_1v62_0c_excitation_3.2025
-     - 1.983
-     - 0.1567
+     - 1.986
+     - 0.1705
      - 0
-     - 0
-     - 0.1899
-     - 1.012
+     - 0.1
+     - 0.1882
+     - 1.013
      - 0.4828
      - 0.4514
      - 0.0015
      - 274.1
-     - 1.985
+     - 1.988
    * - fs_1v98_70c_excitation_3.05
-     - 1.942
-     - 0.1874
+     - 1.944
+     - 0.1607
      - 0
      - 0.1
-     - 0.1763
-     - 0.8076
+     - 0.1743
+     - 0.8145
      - 1.05
      - 1.018
      - 0.0142
      - 305.5
-     - 1.944
+     - 1.947
    * - fs_1v98_70c_excitation_3.2025
-     - 1.966
-     - 0.2018
+     - 1.967
+     - 0.1736
      - 0
      - 0.1
-     - 0.1757
-     - 0.8792
+     - 0.1742
+     - 0.8858
      - 1.012
      - 0.9373
      - 0.0149
      - 326.9
-     - 1.968
+     - 1.97
    * - sf_1v62_0c_excitation_3.05
      - 1.998
-     - 0.2138
+     - 0.1441
      - 0
      - 0.1
-     - 0.187
-     - 1.257
+     - 0.1859
+     - 1.258
      - 0.2403
      - 0.212
      - 0.007
      - 280
      - 2
    * - sf_1v62_0c_excitation_3.2025
-     - 2.014
-     - 0.2156
+     - 2.015
+     - 0.2812
      - 0
      - 0.1
-     - 0.1868
-     - 1.329
+     - 0.1849
+     - 1.33
      - 0.2019
      - 0.1311
      - 0.007
      - 303
-     - 2.016
+     - 2.018
    * - sf_1v98_70c_excitation_3.05
-     - 1.982
-     - 0.1291
+     - 1.983
+     - 0.1534
      - 0
      - 0.1
-     - 0.1739
-     - 1.123
+     - 0.1715
+     - 1.131
      - 0.7704
      - 0.6976
      - 0.0172
      - 334.3
-     - 1.981
+     - 1.985
    * - sf_1v98_70c_excitation_3.2025
      - 2.002
-     - 0.4539
+     - 0.1559
      - 0
      - 0.1
-     - 0.1739
-     - 1.2
+     - 0.1715
+     - 1.203
      - 0.7319
      - 0.6163
      - 0.019
      - 357.2
-     - 2.004
+     - 2.003

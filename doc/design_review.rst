@@ -71,8 +71,9 @@ block from its schematic, unless a row names another run.
      - The search runs inside one transient with stops; drift trims once and restarts
        at 0 and 70 C in the same run; the code pins are driven directly.
      - CPU time of each bench printed by CI.
-     - open: with the extracted core a channel run takes about five times the schematic's,
-       and the whole check is estimated at well over 30 minutes on 8 cores.
+     - met without the control logic: a clean-clone ``.ci/run`` took 21.4 minutes on
+       8 cores with the extracted core (``doc/design_notes.rst``). The logic at transistor
+       level and the model bench are not in it yet.
    * - R8
      - Gain 2.5% from the upper limit at ff_hot.
      - medium
@@ -135,8 +136,8 @@ block from its schematic, unless a row names another run.
      - ``gate_range`` row measured from time zero through an en toggle; the block bench
        ``benches/blocks/clkgen.sp`` counts early amplify edges and short sample phases.
      - fixed: gate margin 0.17 V or more at all four corners and the 17 crossings; no
-       early edge or short phase in the block bench, at tt and the 17 crossings before the
-       keeper change and at the four corners after it.
+       early edge or short phase in the block bench at the four corners and at the 17
+       crossings (``make crossings-blocks``).
    * - C4
      - Excitation tolerance and headroom in both phases: with the step 5% high the
        current source has 0.058 V at the sampling instant and 0.121 V at the end of the
@@ -177,7 +178,8 @@ block from its schematic, unless a row names another run.
        rows at ss_lowcap; ``make crossings``.
      - open: 0.058 V of headroom and a 3.21 mV residual with the step 5% high, after
        three recorded attempts; pending. In ``make crossings`` of this revision the
-       channel, settle and stability benches miss at no other crossing. The fix is the output common-mode loop kept in the plan.
+       channel and settle benches miss at no other crossing, and every block bench holds
+       at all 17. The fix is the output common-mode loop kept in the plan.
    * - C8
      - The CPU figure that CI printed was ngspice's analysis time, which is elapsed time.
      - low

@@ -52,3 +52,21 @@ def test_figures_from_the_run_folders():
     assert figures["settle.headroom_v"] == pytest.approx(0.32)
     with pytest.raises(measure.MeasureError):
         sweep.read_runs(cases / "samples_garbled")
+
+
+def test_a_bench_without_a_post_is_read_from_its_run_log():
+    values = sweep.read_runs(cases / "runs")
+    assert values["tt"]["clkgen.rst_release_max_ns"] == pytest.approx(330)
+    assert values["tt"]["clkgen.overlap_max_v"] == pytest.approx(2e-5)
+    assert sweep.missing(cases / "runs", values, ["clkgen.rst_release_max_ns", "settle.memory_mv"]) == []
+
+
+def test_a_missing_figure_is_listed_and_fails(tmp_path):
+    rows = ["clkgen.overlap_max_v", "clkgen.early_amplify_edges"]
+    values = sweep.read_runs(cases / "runs_missing")
+    assert sweep.missing(cases / "runs_missing", values, rows) == [
+        "ss_cold clkgen.overlap_max_v", "ss_cold clkgen.early_amplify_edges", "tt clkgen.early_amplify_edges"]
+    target = tmp_path / "table.rst"
+    with pytest.raises(measure.MeasureError):
+        sweep.main("runs", cases / "runs_missing", target, *rows)
+    assert "     - none" in target.read_text()

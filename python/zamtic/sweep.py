@@ -9,17 +9,22 @@ import numpy as np
 from zamtic import measure
 
 
-def read_runs(folder):
-    """Figures of every finished run under a signoff out folder, from each run's logs, keyed BENCH.name."""
-    runs = sorted(Path(folder).glob("spec/*/*/post.log"))
+def run_folders(folder):
+    """(bench, place, folder) of every run that signoff set up under an out folder."""
+    runs = sorted(Path(folder).glob("spec/*/*/run.sp"))
     if not runs:
-        raise measure.MeasureError(f"no finished runs under {folder}")
+        raise measure.MeasureError(f"no runs under {folder}")
+    return [(deck.parent.parent.name, deck.parent.name, deck.parent) for deck in runs]
+
+
+def read_runs(folder):
+    """Figures of every run under a signoff out folder, from its run.log and its post.log if the bench has a post, keyed BENCH.name."""
     values = defaultdict(dict)
-    for post in runs:
-        bench, where = post.parent.parent.name, post.parent.name
-        for log in (post.parent / "run.log", post):
+    for bench, where, run in run_folders(folder):
+        values[where]
+        for log in (run / "run.log", run / "post.log"):
             if not log.is_file():
-                raise measure.MeasureError(f"{log} is missing")
+                continue
             for line in log.read_text(errors="replace").splitlines():
                 found = re.match(r"^(\w+) += +(\S+)$", line)
                 if found:
@@ -40,6 +45,12 @@ def crossing_table(values, rows):
             value = values[where].get(row)
             lines.append(f"     - {value:.4g}" if value is not None else "     - none")
     return lines
+
+
+def missing(folder, values, rows):
+    """Each place and row with no figure, where the row's bench ran at that place."""
+    return [f"{where} {row}" for bench, where, _ in run_folders(folder) for row in rows
+            if row.split(".")[0] == bench and row not in values[where]]
 
 
 def read_samples(folder, bench):
@@ -84,7 +95,12 @@ def spread_table(values, figures):
 
 def main(kind, source, target, *rows):
     if kind == "runs":
-        lines = crossing_table(read_runs(source), rows)
+        values = read_runs(source)
+        Path(target).write_text("\n".join(crossing_table(values, rows)) + "\n")
+        gaps = missing(source, values, rows)
+        if gaps:
+            raise measure.MeasureError("no figure for " + ", ".join(gaps))
+        return
     elif kind == "spread":
         bench, *figures = rows
         lines = spread_table(read_samples(source, bench), figures)

@@ -107,10 +107,11 @@ The tests of the measurement code:
 
 `make benches` runs every bench once at tt, and `make signoff` the whole sign-off. The
 recorded sweeps outside CI are `make crossings` (the crossings of supply, temperature and
-passives at both ends of the excitation tolerance, and each block's shortest bench there),
-`make skew` (sf and fs) and `make mismatch` (100 samples of the trim search at each
-process corner). Each writes its log and an rst table under `build/sweeps/`. They use every
-core unless `JOBS=N` is given.
+passives at both ends of the excitation tolerance, and each block's shortest bench there;
+its two parts are also `make crossings-channel` and `make crossings-blocks`), `make skew`
+(sf and fs) and `make mismatch` (100 samples of the trim search at each process corner).
+Each writes its log and an rst table under `build/sweeps/`. They use every core unless
+`JOBS=N` is given.
 
 ## Operation
 
