@@ -71,7 +71,7 @@ block from its schematic, unless a row names another run.
      - The search runs inside one transient with stops; drift trims once and restarts
        at 0 and 70 C in the same run; the code pins are driven directly.
      - CPU time of each bench printed by CI.
-     - met without the control logic: a clean-clone ``.ci/run`` took 21.4 minutes on
+     - met without the control logic: a clean-clone ``.ci/run`` took 17.4 to 21.4 minutes on
        8 cores with the extracted core (``doc/design_notes.rst``). The logic at transistor
        level and the model bench are not in it yet.
    * - R8
