@@ -362,9 +362,9 @@ analysis in all, against 25,300 s in the run of the revision before. On the 8-co
 of the latest run, with nothing else on the cores, the same decks took 8,201 s of analysis
 and the whole ``.ci/run`` of a clean clone, with an empty HOME, took 21.4 minutes, under
 the 30-minute aim. A second such run, of the revision that records the block benches at
-the crossings, took 17.4 minutes. A trim run took 53 s on average there against 147 s on the earlier
-machine, so the machine, not the benches, made most of that difference. The benches of
-that run took, in wall time of analysis:
+the crossings, took 17.4 minutes. A trim run took 53 s on average in the 21.4-minute run
+against 147 s on the earlier machine, so the machine, not the benches, made most of that
+difference. The benches of the 21.4-minute run took, in wall time of analysis:
 
 .. list-table::
    :header-rows: 1

@@ -61,9 +61,10 @@ def test_a_bench_without_a_post_is_read_from_its_run_log():
     assert sweep.missing(cases / "runs", values, ["clkgen.rst_release_max_ns", "settle.memory_mv"]) == []
 
 
-def test_a_missing_figure_is_listed_and_fails(tmp_path):
+def test_a_missing_or_garbled_figure_is_listed_and_fails(tmp_path):
     rows = ["clkgen.overlap_max_v", "clkgen.early_amplify_edges"]
     values = sweep.read_runs(cases / "runs_missing")
+    assert "clkgen.overlap_max_v" not in values["ss_cold"]
     assert sweep.missing(cases / "runs_missing", values, rows) == [
         "ss_cold clkgen.overlap_max_v", "ss_cold clkgen.early_amplify_edges", "tt clkgen.early_amplify_edges"]
     target = tmp_path / "table.rst"

@@ -21,6 +21,7 @@ def read_runs(folder):
     """Figures of every run under a signoff out folder, from its run.log and its post.log if the bench has a post, keyed BENCH.name."""
     values = defaultdict(dict)
     for bench, where, run in run_folders(folder):
+        # a place whose runs printed nothing still gets its line
         values[where]
         for log in (run / "run.log", run / "post.log"):
             if not log.is_file():
