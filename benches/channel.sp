@@ -1,6 +1,7 @@
 Zamtic channel from enable with the sensor model at its input
-.include ../spice/zamtic_channel.sp
+.include ../spice/zamtic_analog.sp
 .include stimulus.sp
+.include analog.sp
 .param vdd=1.8 full=0.15
 
 * en falls in the sample phase of cycle 17 and rises again in its amplify phase

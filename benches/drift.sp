@@ -1,6 +1,7 @@
 Zamtic trimmed offset at 0 and 70 C after a trim at 27 C
-.include ../spice/zamtic_channel.sp
+.include ../spice/zamtic_analog.sp
 .include stimulus.sp
+.include analog.sp
 .param vdd=1.8 full=0.15
 
 * pressure: zero, but half scale up in cycle 3 for the gain

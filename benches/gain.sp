@@ -1,6 +1,7 @@
 Zamtic gain from the sampled input to the follower outputs
-.include ../spice/zamtic_channel.sp
+.include ../spice/zamtic_analog.sp
 .include stimulus.sp
+.include analog.sp
 .param vdd=1.8 full=0.15
 
 * pressure: half scale down, zero, half scale up, two cycles each from cycle 2

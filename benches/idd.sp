@@ -1,6 +1,7 @@
 Zamtic supply current over whole clock cycles after start-up
-.include ../spice/zamtic_channel.sp
+.include ../spice/zamtic_analog.sp
 .include stimulus.sp
+.include analog.sp
 .param vdd=1.8 full=0.15
 
 * pressure steps between cycles, so the pump and outputs move

@@ -1,6 +1,7 @@
 Zamtic output settling and memory after a full-scale step from the opposite full scale
-.include ../spice/zamtic_channel.sp
+.include ../spice/zamtic_analog.sp
 .include stimulus.sp
+.include analog.sp
 .param vdd=1.8 full=0.15
 
 * pressure: full scale down up to cycle 4, full scale up from cycle 5

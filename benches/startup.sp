@@ -1,5 +1,5 @@
 Zamtic start-up from a supply ramp and enable, then the clock stopped in the sample phase
-.include ../spice/zamtic_channel.sp
+.include ../spice/zamtic_analog.sp
 .include sensor.sp
 .param vdd=1.8 excitation=3.05
 
@@ -24,7 +24,7 @@ vtrim3 trim3 0 0
 vtrim4 trimsource4 0 pwl(0 0 10u {vdd})
 rtrim4 trimsource4 trim4 1k
 
-xchannel vdd 0 clk en trim0 trim1 trim2 trim3 trim4 vref inp inn outp outn zamtic_channel
+xchannel vdd 0 clk en trim0 trim1 trim2 trim3 trim4 vref inp inn outp outn rst zamtic_analog
 cloadp outp 0 1p
 cloadn outn 0 1p
 

@@ -28,7 +28,6 @@ rtrim4 trimsource4 trim4 1k
 vexcite excitation 0 pulse(0 {excitation} 0.6u 200n 200n 2.2u {period})
 xsensor excitation pressure inp inn zamtic_sensor
 
-* channel and its loads
-xchannel vdd 0 clk en trim0 trim1 trim2 trim3 trim4 vref inp inn outp outn zamtic_channel
+* output loads
 cloadp outp 0 1p
 cloadn outn 0 1p

@@ -1,6 +1,7 @@
 Zamtic trim code search of one sample at 1.8 V and 27 C
-.include ../spice/zamtic_channel.sp
+.include ../spice/zamtic_analog.sp
 .include stimulus.sp
+.include analog.sp
 .param vdd=1.8 full=0.15
 
 * pressure: zero, but half scale up in cycle 3 for the gain of this sample

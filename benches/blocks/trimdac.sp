@@ -10,7 +10,7 @@ zamtic_trimdac block bench on the core: input-referred offset at every code
 .option reltol=1e-4
 
 * the channel without its bias block; vbp and vpump at the levels that the bias sets at 1.8 V
-.subckt zamtic_channel vdd vss clk en trim0 trim1 trim2 trim3 trim4 vref inp inn outp outn
+.subckt channel_unbiased vdd vss clk en trim0 trim1 trim2 trim3 trim4 vref inp inn outp outn
 xclock vdd vss clk en p1 p1b p2 pref prefb p2d p2db rst zamtic_clkgen
 xcore vdd vss inp inn gp gn p1 p1b p2db rst vpump vbp outp outn zamtic_core
 xshift vdd vss vref gp gn pref prefb p2 zamtic_shift
@@ -31,7 +31,8 @@ cwp1b p1b vss 20f
 cwp2d p2d vss 20f
 cwp2db p2db vss 30f
 cwrst rst vss 15f
-.ends zamtic_channel
+.ends channel_unbiased
+xchannel vdd 0 clk en trim0 trim1 trim2 trim3 trim4 vref inp inn outp outn channel_unbiased
 
 * pressure: half scale in cycle 3 for the gain
 vpressure pressure 0 pwl(0 0 11.4u 0 11.5u {full/2} 15.4u {full/2} 15.5u 0)

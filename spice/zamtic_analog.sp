@@ -4,12 +4,12 @@
 .include zamtic_trimdac.sp
 .include zamtic_bias.sp
 
-.subckt zamtic_channel vdd vss clk en trim0 trim1 trim2 trim3 trim4 vref inp inn outp outn
+.subckt zamtic_analog vdd vss clk en code0 code1 code2 code3 code4 vref inp inn outp outn rst
 
 xclock vdd vss clk en p1 p1b p2 pref prefb p2d p2db rst zamtic_clkgen
 xcore vdd vss inp inn gp gn p1 p1b p2db rst vpump vbp outp outn zamtic_core
 xshift vdd vss vref gp gn pref prefb p2 zamtic_shift
-xtrim vdd vss vref gp gn p1b rst pref prefb p2 trim0 trim1 trim2 trim3 trim4 zamtic_trimdac
+xtrim vdd vss vref gp gn p1b rst pref prefb p2 code0 code1 code2 code3 code4 zamtic_trimdac
 xbias vdd vss vref en vbp vpump zamtic_bias
 
 * estimated wire loads between the blocks; the drawn core's own nets carry its extracted wiring
@@ -18,4 +18,4 @@ cwp2 p2 vss 60f
 cwpref pref vss 40f
 cwprefb prefb vss 40f
 cwp2d p2d vss 20f
-.ends zamtic_channel
+.ends zamtic_analog

@@ -1,0 +1,44 @@
+module zamtic_ctrl #(
+    parameter int unsigned READY_CYCLES = 6
+) (
+    input  logic       clk,
+    input  logic       en,
+    input  logic       input_reset,
+    input  logic [4:0] trim,
+    output logic [4:0] code,
+    output logic       ready
+);
+
+    localparam int unsigned COUNT_BITS = $clog2(READY_CYCLES + 1);
+
+    logic [1:0] enabled;
+    logic [COUNT_BITS-1:0] cycles;
+
+    // enable synchroniser
+    // every flip-flop on clk takes the fall, so no output moves while the phase generator
+    // latches the raw en at the rise
+    always_ff @(negedge clk or negedge en) begin
+        if (!en) enabled <= 2'b00;
+        else enabled <= {enabled[0], 1'b1};
+    end
+
+    // ready after a counted number of amplify edges
+    always_ff @(negedge clk or negedge en) begin
+        if (!en) begin
+            cycles <= '0;
+            ready <= 1'b0;
+        end else if (enabled[1] && !ready) begin
+            if (cycles == COUNT_BITS'(READY_CYCLES - 1)) ready <= 1'b1;
+            else cycles <= cycles + 1'b1;
+        end
+    end
+
+    // trim register
+    // loaded as the input reset releases, early in the sample phase, while the array's
+    // bottom plates sit at vref; a pin change in the amplify phase waits for the next sample
+    always_ff @(negedge input_reset or negedge en) begin
+        if (!en) code <= 5'd16;
+        else code <= trim;
+    end
+
+endmodule
