@@ -2,11 +2,11 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 JOBS ?= $(shell nproc)
 CONFIG = signoff/zamtic.toml
-BENCHES = channel gain settle noise idd trim drift stability startup
+BENCHES = channel gain settle noise idd trim drift stability startup model
 export PYTHONPATH := $(CURDIR)/python
 comma := ,
 
-.PHONY: channel test benches $(addprefix bench-,$(BENCHES)) signoff schematic results clean crossings crossings-channel crossings-blocks skew mismatch layout layout-png
+.PHONY: channel test benches $(addprefix bench-,$(BENCHES)) signoff schematic results clean crossings crossings-channel crossings-blocks skew mismatch model-record model-sine layout layout-png
 
 channel: doc/channel.png
 
@@ -79,6 +79,20 @@ skew:
 mismatch:
 	$(call record,$(CONFIG) trim --corner tt$(comma)ss_cold$(comma)ff_hot --samples 100,mismatch,spread,mismatch,trim offset_trimmed_mv offset_untrimmed_mv step_mv step_mid_mv span_low_mv span_high_mv)
 	$(call passed,mismatch)
+
+# the model's longer record at each corner, with the spectrum at tt for the datasheet, and a sine
+# through the whole channel at transistor level beside the model at the same inputs
+MODEL_SWEEP = sweeps/model.toml
+MODEL_FIGURES = thd_dbc held_b1 held_b3 held_b5 trim_step_mv gate_common_v output_common_v cpu_s
+SINE_FIGURES = sine_input_thd_dbc sine_transistor_thd_dbc sine_model_thd_dbc thd_dbc analysis_s cpu_s
+model-record:
+	$(call record,$(MODEL_SWEEP) model_record --corner tt$(comma)ss_cold$(comma)ff_hot$(comma)ss_lowcap,model-record,runs,model-record,$(addprefix model_record.,$(MODEL_FIGURES)))
+	$(PYTHON) -m zamtic.plot spectrum build/sweeps/model-record/spec/model_record/tt doc/model_spectrum.png || echo 1 >> build/sweeps/model-record.status
+	$(call passed,model-record)
+
+model-sine:
+	$(call record,$(MODEL_SWEEP) channel_sine --corner tt$(comma)ss_lowcap_excitation_high,model-sine,runs,model-sine,$(addprefix channel_sine.,$(SINE_FIGURES)))
+	$(call passed,model-sine)
 
 # stdin closed, so a script error ends magic instead of waiting for input
 layout:

@@ -136,3 +136,18 @@ def test_analysis_time_missing_fails(tmp_path):
         measure.analysis_seconds(log)
     with pytest.raises(measure.MeasureError):
         measure.analysis_seconds(tmp_path / "absent.log")
+
+
+def test_command_seconds_of_a_command_bench(tmp_path):
+    log = tmp_path / "command.log"
+    log.write_text("thd_dbc = -70.1\nanalysis_s = 39.25\ncpu_s = 42.5\n")
+    assert measure.command_seconds(log) == (pytest.approx(39.25), pytest.approx(42.5))
+
+
+def test_command_seconds_missing_or_garbled_fail(tmp_path):
+    log = tmp_path / "command.log"
+    log.write_text("analysis_s = 39.25\ncpu_s = forty\n")
+    with pytest.raises(measure.MeasureError):
+        measure.command_seconds(log)
+    with pytest.raises(measure.MeasureError):
+        measure.command_seconds(tmp_path / "absent.log")

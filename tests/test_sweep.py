@@ -71,3 +71,14 @@ def test_a_missing_or_garbled_figure_is_listed_and_fails(tmp_path):
     with pytest.raises(measure.MeasureError):
         sweep.main("runs", cases / "runs_missing", target, *rows)
     assert "     - none" in target.read_text()
+
+
+def test_a_command_bench_is_read_from_its_command_log():
+    values = sweep.read_runs(cases / "runs")
+    assert values["ss_lowcap_excitation_3.2025"]["model.thd_dbc"] == pytest.approx(-42.3)
+    assert sweep.missing(cases / "runs", values, ["model.thd_dbc"]) == []
+
+
+def test_a_failed_command_bench_is_listed():
+    values = sweep.read_runs(cases / "runs_missing")
+    assert "tt model.thd_dbc" in sweep.missing(cases / "runs_missing", values, ["model.thd_dbc"])

@@ -129,3 +129,15 @@ def analysis_seconds(log):
     if not found:
         raise MeasureError(f"{log} gives no analysis time")
     return max(map(float, found))
+
+
+def command_seconds(log):
+    """Analysis and CPU seconds that a command bench printed as analysis_s and cpu_s in its log."""
+    log = Path(log)
+    if not log.is_file():
+        raise MeasureError(f"{log} is missing")
+    text = log.read_text(errors="replace")
+    found = [re.findall(rf"^{name} = +([0-9.eE+-]+)$", text, re.M) for name in ("analysis_s", "cpu_s")]
+    if not all(len(values) == 1 for values in found):
+        raise MeasureError(f"{log} gives no single analysis_s and cpu_s")
+    return float(found[0][0]), float(found[1][0])

@@ -1,10 +1,10 @@
+import argparse
 import math
 import os
 import re
 import resource
 import subprocess
 import sys
-import time
 from pathlib import Path
 
 import numpy as np
@@ -150,7 +150,10 @@ def read_at(time, values, instants):
 def sample_run(setting, clock, settle_cycles=1, levels=11):
     """Pressure levels through the sensor: the input difference before the sampling edge against
     the gate difference after it, and the gates' common mode."""
-    pressure = np.linspace(-1.1 * FULL_SCALE, 1.1 * FULL_SCALE, levels) / 1.05
+    # about 10 mV of input for each percent of pressure at the nominal excitation, a little
+    # less at ss; the levels reach past full scale at every corner and excitation
+    reach = 0.175 * setting.nominal / setting.excitation
+    pressure = np.linspace(-reach, reach, levels)
     stair = np.concatenate([np.zeros(settle_cycles), pressure])
     cycles = len(stair)
     generated = [
@@ -167,22 +170,25 @@ def sample_run(setting, clock, settle_cycles=1, levels=11):
     vin = read_at(time, inp - inn, before)
     gate = read_at(time, gp - gn, after)
     common = read_at(time, (gp + gn) / 2, before)
-    return vin, gate, common
+    return vin, gate, common, pressure
 
 
-def held_run(setting, clock, gate_common, settle_cycles=1, levels=11):
-    """The gates driven at the sampling run's common mode, across full scale and a little beyond,
-    then codes 0 and 31 at zero difference: the output difference against the gate difference,
-    the trim step and the followers' settling."""
+def held_run(setting, clock, common, settle_cycles=1, levels=11):
+    """The gates driven across full scale and a little beyond, each level at the common mode that
+    the sampling run found with that difference, then codes 0 and 31 at zero difference: the
+    output difference against the gate difference, the trim step and the followers' settling."""
     difference = np.linspace(-1.1 * FULL_SCALE, 1.1 * FULL_SCALE, levels)
     stair = np.concatenate([np.zeros(settle_cycles), difference, [0.0, 0.0]])
+    # the sensor moves the common mode with the square of the difference, and the held gain
+    # moves with the common mode, so a fixed common mode would miss part of the third order
+    middle = distortion.evaluate(common, stair)
     codes = np.concatenate([np.full(settle_cycles + levels, 16), [0, 31]])
     cycles = len(stair)
     generated = [
-        f".param excitation={setting.excitation} gate_common={gate_common:.9e}",
+        f".param excitation={setting.excitation}",
         f".csparam stop={cycles * PERIOD:.6e}",
-        f"vinputp inputp 0 pwl({staircase(gate_common + stair / 2, 3.4e-6 - START)})",
-        f"vinputn inputn 0 pwl({staircase(gate_common - stair / 2, 3.4e-6 - START)})",
+        f"vinputp inputp 0 pwl({staircase(middle + stair / 2, 3.4e-6 - START)})",
+        f"vinputn inputn 0 pwl({staircase(middle - stair / 2, 3.4e-6 - START)})",
     ]
     for bit in range(5):
         level = setting.vdd * ((codes.astype(int) >> bit) & 1)
@@ -224,7 +230,7 @@ def settle_tau(time, value, start, stop):
 
 
 def fit(sample, held):
-    vin, gate, common = sample
+    vin, gate, common, _ = sample
     sample_coefficients, sample_residual = distortion.polynomial_fit(vin, gate, ORDER)
     held_coefficients, held_residual = distortion.polynomial_fit(held["gate"], held["output"], ORDER)
     span = 1.2 * FULL_SCALE
@@ -241,6 +247,7 @@ def fit(sample, held):
         "sample_residual_uv": 1e6 * sample_residual,
         "held_residual_uv": 1e6 * held_residual,
         "gate_common_v": float(np.mean(common)),
+        "gate_common_swing_mv": 1e3 * float(np.ptp(common)),
         "held_gate_common_v": float(np.mean(held["gate_common"])),
         "vin_low_mv": 1e3 * vin.min(),
         "vin_high_mv": 1e3 * vin.max(),
@@ -310,57 +317,91 @@ def read_model_output(path, levels):
     return rows[:, 1]
 
 
-def channel_run(setting, clock, settle_cycles=3, levels=9):
-    """The whole channel from enable, pressure levels through the sensor, one a cycle from
-    cycle 3: the sampled input difference and the output difference."""
+def channel_run(setting, clock, pressure, name, settle_cycles=3):
+    """The whole channel from enable with one pressure level a cycle from cycle 4, through the
+    sensor: the sampled input difference and the output difference of each."""
     file, instance = TOPS[TOP]
-    pressure = np.linspace(-FULL_SCALE, FULL_SCALE, levels) / 1.05
-    stair = np.concatenate([np.zeros(settle_cycles), pressure])
+    stair = np.concatenate([np.zeros(settle_cycles + 1), pressure])
     cycles = len(stair)
     generated = [
         instance,
-        f".csparam stop={(cycles + 1) * PERIOD:.6e}",
-        f"vpressure pressure 0 pwl({staircase(np.concatenate([[0.0], stair]), 3.4e-6)})",
+        f".param excitation={setting.excitation}",
+        f".csparam stop={cycles * PERIOD:.6e}",
+        f"vpressure pressure 0 pwl({staircase(stair, 3.4e-6)})",
     ]
-    deck = write_deck(setting, "benches/model/channel.sp", "channel", generated, [file])
-    simulate(setting, clock, deck, "channel")
-    time, (inp, inn, outp, outn) = measure.read_waveform(setting.folder / "channel_wave.txt", 4)
-    cycle = np.arange(settle_cycles, cycles) + 1
+    deck = write_deck(setting, "benches/model/channel.sp", name, generated, [file])
+    deck.write_text(deck.read_text().replace("channel_wave.txt", f"{name}_wave.txt"))
+    simulate(setting, clock, deck, name)
+    time, (inp, inn, outp, outn) = measure.read_waveform(setting.folder / f"{name}_wave.txt", 4)
+    cycle = np.arange(settle_cycles + 1, cycles)
     vin = read_at(time, inp - inn, cycle * PERIOD + PERIOD / 2 - 10e-9)
     vout = read_at(time, outp - outn, (cycle + 1) * PERIOD - 10e-9)
     return vin, vout
 
 
-def main():
+def sine_pressure(sample, samples, periods):
+    """Pressure levels that give a coherent sine of sampled input at full scale, through the
+    sensor's transfer as the sampling run found it."""
+    vin, _, _, pressure = sample
+    coefficients, _ = distortion.polynomial_fit(pressure, vin, ORDER)
+    target = distortion.coherent_sine(samples, periods, FULL_SCALE)
+    return distortion.invert(coefficients, target, pressure.min(), pressure.max())
+
+
+def parse(argv):
+    parser = argparse.ArgumentParser(prog="zamtic.model")
+    parser.add_argument("--samples", type=int, default=1024, help="samples of the model's record")
+    parser.add_argument("--periods", type=int, default=31, help="periods of the sine in the record, a prime")
+    parser.add_argument("--no-channel", action="store_true", help="leave out the whole channel's gain run")
+    parser.add_argument("--sine", type=int, default=0, help="samples of a sine through the whole channel")
+    parser.add_argument("--sine-periods", type=int, default=7, help="periods of that sine, a prime")
+    return parser.parse_args(argv)
+
+
+def main(argv):
+    options = parse(argv)
     setting = Setting(os.environ)
     clock = Clock()
     figures = {}
 
     # block runs
     sample = sample_run(setting, clock)
-    held = held_run(setting, clock, float(np.mean(sample[2])))
+    common, _ = distortion.polynomial_fit(sample[0], sample[2], ORDER)
+    held = held_run(setting, clock, common)
     parameters, fitted = fit(sample, held)
     figures.update(fitted)
     program = compile_model(setting, clock, parameters)
 
     # coherent record
-    record = distortion.coherent_sine(1024, 31, FULL_SCALE)
+    record = distortion.coherent_sine(options.samples, options.periods, FULL_SCALE)
     output = run_model(setting, clock, program, record, "record")
-    figures["thd_dbc"] = distortion.coherent_thd(output, 31)
+    figures["thd_dbc"] = distortion.coherent_thd(output, options.periods)
     figures["model_record_gain"] = measure.gain_fit(record, output)[0]
 
-    # whole channel
-    if abs(setting.excitation - setting.nominal) > 1e-9:
+    # whole channel at levels
+    if options.no_channel:
+        print("the transistor run of the whole channel is left out of this record")
+    elif abs(setting.excitation - setting.nominal) > 1e-9:
         print(f"the transistor run of the whole channel is skipped at excitation {setting.excitation:g} V: "
               f"the model's gain is judged at the nominal {setting.nominal:g} V alone")
     else:
-        vin, vout = channel_run(setting, clock)
+        pressure = np.linspace(-FULL_SCALE, FULL_SCALE, 9) / 1.05
+        vin, vout = channel_run(setting, clock, pressure, "channel")
         model_out = run_model(setting, clock, program, vin, "levels")
         transistor_gain = measure.gain_fit(vin, vout)[0]
         model_gain = measure.gain_fit(vin, model_out)[0]
         figures["transistor_gain"] = transistor_gain
         figures["model_gain"] = model_gain
         figures["gain_error_pct"] = distortion.gain_error_pct(model_gain, transistor_gain)
+
+    # sine through the whole channel, and the model at the same sampled inputs
+    if options.sine:
+        pressure = sine_pressure(sample, options.sine, options.sine_periods)
+        vin, vout = channel_run(setting, clock, pressure, "sine")
+        model_out = run_model(setting, clock, program, vin, "sine_model")
+        figures["sine_input_thd_dbc"] = distortion.coherent_thd(vin, options.sine_periods)
+        figures["sine_transistor_thd_dbc"] = distortion.coherent_thd(vout, options.sine_periods)
+        figures["sine_model_thd_dbc"] = distortion.coherent_thd(model_out, options.sine_periods)
 
     for name, seconds in clock.analysis.items():
         figures[f"{name}_analysis_s"] = seconds
@@ -371,9 +412,8 @@ def main():
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 
-
 if __name__ == "__main__":
     try:
-        main()
+        main(sys.argv[1:])
     except measure.MeasureError as error:
         sys.exit(f"model: {error}")

@@ -1,3 +1,4 @@
+import re
 import sys
 from pathlib import Path
 
@@ -5,8 +6,9 @@ import matplotlib
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt
+import numpy as np
 
-from zamtic import measure
+from zamtic import distortion, measure
 
 
 def channel(folder, target):
@@ -26,6 +28,35 @@ def channel(folder, target):
     error.set_xlabel("sampled input, mV differential")
     error.set_ylabel("deviation from the line, mV")
     error.grid(True, alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(target)
+
+
+def spectrum(folder, target):
+    """The model's output spectrum of one record run, against frequency at 250 kS/s."""
+    folder = Path(folder)
+    path = folder / "record_out.txt"
+    if not path.is_file():
+        raise measure.MeasureError(f"{path} is missing")
+    try:
+        rows = np.loadtxt(path, ndmin=2)
+    except ValueError as error:
+        raise measure.MeasureError(f"{path}: {error}") from None
+    if rows.shape[1] != 3:
+        raise measure.MeasureError(f"{path}: level, output and code expected on each line")
+    found = re.search(r"^thd_dbc = (\S+)$", (folder / "command.log").read_text(), re.M)
+    if not found:
+        raise measure.MeasureError(f"{folder}/command.log gives no thd_dbc")
+    power = distortion.spectrum_dbc(rows[:, 1])
+    frequency = np.arange(len(power)) * 250.0 / len(rows)
+    figure, axes = plt.subplots(figsize=(6, 2.8), dpi=100)
+    axes.plot(frequency[1:], np.maximum(power[1:], -200), linewidth=0.8)
+    axes.set_xlabel("frequency, kHz at 250 kS/s")
+    axes.set_ylabel("dBc")
+    axes.set_ylim(-200, 10)
+    axes.set_title(f"model output at {folder.name}, 300 mVppd, {len(rows)} samples: THD {float(found[1]):.1f} dBc",
+                   fontsize=9)
+    axes.grid(True, alpha=0.3)
     figure.tight_layout()
     figure.savefig(target)
 

@@ -10,20 +10,21 @@ from zamtic import measure
 
 
 def run_folders(folder):
-    """(bench, place, folder) of every run that signoff set up under an out folder."""
-    runs = sorted(Path(folder).glob("spec/*/*/run.sp"))
+    """(bench, place, folder) of every run that signoff set up under an out folder, decks and commands."""
+    runs = sorted(Path(folder).glob("spec/*/*/run.sp")) + sorted(Path(folder).glob("spec/*/*/command.log.cmd"))
     if not runs:
         raise measure.MeasureError(f"no runs under {folder}")
     return [(deck.parent.parent.name, deck.parent.name, deck.parent) for deck in runs]
 
 
 def read_runs(folder):
-    """Figures of every run under a signoff out folder, from its run.log and its post.log if the bench has a post, keyed BENCH.name."""
+    """Figures of every run under a signoff out folder, from its run.log and its post.log if the bench has a post,
+    or from the command.log of a command bench, keyed BENCH.name."""
     values = defaultdict(dict)
     for bench, where, run in run_folders(folder):
         # a place whose runs printed nothing still gets its line
         values[where]
-        for log in (run / "run.log", run / "post.log"):
+        for log in (run / "run.log", run / "post.log", run / "command.log"):
             if not log.is_file():
                 continue
             for line in log.read_text(errors="replace").splitlines():
