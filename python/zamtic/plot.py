@@ -50,10 +50,10 @@ def spectrum(folder, target):
     power = distortion.spectrum_dbc(rows[:, 1])
     frequency = np.arange(len(power)) * 250.0 / len(rows)
     figure, axes = plt.subplots(figsize=(6, 2.8), dpi=100)
-    axes.plot(frequency[1:], np.maximum(power[1:], -200), linewidth=0.8)
+    axes.plot(frequency[1:], np.maximum(power[1:], -160), linewidth=0.8)
     axes.set_xlabel("frequency, kHz at 250 kS/s")
     axes.set_ylabel("dBc")
-    axes.set_ylim(-200, 10)
+    axes.set_ylim(-160, 5)
     axes.set_title(f"model output at {folder.name}, 300 mVppd, {len(rows)} samples: THD {float(found[1]):.1f} dBc",
                    fontsize=9)
     axes.grid(True, alpha=0.3)
