@@ -88,3 +88,22 @@ def test_record_of_garbled_levels_fails(tmp_path):
     result = model.subprocess.run(["vvp", "-n", str(program), "+input=bad_in.txt", "+output=bad_out.txt"],
                                   cwd=tmp_path, capture_output=True, text=True)
     assert result.returncode != 0
+
+
+def test_channel_top_follows_the_bench_cells(tmp_path, monkeypatch):
+    monkeypatch.setattr(model, "ROOT", tmp_path)
+    (tmp_path / "spice").mkdir()
+    setting = SimpleNamespace(cells={"zamtic_core", "zamtic_clkgen"})
+    assert model.channel_top(setting) == model.ANALOG_TOP
+    (tmp_path / "spice/zamtic_channel.sp").write_text(".include zamtic_analog.sp\n")
+    with pytest.raises(MeasureError):
+        model.channel_top(setting)
+    setting.cells.add("zamtic_ctrl")
+    assert model.channel_top(setting) == model.LOGIC_TOP
+
+
+def test_a_failed_simulation_raises(tmp_path):
+    deck = tmp_path / "broken.sp"
+    deck.write_text("broken deck\nx1 a 0 nosuch\nr1 a 0 1k\n.control\ntran 1n 10n\nrusage time\n.endc\n.end\n")
+    with pytest.raises(MeasureError):
+        model.simulate(SimpleNamespace(folder=tmp_path), model.Clock(), deck, "broken")

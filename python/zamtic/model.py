@@ -20,14 +20,13 @@ LIFT_EDGE = 2.055e-6
 FULL_SCALE = 0.15
 ORDER = 5
 
-# the whole channel's top and its instance; zamtic_channel carries the control logic
-TOPS = {
-    "zamtic_analog": ("spice/zamtic_analog.sp",
-                      "xchannel vdd 0 clk en trim0 trim1 trim2 trim3 trim4 vref inp inn outp outn rst zamtic_analog"),
-    "zamtic_channel": ("spice/zamtic_channel.sp",
-                       "xchannel vdd 0 clk en trim0 trim1 trim2 trim3 trim4 vref inp inn outp outn ready zamtic_channel"),
-}
-TOP = "zamtic_analog"
+# the whole channel's top and its instance: zamtic_channel, with the control logic, where the
+# bench's cells hold the logic, else the analog top with the trim sources at code 16
+ANALOG_TOP = ("spice/zamtic_analog.sp",
+              "xchannel vdd 0 clk en trim0 trim1 trim2 trim3 trim4 vref inp inn outp outn rst zamtic_analog")
+LOGIC_TOP = ("spice/zamtic_channel.sp",
+             "xchannel vdd 0 clk en trim0 trim1 trim2 trim3 trim4 vref inp inn outp outn ready zamtic_channel")
+LOGIC = "zamtic_ctrl"
 
 MODEL_SOURCES = ["model/zamtic_channel.sv", "rtl/zamtic_ctrl.sv", "model/zamtic_record.sv"]
 
@@ -317,10 +316,20 @@ def read_model_output(path, levels):
     return rows[:, 1]
 
 
+def channel_top(setting):
+    """The top that the whole-channel runs simulate; once the top with the logic exists, a bench
+    whose cells leave the logic out fails rather than run without it."""
+    if LOGIC in setting.cells:
+        return LOGIC_TOP
+    if (ROOT / LOGIC_TOP[0]).is_file():
+        raise measure.MeasureError(f"{LOGIC_TOP[0]} exists, but the bench's cells leave out {LOGIC}")
+    return ANALOG_TOP
+
+
 def channel_run(setting, clock, pressure, name, settle_cycles=3):
     """The whole channel from enable with one pressure level a cycle from cycle 4, through the
     sensor: the sampled input difference and the output difference of each."""
-    file, instance = TOPS[TOP]
+    file, instance = channel_top(setting)
     stair = np.concatenate([np.zeros(settle_cycles + 1), pressure])
     cycles = len(stair)
     generated = [
@@ -363,6 +372,7 @@ def main(argv):
     setting = Setting(os.environ)
     clock = Clock()
     figures = {}
+    print(f"model bench at {setting.corner}, {setting.vdd:g} V, {setting.temp:g} C, excitation {setting.excitation:g} V")
 
     # block runs
     sample = sample_run(setting, clock)
