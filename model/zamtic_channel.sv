@@ -32,9 +32,7 @@ module zamtic_channel #(
     parameter real FOLLOWER_SHIFT = 0.5,
     parameter real SETTLE_TAU_NS = 50.0,
     parameter real IDLE_LEVEL = 0.0,
-    parameter real UPDATE_NS = 10.0,
-
-    parameter int unsigned READY_CYCLES = 6
+    parameter real UPDATE_NS = 10.0
 ) (
     input  logic       clk,
     input  logic       en,
@@ -56,7 +54,7 @@ module zamtic_channel #(
     real settled_at;
     integer amplify_edges;
 
-    zamtic_ctrl #(.READY_CYCLES(READY_CYCLES)) control (
+    zamtic_ctrl control (
         .clk(clk),
         .en(en),
         .input_reset(input_reset),

@@ -20,19 +20,24 @@ written yet.
 ## Block diagram
 
 ```
-             excitation
-                 |
-          sensor Cp, Cn (bench)
-                 |
-    inp, inn ----+---- input switches, reset ----+---- gp, gn ----+---- followers ---- outp, outn
-                        (zamtic_mpa)              |                   (zamtic_follower)     1 pF
-                                                  +-- MOS capacitors, pump drivers (zamtic_mpa)
-                                                  +-- level shift to vref / vss (zamtic_shift)
-                                                  +-- trim array to vref / vss (zamtic_trimdac)
-
-    clk, en ---- zamtic_clkgen ---- p1, pref, p2, p2d, rst
-    vref, en --- zamtic_bias ------ vbp (followers), vpump (pump drivers)
+                  excitation
+                      |
+              sensor Cp, Cn (bench)
+                      |
+   inp, inn --- zamtic_core: input switches, rst --- gp, gn --- zamtic_core: followers --- outp, outn
+                                                     |                                    1 pF each
+                                                     +-- zamtic_core: MOS capacitors, pump drivers
+                                                     +-- zamtic_shift: level shift to vref or vss
+                                                     +-- zamtic_trimdac: trim array to vref or vss
+                                                                  ^
+   trim0 to trim4 --- zamtic_ctrl: trim register ---- code0 to code4
+   clk, en ---------- zamtic_ctrl: enable synchroniser, ready counter ---- ready
+   clk, en ---------- zamtic_clkgen ---- p1, pref, p2, p2d, rst (rst also loads the trim register)
+   vref, en --------- zamtic_bias ------ vbp (followers), vpump (pump drivers)
 ```
+
+zamtic_channel is zamtic_analog (every analog block) with zamtic_ctrl. The phase generator
+and the bias take en directly; the control logic synchronises it for its own state only.
 
 ## Results
 
