@@ -12,7 +12,7 @@ vpressure pressure 0 pwl(0 0 11.4u 0 11.5u {full/2} 15.4u {full/2} 15.5u 0)
 * the chosen code stays, and each temperature starts again from enable;
 * reset clears the sensor's charge state but also the options and alterations, so both follow it
 .control
-echo "columns temperature code vin_zero vout_zero vin_half vout_half" > drift.txt
+echo "columns temperature code vin_first vin_zero vout_zero vin_half vout_half" > drift.txt
 delete all
 set chosen = $&best
 let bit0 = supply*(best - 2*floor(best/2))
@@ -34,6 +34,10 @@ foreach temperature 0 70
   alter vtrim3 dc = $level3
   alter vtrim4 dc = $level4
   tran 50n 16u
+  * a second reading of the zero input, from the first sample after enable, for the spread
+  meas tran vinp find v(inp) at=5.99u
+  meas tran vinn find v(inn) at=5.99u
+  let vin_first = vinp - vinn
   meas tran vinp find v(inp) at=9.99u
   meas tran vinn find v(inn) at=9.99u
   meas tran voutp find v(outp) at=11.99u
@@ -46,7 +50,7 @@ foreach temperature 0 70
   meas tran voutn find v(outn) at=15.99u
   let vin_half = vinp - vinn
   let vout_half = voutp - voutn
-  echo "temperature $temperature $chosen $&vin_zero $&vout_zero $&vin_half $&vout_half" >> drift.txt
+  echo "temperature $temperature $chosen $&vin_first $&vin_zero $&vout_zero $&vin_half $&vout_half" >> drift.txt
 end
 rusage time
 .endc

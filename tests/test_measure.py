@@ -136,3 +136,15 @@ def test_analysis_time_missing_fails(tmp_path):
         measure.analysis_seconds(log)
     with pytest.raises(measure.MeasureError):
         measure.analysis_seconds(tmp_path / "absent.log")
+
+
+def test_spread_takes_the_widest_group_in_both_orders():
+    assert measure.spread([[0.0, 1e-6], [2e-6, -3e-6]]) == pytest.approx(5e-6)
+    assert measure.spread([[2e-6, -3e-6], [0.0, 1e-6]]) == pytest.approx(5e-6)
+    assert measure.spread([[-3e-6, 2e-6, 0.0]]) == pytest.approx(5e-6)
+
+
+@pytest.mark.parametrize("groups", [[], [[1e-6]], [[0.0, float("nan")]]])
+def test_spread_of_too_few_readings_fails(groups):
+    with pytest.raises(measure.MeasureError):
+        measure.spread(groups)

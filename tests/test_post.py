@@ -40,6 +40,32 @@ def test_drift_takes_the_worst_slope_from_the_trim(tmp_path):
     assert figures["drift_uv_per_c"] == pytest.approx(-3.0, abs=1e-3)
 
 
+def test_trim_spread_of_the_zero_input(tmp_path):
+    figures = post.trim(folder_with(tmp_path, **{"trim.txt": "trim_search_spread.txt"}))
+    # the zero-pressure readings run from -3 to +2 uV; the half-scale reading is apart
+    assert figures["input_spread_uv"] == pytest.approx(5.0, abs=1e-6)
+    assert post.trim(folder_with(tmp_path, **{"trim.txt": "trim_search.txt"}))["input_spread_uv"] == 0
+
+
+def test_trim_spread_catches_a_chattering_input(tmp_path):
+    figures = post.trim(folder_with(tmp_path, **{"trim.txt": "trim_search_chatter.txt"}))
+    assert figures["input_spread_uv"] == pytest.approx(4e5, rel=1e-6)
+
+
+def test_drift_spread_takes_the_worst_temperature(tmp_path):
+    folder = folder_with(tmp_path, **{"trim.txt": "trim_search.txt", "drift.txt": "drift_good.txt"})
+    assert post.drift(folder)["input_spread_uv"] == pytest.approx(7.0, abs=1e-6)
+    lines = (tmp_path / "drift.txt").read_text().splitlines()
+    (tmp_path / "drift.txt").write_text("\n".join([lines[0], lines[2], lines[1]]) + "\n")
+    assert post.drift(folder)["input_spread_uv"] == pytest.approx(7.0, abs=1e-6)
+
+
+def test_drift_without_the_first_reading_fails(tmp_path):
+    folder = folder_with(tmp_path, **{"trim.txt": "trim_search.txt", "drift.txt": "drift_short.txt"})
+    with pytest.raises(measure.MeasureError):
+        post.drift(folder)
+
+
 def test_drift_at_another_code_fails(tmp_path):
     folder = folder_with(tmp_path, **{"trim.txt": "trim_search.txt", "drift.txt": "drift_wrong_code.txt"})
     with pytest.raises(measure.MeasureError):

@@ -110,6 +110,19 @@ def worst(values):
     return values[np.argmax(np.abs(values))]
 
 
+def spread(groups):
+    """The widest range among groups of readings of one input."""
+    widths = []
+    for group in groups:
+        group = np.asarray(group, float)
+        if group.size < 2 or not np.all(np.isfinite(group)):
+            raise MeasureError("a spread needs two or more finite readings in each group")
+        widths.append(np.ptp(group))
+    if not widths:
+        raise MeasureError("no readings to take a spread from")
+    return float(max(widths))
+
+
 def sampled_noise(reset_v2, track_v2, hold_out_v2, gain):
     """Input-referred rms noise of one sample from the frozen-phase mean squares."""
     parts = (reset_v2, track_v2, hold_out_v2)

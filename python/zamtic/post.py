@@ -88,11 +88,11 @@ def _search(folder):
     offsets = np.array([measure.input_offset(vout, vin, gain) for _, vin, vout in every])
     best = int(np.argmin(np.abs(offsets)))
     by_code = {int(code): offset for (code, _, _), offset in zip(every, offsets)}
-    return gain, offsets[0], int(every[best, 0]), offsets[best], by_code
+    return gain, offsets[0], int(every[best, 0]), offsets[best], by_code, every[:, 1]
 
 
 def trim(folder):
-    gain, untrimmed, code, trimmed, by_code = _search(folder)
+    gain, untrimmed, code, trimmed, by_code, zero_inputs = _search(folder)
     for needed in (0, 15, 17, 31):
         if needed not in by_code:
             raise measure.MeasureError(f"the search never read code {needed}")
@@ -108,14 +108,15 @@ def trim(folder):
         "carry_dnl_lsb": abs(by_code[17] - by_code[15]) / 2 / (abs(by_code[31] - by_code[0]) / 31) - 1,
         "span_low_mv": 1e3 * (by_code[0] - untrimmed),
         "span_high_mv": 1e3 * (by_code[31] - untrimmed),
+        "input_spread_uv": 1e6 * measure.spread([zero_inputs]),
     }
 
 
 def drift(folder):
-    _, _, code, trimmed, _ = _search(folder)
-    rows = measure.read_records(folder / "drift.txt", "temperature", 6)
-    slopes = []
-    for temperature, used, vin_zero, vout_zero, vin_half, vout_half in rows:
+    _, _, code, trimmed, _, zero_inputs = _search(folder)
+    rows = measure.read_records(folder / "drift.txt", "temperature", 7)
+    slopes, groups = [], [zero_inputs]
+    for temperature, used, vin_first, vin_zero, vout_zero, vin_half, vout_half in rows:
         if used != code:
             raise measure.MeasureError(f"drift ran at code {used:g}, the search chose {code}")
         if temperature == 27:
@@ -123,7 +124,8 @@ def drift(folder):
         gain = measure.gain_fit([vin_zero, vin_half], [vout_zero, vout_half])[0]
         offset = measure.input_offset(vout_zero, vin_zero, gain)
         slopes.append((offset - trimmed) / (temperature - 27))
-    return {"drift_uv_per_c": 1e6 * measure.worst(slopes), "code": code}
+        groups.append([vin_first, vin_zero])
+    return {"drift_uv_per_c": 1e6 * measure.worst(slopes), "code": code, "input_spread_uv": 1e6 * measure.spread(groups)}
 
 
 def main(argv):
