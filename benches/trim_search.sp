@@ -1,9 +1,20 @@
-* the search runs inside one transient: it stops in the sample phase of each cycle,
-* reads the last cycle's output and sets the code for the coming amplify phase
+* the search runs inside one transient
+* The bench sources stand for the trim register's outputs: each code change waits for the fall of
+* rst early in the sample phase, where the register loads its pins, and each reading is the output
+* of the amplify phase that follows.
+
+* a register output's edge on each pin, 1 kOhm and 100 fF, about 0.2 ns from 10 to 90%
+cedge0 trim0 0 100f
+cedge1 trim1 0 100f
+cedge2 trim2 0 100f
+cedge3 trim3 0 100f
+cedge4 trim4 0 100f
+
 * trap integration put 50 uV of ringing on the inputs at 5 ns steps; gear holds 3 uV at 50 ns
 .option method=gear
+.csparam half_supply={vdd/2}
+.save v(inp) v(inn) v(outp) v(outn) v(vdd) v(rst) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4)
 .control
-save v(inp) v(inn) v(outp) v(outn) v(vdd)
 let period = 4u
 * at 1.8 V from 0 to 70 C the output at cycle 2 is within 3 uV of its settled value
 let first = 2
@@ -13,46 +24,49 @@ let weights[0] = 8
 let weights[1] = 4
 let weights[2] = 2
 let weights[3] = 1
-let cycle = first + 2
-while cycle <= last
-  let pause = cycle*period + 1u
-  stop when time = $&pause
-  let cycle = cycle + 1
-end
-tran 50n 48u
+let labels = 16 + 0*vector(last + 1)
+let loads = vector(last + 1)
 
-echo "columns kind code vin vout" > trim.txt
-let cycle = first
-while cycle < first + 2
-  let tin = cycle*period + period/2 - 10n
-  let tout = (cycle + 1)*period - 10n
-  meas tran vinp find v(inp) at=$&tin
-  meas tran vinn find v(inn) at=$&tin
-  meas tran voutp find v(outp) at=$&tout
-  meas tran voutn find v(outn) at=$&tout
-  let vin = vinp - vinn
-  let vout = voutp - voutn
-  if cycle = first
-    let vin_mid = vin
-    let vout_mid = vout
-    echo "code 16 $&vin $&vout" >> trim.txt
-  else
-    echo "gain 16 $&vin $&vout" >> trim.txt
-    let gain = (vout - vout_mid)/(vin - vin_mid)
-  end
-  let cycle = cycle + 1
-end
+* The register loads at the fall of rst, the same time into every cycle at one corner; each code
+* change follows that fall, as read in cycle 3, by 50 ns. A change at the fall itself left up to
+* 1.2 mV on the floating inputs at 50 ns steps; the array's bottom plates sit at vref until the
+* amplify edge either way.
+let cycle = first + 2
+let pause = cycle*period
+stop when time = $&pause
+tran 50n 48u
 let supply = v(vdd)[length(v(vdd)) - 1]
+let from = (first + 1)*period
+meas tran release when v(rst)=$&half_supply fall=1 td=$&from
+let load = release - from + 50n
 
 * successive approximation from the mid-scale reading, then the codes for the step and span
+let tout = (first + 1)*period - 10n
+meas tran voutp find v(outp) at=$&tout
+meas tran voutn find v(outn) at=$&tout
 let code = 16
-if vout_mid > 0
+if voutp > voutn
   let code = 0
 end
-let best = 16
-let best_offset = abs(vout_mid/gain - vin_mid)
-let cycle = first + 2
 while cycle <= last
+  delete all
+  if cycle = first + 2
+    let pause = cycle*period + load
+    stop when time = $&pause
+    resume
+    delete all
+  end
+  let loads[cycle] = time[length(time) - 1] - cycle*period
+  if cycle > first + 2
+    if cycle <= first + 6
+      let tout = cycle*period - 10n
+      meas tran voutp find v(outp) at=$&tout
+      meas tran voutn find v(outn) at=$&tout
+      if voutp <= voutn
+        let code = labels[cycle - 1]
+      end
+    end
+  end
   let trial = code
   if cycle < first + 6
     let trial = code + weights[cycle - first - 2]
@@ -69,12 +83,7 @@ while cycle <= last
   if cycle = first + 9
     let trial = 31
   end
-  if trial < 0
-    let trial = 0
-  end
-  if trial > 31
-    let trial = 31
-  end
+  let labels[cycle] = trial
   let bit0 = supply*(trial - 2*floor(trial/2))
   let bit1 = supply*(floor(trial/2) - 2*floor(trial/4))
   let bit2 = supply*(floor(trial/4) - 2*floor(trial/8))
@@ -85,7 +94,18 @@ while cycle <= last
   alter vtrim2 dc = $&bit2
   alter vtrim3 dc = $&bit3
   alter vtrim4 dc = $&bit4
+  let cycle = cycle + 1
+  if cycle <= last
+    let pause = cycle*period + load
+    stop when time = $&pause
+  end
   resume
+end
+
+* every reading with the code that the pins held at its amplify edge and at its read
+echo "columns kind code vin vout code_at_edge code_at_read" > trim.txt
+let cycle = first
+while cycle <= last
   let tin = cycle*period + period/2 - 10n
   let tout = (cycle + 1)*period - 10n
   meas tran vinp find v(inp) at=$&tin
@@ -94,21 +114,57 @@ while cycle <= last
   meas tran voutn find v(outn) at=$&tout
   let vin = vinp - vinn
   let vout = voutp - voutn
-  let offset = vout/gain - vin
-  if cycle < first + 6
-    echo "search $&trial $&vin $&vout" >> trim.txt
-    if vout <= 0
-      let code = trial
+  let held_edge = 0
+  let held_read = 0
+  let weight = 1
+  foreach bit 0 1 2 3 4
+    meas tran level find v(trim$bit) at=$&tin
+    if level > half_supply
+      let held_edge = held_edge + weight
     end
-  else
-    echo "code $&trial $&vin $&vout" >> trim.txt
+    meas tran level find v(trim$bit) at=$&tout
+    if level > half_supply
+      let held_read = held_read + weight
+    end
+    let weight = 2*weight
   end
-  if abs(offset) < best_offset
-    let best = trial
-    let best_offset = abs(offset)
+  let label = labels[cycle]
+  set kind = code
+  if cycle = first + 1
+    set kind = gain
+  end
+  if cycle > first + 1
+    if cycle < first + 6
+      set kind = search
+    end
+  end
+  echo "$kind $&label $&vin $&vout $&held_edge $&held_read" >> trim.txt
+  if cycle > first + 1
+    let from = cycle*period
+    meas tran release when v(rst)=$&half_supply fall=1 td=$&from
+    let release = release - from
+    let change = loads[cycle]
+    let edge = period/2
+    echo "load $&label $&release $&change $&edge" >> trim.txt
+  end
+  if cycle = first
+    let vin_mid = vin
+    let vout_mid = vout
+  end
+  if cycle = first + 1
+    let gain = (vout - vout_mid)/(vin - vin_mid)
+    let best = 16
+    let best_offset = abs(vout_mid/gain - vin_mid)
+  end
+  if cycle > first + 1
+    let offset = vout/gain - vin
+    if abs(offset) < best_offset
+      let best = label
+      let best_offset = abs(offset)
+    end
   end
   let cycle = cycle + 1
 end
-echo "chosen $&best 0 0" >> trim.txt
+echo "chosen $&best" >> trim.txt
 rusage time
 .endc

@@ -56,8 +56,55 @@ def test_drift_spread_takes_the_worst_temperature(tmp_path):
     folder = folder_with(tmp_path, **{"trim.txt": "trim_search.txt", "drift.txt": "drift_good.txt"})
     assert post.drift(folder)["input_spread_uv"] == pytest.approx(7.0, abs=1e-6)
     lines = (tmp_path / "drift.txt").read_text().splitlines()
-    (tmp_path / "drift.txt").write_text("\n".join([lines[0], lines[2], lines[1]]) + "\n")
+    (tmp_path / "drift.txt").write_text("\n".join([lines[0], lines[2], lines[1], *lines[3:]]) + "\n")
     assert post.drift(folder)["input_spread_uv"] == pytest.approx(7.0, abs=1e-6)
+
+
+def test_trim_reading_one_code_late_fails(tmp_path):
+    # each reading taken with the code of the reading before it, as the first cut's search behind the register
+    with pytest.raises(measure.MeasureError, match="labelled code 18 was taken with code 19"):
+        post.trim(folder_with(tmp_path, **{"trim.txt": "trim_search_late.txt"}))
+
+
+def test_trim_code_changed_in_the_amplify_phase_fails(tmp_path):
+    with pytest.raises(measure.MeasureError, match="changed at 2200 ns into its cycle"):
+        post.trim(folder_with(tmp_path, **{"trim.txt": "trim_search_load_late.txt"}))
+
+
+def test_trim_code_changed_before_the_load_edge_fails(tmp_path):
+    path = tmp_path / "trim.txt"
+    path.write_text((cases / "trim_search.txt").read_text().replace("load 20 3e-07 3.2e-07", "load 20 3e-07 2.9e-07"))
+    with pytest.raises(measure.MeasureError, match="after rst fell at 300 ns"):
+        post.trim(tmp_path)
+
+
+def test_trim_load_times(tmp_path):
+    path = tmp_path / "trim.txt"
+    path.write_text((cases / "trim_search.txt").read_text().replace("load 0 3e-07 3.2e-07", "load 0 3e-07 4.1e-07").replace("load 24 3e-07 3.2e-07", "load 24 2.5e-07 2.6e-07"))
+    figures = post.trim(tmp_path)
+    assert figures["load_first_ns"] == pytest.approx(260)
+    assert figures["load_last_ns"] == pytest.approx(410)
+
+
+def test_trim_without_the_held_codes_fails(tmp_path):
+    path = tmp_path / "trim.txt"
+    path.write_text("\n".join(" ".join(line.split()[:4]) for line in (cases / "trim_search.txt").read_text().splitlines()) + "\n")
+    with pytest.raises(measure.MeasureError):
+        post.trim(tmp_path)
+
+
+def test_drift_with_the_code_not_yet_loaded_fails(tmp_path):
+    folder = folder_with(tmp_path, **{"trim.txt": "trim_search.txt", "drift.txt": "drift_unloaded.txt"})
+    with pytest.raises(measure.MeasureError, match="codes 16 and 19"):
+        post.drift(folder)
+
+
+def test_drift_code_changed_before_the_load_edge_fails(tmp_path):
+    folder = folder_with(tmp_path, **{"trim.txt": "trim_search.txt", "drift.txt": "drift_good.txt"})
+    path = tmp_path / "drift.txt"
+    path.write_text(path.read_text().replace("load 70 2.9e-07 3.5e-07", "load 70 3.6e-07 3.5e-07"))
+    with pytest.raises(measure.MeasureError, match="after rst fell at 360 ns"):
+        post.drift(folder)
 
 
 def test_drift_without_the_first_reading_fails(tmp_path):

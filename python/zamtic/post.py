@@ -75,24 +75,48 @@ def stability(folder):
     return {}
 
 
+def _held(rows, path):
+    """Each reading's label against the code that the array's inputs held at its amplify edge and its read."""
+    for row in rows:
+        label, held = row[0], row[-2:]
+        if np.any(held != label):
+            raise measure.MeasureError(f"{path}: a reading labelled code {label:g} was taken with code "
+                                       f"{held[0]:g} at its amplify edge and {held[1]:g} at its read")
+
+
+def _loaded(loads, path):
+    """Each code change after the fall of rst in its cycle and before the amplify edge."""
+    for release, change, edge in loads:
+        if not 0 < release < change < edge:
+            raise measure.MeasureError(f"{path}: a code changed at {1e9 * change:.0f} ns into its cycle, outside "
+                                       f"the sample phase after rst fell at {1e9 * release:.0f} ns")
+
+
 def _search(folder):
     path = folder / "trim.txt"
-    codes = measure.read_records(path, "code", 3)
-    search = measure.read_records(path, "search", 3)
-    vin_half, vout_half = measure.read_records(path, "gain", 3)[0, 1:]
-    code_mid, vin_mid, vout_mid = codes[0]
+    codes = measure.read_records(path, "code", 5)
+    search = measure.read_records(path, "search", 5)
+    half = measure.read_records(path, "gain", 5)
+    for rows in (codes, search, half):
+        _held(rows, path)
+    vin_half, vout_half = half[0, 1:3]
+    code_mid, vin_mid, vout_mid = codes[0, :3]
     if code_mid != 16:
         raise measure.MeasureError(f"{path}: the first reading is at code {code_mid:g}, not 16")
+    loads = measure.read_records(path, "load", 4)
+    if len(loads) != len(codes) + len(search) - 1:
+        raise measure.MeasureError(f"{path}: {len(loads)} code changes for {len(codes) + len(search) - 1} trials")
+    _loaded(loads[:, 1:], path)
     gain = measure.gain_fit([vin_mid, vin_half], [vout_mid, vout_half])[0]
-    every = np.vstack([codes, search])
+    every = np.vstack([codes, search])[:, :3]
     offsets = np.array([measure.input_offset(vout, vin, gain) for _, vin, vout in every])
     best = int(np.argmin(np.abs(offsets)))
     by_code = {int(code): offset for (code, _, _), offset in zip(every, offsets)}
-    return gain, offsets[0], int(every[best, 0]), offsets[best], by_code, every[:, 1]
+    return gain, offsets[0], int(every[best, 0]), offsets[best], by_code, every[:, 1], loads[:, 2]
 
 
 def trim(folder):
-    gain, untrimmed, code, trimmed, by_code, zero_inputs = _search(folder)
+    gain, untrimmed, code, trimmed, by_code, zero_inputs, loads = _search(folder)
     for needed in (0, 15, 17, 31):
         if needed not in by_code:
             raise measure.MeasureError(f"the search never read code {needed}")
@@ -109,22 +133,30 @@ def trim(folder):
         "span_low_mv": 1e3 * (by_code[0] - untrimmed),
         "span_high_mv": 1e3 * (by_code[31] - untrimmed),
         "input_spread_uv": 1e6 * measure.spread([zero_inputs]),
+        "load_first_ns": 1e9 * loads.min(),
+        "load_last_ns": 1e9 * loads.max(),
     }
 
 
 def drift(folder):
-    _, _, code, trimmed, _, zero_inputs = _search(folder)
-    rows = measure.read_records(folder / "drift.txt", "temperature", 7)
+    _, _, code, trimmed, _, zero_inputs, _ = _search(folder)
+    rows = measure.read_records(folder / "drift.txt", "temperature", 9)
     slopes, groups = [], [zero_inputs]
-    for temperature, used, vin_first, vin_zero, vout_zero, vin_half, vout_half in rows:
+    for temperature, used, held_zero, held_half, vin_first, vin_zero, vout_zero, vin_half, vout_half in rows:
         if used != code:
             raise measure.MeasureError(f"drift ran at code {used:g}, the search chose {code}")
+        if held_zero != code or held_half != code:
+            raise measure.MeasureError(f"drift at {temperature:g} C read with codes {held_zero:g} and {held_half:g} in the array, not {code}")
         if temperature == 27:
             raise measure.MeasureError("drift needs temperatures away from the trim's 27 C")
         gain = measure.gain_fit([vin_zero, vin_half], [vout_zero, vout_half])[0]
         offset = measure.input_offset(vout_zero, vin_zero, gain)
         slopes.append((offset - trimmed) / (temperature - 27))
         groups.append([vin_first, vin_zero])
+    loads = measure.read_records(folder / "drift.txt", "load", 4)
+    if len(loads) != len(rows):
+        raise measure.MeasureError(f"drift changed the code {len(loads)} times in {len(rows)} runs")
+    _loaded(loads[:, 1:], folder / "drift.txt")
     return {"drift_uv_per_c": 1e6 * measure.worst(slopes), "code": code, "input_spread_uv": 1e6 * measure.spread(groups)}
 
 
