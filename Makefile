@@ -3,6 +3,7 @@ SIGNOFF ?= signoff
 JOBS ?= $(shell nproc)
 CONFIG = signoff/zamtic.toml
 BENCHES = channel gain settle noise idd trim drift stability startup
+LAYOUT = build/layout/zamtic_core.gds
 export PYTHONPATH := $(CURDIR)/python
 comma := ,
 
@@ -10,7 +11,7 @@ comma := ,
 
 channel: doc/channel.png
 
-doc/channel.png: spice/*.sp benches/channel.sp benches/stimulus.sp python/zamtic/*.py
+doc/channel.png: spice/*.sp benches/channel.sp benches/stimulus.sp python/zamtic/*.py $(LAYOUT)
 	$(SIGNOFF) sim $(CONFIG) channel --corner tt
 	$(PYTHON) -m zamtic.plot channel build/signoff/zamtic.sim.channel/spec/channel/tt $@
 
@@ -19,10 +20,10 @@ test:
 
 benches: $(addprefix bench-,$(BENCHES))
 
-$(addprefix bench-,$(BENCHES)): bench-%:
+$(addprefix bench-,$(BENCHES)): bench-%: $(LAYOUT)
 	$(SIGNOFF) sim $(CONFIG) $* --corner tt
 
-signoff: layout
+signoff: $(LAYOUT)
 	$(SIGNOFF) run $(CONFIG) -j $(JOBS)
 
 clean:
@@ -31,7 +32,7 @@ clean:
 # the schematic run simulates every block from its schematic, the drawn core too; the trim and
 # drift benches, 80 mismatch runs, are left out of it
 SCHEMATIC_BENCHES = $(filter-out trim drift,$(BENCHES))
-schematic:
+schematic: $(LAYOUT)
 	$(SIGNOFF) sim $(CONFIG) $(SCHEMATIC_BENCHES) --schematic -j $(JOBS) --out build/signoff/zamtic.schematic
 
 results:
@@ -59,33 +60,45 @@ passed = test "$$(cat $(foreach name,$(1),build/sweeps/$(name).status) | sort -u
 # the block benches run even where a channel row missed; each part also has a target of its own
 CROSSINGS_CHANNEL = $(call record,$(SWEEP) channel settle --corner $(CROSSINGS) --at excitation=2.8975$(comma)3.2025,crossings,runs,crossings,$(CHANNEL_FIGURES))
 CROSSINGS_BLOCKS = $(call record,$(SWEEP) $(BLOCK_BENCHES) --corner $(CROSSINGS),crossings-blocks,runs,crossings-blocks,$(BLOCK_FIGURES))
-crossings:
+crossings: $(LAYOUT)
 	$(CROSSINGS_CHANNEL)
 	$(CROSSINGS_BLOCKS)
 	$(call passed,crossings crossings-blocks)
 
-crossings-channel:
+crossings-channel: $(LAYOUT)
 	$(CROSSINGS_CHANNEL)
 	$(call passed,crossings)
 
-crossings-blocks:
+crossings-blocks: $(LAYOUT)
 	$(CROSSINGS_BLOCKS)
 	$(call passed,crossings-blocks)
 
-skew:
+skew: $(LAYOUT)
 	$(call record,$(SWEEP) channel settle gain --corner $(SKEW) --at excitation=3.05$(comma)3.2025,skew,runs,skew,$(CHANNEL_FIGURES) gain.gain)
 	$(call passed,skew)
 
-mismatch:
-	$(call record,$(CONFIG) trim --corner tt$(comma)ss_cold$(comma)ff_hot --samples 100,mismatch,spread,mismatch,trim offset_trimmed_mv offset_untrimmed_mv step_mv step_mid_mv span_low_mv span_high_mv)
-	$(call passed,mismatch)
+# SEED 0 is signoff's own draw; each seed keeps its own log and table
+SEED ?= 0
+SAMPLES ?= 100
+MISMATCH = mismatch_seed$(SEED)
+mismatch: $(LAYOUT)
+	$(call record,$(CONFIG) trim --corner tt$(comma)ss_cold$(comma)ff_hot --samples $(SAMPLES) --seed $(SEED),$(MISMATCH),spread,$(MISMATCH),trim offset_trimmed_mv offset_untrimmed_mv step_mv step_mid_mv span_low_mv span_high_mv input_spread_uv)
+	$(call passed,$(MISMATCH))
 
-# stdin closed, so a script error ends magic instead of waiting for input
+# layout draws the core anew; every target that simulates the channel draws it first if it is missing
+# or older than its script; stdin closed, so a script error ends magic instead of waiting for input
+define draw
+mkdir -p build/layout
+rm -f $(LAYOUT)
+magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/zamtic_core.tcl < /dev/null
+test -s $(LAYOUT)
+endef
+
 layout:
-	mkdir -p build/layout
-	rm -f build/layout/zamtic_core.gds
-	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/zamtic_core.tcl < /dev/null
-	test -s build/layout/zamtic_core.gds
+	$(draw)
+
+$(LAYOUT): layout/zamtic_core.tcl
+	$(draw)
 
 layout-png: layout
-	$(PYTHON_EXE) layout/render.py build/layout/zamtic_core.gds doc/zamtic_core.png
+	$(PYTHON_EXE) layout/render.py $(LAYOUT) doc/zamtic_core.png
