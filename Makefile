@@ -7,7 +7,7 @@ LAYOUT = build/layout/zamtic_core.gds
 export PYTHONPATH := $(CURDIR)/python
 comma := ,
 
-.PHONY: channel test benches $(addprefix bench-,$(BENCHES)) signoff schematic results clean crossings crossings-channel crossings-blocks skew mismatch layout layout-png
+.PHONY: flow channel test benches $(addprefix bench-,$(BENCHES)) signoff schematic results clean crossings crossings-channel crossings-blocks skew mismatch layout layout-png
 
 channel: doc/channel.png
 
@@ -34,6 +34,10 @@ clean:
 SCHEMATIC_BENCHES = $(filter-out trim drift,$(BENCHES))
 schematic: $(LAYOUT)
 	$(SIGNOFF) sim $(CONFIG) $(SCHEMATIC_BENCHES) --schematic -j $(JOBS) --out build/signoff/zamtic.schematic
+
+# the control logic through the stock OpenROAD flow, timed at the slow and fast corners
+flow:
+	flow/run.sh
 
 results:
 	$(PYTHON) -m zamtic.results build/signoff/zamtic/spec/values.csv build/signoff/zamtic.schematic/spec/values.csv README.md signoff/zamtic.limits.toml signoff/zamtic.toml
