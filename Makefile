@@ -2,15 +2,16 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 JOBS ?= $(shell nproc)
 CONFIG = signoff/zamtic.toml
-BENCHES = channel gain settle noise idd trim drift stability startup model
+BENCHES = channel gain settle noise idd trim drift stability startup model logic flow
+LAYOUT = build/layout/zamtic_core.gds
 export PYTHONPATH := $(CURDIR)/python
 comma := ,
 
-.PHONY: channel test benches $(addprefix bench-,$(BENCHES)) signoff schematic results clean crossings crossings-channel crossings-blocks skew mismatch model-record model-sine layout layout-png
+.PHONY: flow channel test benches $(addprefix bench-,$(BENCHES)) signoff schematic results clean crossings crossings-channel crossings-blocks skew mismatch model-record model-sine layout layout-png
 
 channel: doc/channel.png
 
-doc/channel.png: spice/*.sp benches/channel.sp benches/stimulus.sp python/zamtic/*.py
+doc/channel.png: spice/*.sp benches/channel.sp benches/stimulus.sp python/zamtic/*.py $(LAYOUT)
 	$(SIGNOFF) sim $(CONFIG) channel --corner tt
 	$(PYTHON) -m zamtic.plot channel build/signoff/zamtic.sim.channel/spec/channel/tt $@
 
@@ -19,10 +20,10 @@ test:
 
 benches: $(addprefix bench-,$(BENCHES))
 
-$(addprefix bench-,$(BENCHES)): bench-%:
+$(addprefix bench-,$(BENCHES)): bench-%: $(LAYOUT)
 	$(SIGNOFF) sim $(CONFIG) $* --corner tt
 
-signoff: layout
+signoff: $(LAYOUT)
 	$(SIGNOFF) run $(CONFIG) -j $(JOBS)
 
 clean:
@@ -31,8 +32,12 @@ clean:
 # the schematic run simulates every block from its schematic, the drawn core too; the trim and
 # drift benches, 80 mismatch runs, are left out of it
 SCHEMATIC_BENCHES = $(filter-out trim drift,$(BENCHES))
-schematic:
+schematic: $(LAYOUT)
 	$(SIGNOFF) sim $(CONFIG) $(SCHEMATIC_BENCHES) --schematic -j $(JOBS) --out build/signoff/zamtic.schematic
+
+# the control logic through the stock OpenROAD flow, timed at the slow and fast corners
+flow:
+	flow/run.sh
 
 results:
 	$(PYTHON) -m zamtic.results build/signoff/zamtic/spec/values.csv build/signoff/zamtic.schematic/spec/values.csv README.md signoff/zamtic.limits.toml signoff/zamtic.toml
@@ -59,47 +64,59 @@ passed = test "$$(cat $(foreach name,$(1),build/sweeps/$(name).status) | sort -u
 # the block benches run even where a channel row missed; each part also has a target of its own
 CROSSINGS_CHANNEL = $(call record,$(SWEEP) channel settle --corner $(CROSSINGS) --at excitation=2.8975$(comma)3.2025,crossings,runs,crossings,$(CHANNEL_FIGURES))
 CROSSINGS_BLOCKS = $(call record,$(SWEEP) $(BLOCK_BENCHES) --corner $(CROSSINGS),crossings-blocks,runs,crossings-blocks,$(BLOCK_FIGURES))
-crossings:
+crossings: $(LAYOUT)
 	$(CROSSINGS_CHANNEL)
 	$(CROSSINGS_BLOCKS)
 	$(call passed,crossings crossings-blocks)
 
-crossings-channel:
+crossings-channel: $(LAYOUT)
 	$(CROSSINGS_CHANNEL)
 	$(call passed,crossings)
 
-crossings-blocks:
+crossings-blocks: $(LAYOUT)
 	$(CROSSINGS_BLOCKS)
 	$(call passed,crossings-blocks)
 
-skew:
+skew: $(LAYOUT)
 	$(call record,$(SWEEP) channel settle gain --corner $(SKEW) --at excitation=3.05$(comma)3.2025,skew,runs,skew,$(CHANNEL_FIGURES) gain.gain)
 	$(call passed,skew)
 
-mismatch:
-	$(call record,$(CONFIG) trim --corner tt$(comma)ss_cold$(comma)ff_hot --samples 100,mismatch,spread,mismatch,trim offset_trimmed_mv offset_untrimmed_mv step_mv step_mid_mv span_low_mv span_high_mv)
-	$(call passed,mismatch)
+# SEED 0 is signoff's own draw; each seed keeps its own log and table
+SEED ?= 0
+SAMPLES ?= 100
+MISMATCH = mismatch_seed$(SEED)
+mismatch: $(LAYOUT)
+	$(call record,$(CONFIG) trim --corner tt$(comma)ss_cold$(comma)ff_hot --samples $(SAMPLES) --seed $(SEED),$(MISMATCH),spread,$(MISMATCH),trim offset_trimmed_mv offset_untrimmed_mv step_mv step_mid_mv span_low_mv span_high_mv input_spread_uv)
+	$(call passed,$(MISMATCH))
+
+# layout draws the core anew; every target that simulates the channel draws it first if it is missing
+# or older than its script; stdin closed, so a script error ends magic instead of waiting for input
+define draw
+mkdir -p build/layout
+rm -f $(LAYOUT)
+magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/zamtic_core.tcl < /dev/null
+test -s $(LAYOUT)
+endef
 
 # the model's longer record at each corner, with the spectrum at tt for the datasheet, and a sine
 # through the whole channel at transistor level beside the model at the same inputs
 MODEL_SWEEP = sweeps/model.toml
 MODEL_FIGURES = thd_dbc held_b1 held_b3 held_b5 trim_step_mv gate_common_v output_common_v cpu_s
 SINE_FIGURES = sine_input_thd_dbc sine_transistor_thd_dbc sine_model_thd_dbc thd_dbc analysis_s cpu_s
-model-record:
+model-record: $(LAYOUT)
 	$(call record,$(MODEL_SWEEP) model_record --corner tt$(comma)ss_cold$(comma)ff_hot$(comma)ss_lowcap,model-record,runs,model-record,$(addprefix model_record.,$(MODEL_FIGURES)))
 	$(PYTHON) -m zamtic.plot spectrum build/sweeps/model-record/spec/model_record/tt doc/model_spectrum.png || echo 1 >> build/sweeps/model-record.status
 	$(call passed,model-record)
 
-model-sine:
+model-sine: $(LAYOUT)
 	$(call record,$(MODEL_SWEEP) channel_sine --corner tt$(comma)ss_lowcap_excitation_high,model-sine,runs,model-sine,$(addprefix channel_sine.,$(SINE_FIGURES)))
 	$(call passed,model-sine)
 
-# stdin closed, so a script error ends magic instead of waiting for input
 layout:
-	mkdir -p build/layout
-	rm -f build/layout/zamtic_core.gds
-	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/zamtic_core.tcl < /dev/null
-	test -s build/layout/zamtic_core.gds
+	$(draw)
+
+$(LAYOUT): layout/zamtic_core.tcl
+	$(draw)
 
 layout-png: layout
-	$(PYTHON_EXE) layout/render.py build/layout/zamtic_core.gds doc/zamtic_core.png
+	$(PYTHON_EXE) layout/render.py $(LAYOUT) doc/zamtic_core.png
