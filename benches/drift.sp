@@ -14,7 +14,7 @@ vpressure pressure 0 pwl(0 0 11.4u 0 11.5u {full/2} 15.4u {full/2} 15.5u 0)
 * as read at 27 C
 * reset clears the sensor's charge state but also the options and alterations, so both follow it
 .control
-echo "columns temperature code code_at_zero_edge code_at_half_read vin_first vin_zero vout_zero vin_half vout_half" > drift.txt
+echo "columns temperature code code_at_zero_edge code_at_half_read vin_again vin_zero vout_zero vin_half vout_half" > drift.txt
 delete all
 set chosen = $&best
 let change = period + load
@@ -31,9 +31,9 @@ set level3 = $&bit3
 set level4 = $&bit4
 foreach temperature 0 70
   reset
-  option temp = $temperature
+  option temp = $temperature chgtol=1e-17
   stop when time = $change_at
-  tran 50n 16u
+  tran 50n 18u
   delete all
   alter vtrim0 dc = $level0
   alter vtrim1 dc = $level1
@@ -41,10 +41,10 @@ foreach temperature 0 70
   alter vtrim3 dc = $level3
   alter vtrim4 dc = $level4
   resume
-  * a second reading of the zero input, from the first sample after enable, for the spread
-  meas tran vinp find v(inp) at=5.99u
-  meas tran vinn find v(inn) at=5.99u
-  let vin_first = vinp - vinn
+  * a second reading of the zero input, after the half-scale cycle, for the spread
+  meas tran vinp find v(inp) at=17.99u
+  meas tran vinn find v(inn) at=17.99u
+  let vin_again = vinp - vinn
   meas tran vinp find v(inp) at=9.99u
   meas tran vinn find v(inn) at=9.99u
   meas tran voutp find v(outp) at=11.99u
@@ -72,7 +72,7 @@ foreach temperature 0 70
     end
     let weight = 2*weight
   end
-  echo "temperature $temperature $chosen $&code_zero $&code_half $&vin_first $&vin_zero $&vout_zero $&vin_half $&vout_half" >> drift.txt
+  echo "temperature $temperature $chosen $&code_zero $&code_half $&vin_again $&vin_zero $&vout_zero $&vin_half $&vout_half" >> drift.txt
   meas tran release when v(rst)=$&half_supply fall=1 td=4u
   let release = release - 4u
   let change = $change_at - 4u

@@ -142,7 +142,7 @@ def drift(folder):
     _, _, code, trimmed, _, zero_inputs, _ = _search(folder)
     rows = measure.read_records(folder / "drift.txt", "temperature", 9)
     slopes, groups = [], [zero_inputs]
-    for temperature, used, held_zero, held_half, vin_first, vin_zero, vout_zero, vin_half, vout_half in rows:
+    for temperature, used, held_zero, held_half, vin_again, vin_zero, vout_zero, vin_half, vout_half in rows:
         if used != code:
             raise measure.MeasureError(f"drift ran at code {used:g}, the search chose {code}")
         if held_zero != code or held_half != code:
@@ -152,7 +152,7 @@ def drift(folder):
         gain = measure.gain_fit([vin_zero, vin_half], [vout_zero, vout_half])[0]
         offset = measure.input_offset(vout_zero, vin_zero, gain)
         slopes.append((offset - trimmed) / (temperature - 27))
-        groups.append([vin_first, vin_zero])
+        groups.append([vin_again, vin_zero])
     loads = measure.read_records(folder / "drift.txt", "load", 4)
     if len(loads) != len(rows):
         raise measure.MeasureError(f"drift changed the code {len(loads)} times in {len(rows)} runs")
