@@ -1,12 +1,13 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
+YOSYS ?= yosys
 JOBS ?= $(shell nproc)
 CONFIG = signoff/zamtic.toml
 BENCHES = channel gain settle noise idd trim drift stability startup
 export PYTHONPATH := $(CURDIR)/python
 comma := ,
 
-.PHONY: channel test benches $(addprefix bench-,$(BENCHES)) signoff schematic results clean crossings crossings-channel crossings-blocks skew mismatch layout layout-png
+.PHONY: ctrl channel test benches $(addprefix bench-,$(BENCHES)) signoff schematic results clean crossings crossings-channel crossings-blocks skew mismatch layout layout-png
 
 channel: doc/channel.png
 
@@ -22,11 +23,17 @@ benches: $(addprefix bench-,$(BENCHES))
 $(addprefix bench-,$(BENCHES)): bench-%:
 	$(SIGNOFF) sim $(CONFIG) $* --corner tt
 
-signoff: layout
+signoff: layout ctrl
 	$(SIGNOFF) run $(CONFIG) -j $(JOBS)
 
 clean:
 	rm -rf build
+
+# the control logic's netlist; signoff's rebuilt check compares it with spice/zamtic_ctrl.sp
+ctrl:
+	mkdir -p build/ctrl
+	$(YOSYS) -q -l build/ctrl/yosys.log -c spice/zamtic_ctrl.tcl
+	test -s build/ctrl/zamtic_ctrl.sp
 
 # the schematic run simulates every block from its schematic, the drawn core too; the trim and
 # drift benches, 80 mismatch runs, are left out of it
