@@ -1,7 +1,7 @@
 Zamtic channel from enable with the sensor model at its input
-.include ../spice/zamtic_analog.sp
+.include ../spice/zamtic_channel.sp
 .include stimulus.sp
-.include analog.sp
+.include channel_top.sp
 .param vdd=1.8 full=0.15
 
 * en falls in the sample phase of cycle 17 and rises again in its amplify phase
@@ -16,7 +16,7 @@ vpressure pressure 0 pwl(0 0 19.4u 0 19.5u {full} 27.4u {full} 27.5u {-full}
 .option method=gear
 
 .control
-save v(inp) v(inn) v(outp) v(outn) v(xchannel.gp) v(xchannel.gn) v(vdd)
+save v(inp) v(inn) v(outp) v(outn) v(xchannel.xanalog.gp) v(xchannel.xanalog.gn) v(vdd)
 tran 5n 76u
 rusage time
 let period = 4u
@@ -39,8 +39,8 @@ while k < 7
   let tout = (cycle + 1)*period - 10n
   meas tran vinp find v(inp) at=$&tin
   meas tran vinn find v(inn) at=$&tin
-  meas tran vgatep find v(xchannel.gp) at=$&tin
-  meas tran vgaten find v(xchannel.gn) at=$&tin
+  meas tran vgatep find v(xchannel.xanalog.gp) at=$&tin
+  meas tran vgaten find v(xchannel.xanalog.gn) at=$&tin
   meas tran vinp_early find v(inp) at=$&tearly
   meas tran vinn_early find v(inn) at=$&tearly
   meas tran voutp find v(outp) at=$&tout
@@ -56,10 +56,10 @@ while k < 7
 end
 
 * floating gates over the whole run, from before enable through the en toggle
-meas tran gate_high_p max v(xchannel.gp)
-meas tran gate_high_n max v(xchannel.gn)
-meas tran gate_low_p min v(xchannel.gp)
-meas tran gate_low_n min v(xchannel.gn)
+meas tran gate_high_p max v(xchannel.xanalog.gp)
+meas tran gate_high_n max v(xchannel.xanalog.gn)
+meas tran gate_low_p min v(xchannel.xanalog.gp)
+meas tran gate_low_n min v(xchannel.xanalog.gn)
 meas tran supply find v(vdd) at=75u
 let gate_high = max(gate_high_p, gate_high_n)
 let gate_low = min(gate_low_p, gate_low_n)

@@ -6,14 +6,14 @@ file mkdir $folder
 
 # synthesis to the kit's cells
 # the low-power isolation and probe cells have no place in plain logic
+# set flip-flops are left out, so trim bit 4 is stored inverted in a reset flip-flop and all five
+# bits load on the same edge; a set flip-flop behind a clock inverter glitched its output at the
+# load edge at transistor level
 yosys read_slang rtl/zamtic_ctrl.sv
 yosys synth -top zamtic_ctrl -flatten
-yosys dfflibmap -liberty $liberty -dont_use *lpflow* -dont_use *probe*
+yosys dfflibmap -liberty $liberty -dont_use *lpflow* -dont_use *probe* -dont_use *dfstp* -dont_use *dfsbp* -dont_use *dfbb*
 yosys abc -liberty $liberty -dont_use *lpflow* -dont_use *probe*
 yosys opt_clean -purge
-yosys splitnets -ports -format _
-yosys rename -enumerate
-yosys stat -liberty $liberty
 
 # blackboxes in the port order of the kit's SPICE, so that write_spice connects each pin by its place
 set stubs [open $folder/kit_cells.v w]
@@ -21,12 +21,33 @@ set spice [open $cells]
 while {[gets $spice line] >= 0} {
     if {[regexp -nocase {^\.subckt\s+(sky130_fd_sc_hd__\S+)\s+(.*)$} $line -> name ports]} {
         set ports [regexp -all -inline {\S+} $ports]
-        puts $stubs "(* blackbox *) module $name ([join $ports {, }]); inout [join $ports {, }]; endmodule"
+        set pins {}
+        foreach port $ports {
+            if {$port in {CLK CLK_N}} {
+                lappend pins "(* clkbuf_sink *) input $port;"
+            } elseif {$port in {X Y Q Q_N}} {
+                lappend pins "output $port;"
+            } elseif {$port in {VPWR VGND VPB VNB}} {
+                lappend pins "inout $port;"
+            } else {
+                lappend pins "input $port;"
+            }
+        }
+        puts $stubs "(* blackbox *) module $name ([join $ports {, }]); [join $pins { }] endmodule"
     }
 }
 close $spice
 close $stubs
 yosys read_verilog -lib $folder/kit_cells.v
+
+# a buffer on each clock, since clk reaches the pin with 5 ns edges and the counter's flip-flops,
+# clocked that slowly, raced through at transistor level
+yosys clkbufmap -buf sky130_fd_sc_hd__clkbuf_2 X:A w:clk w:input_reset
+
+yosys opt_clean -purge
+yosys splitnets -ports -format _
+yosys rename -enumerate
+yosys stat -liberty $liberty
 
 # supply pins of every cell on the subcircuit's vdd and vss
 yosys add -inout vdd 1
