@@ -8,6 +8,9 @@ cready ready 0 5f
 * clock and rst edges; 0.1 fC brings those nodes under the step control, and Gear keeps the latches
 * from the trapezoid rule's ringing, which flipped them
 .option method=gear chgtol=1e-16
+* 1 TOhm from every node: without it an input left floating as the input reset released took
+* another charge in one cycle at ss_lowcap, 0.29 mV of sampled input
+.option rshunt=1e12
 
 * time points every 0.25 ns through each clk edge and 2 ns past it, so that ngspice steps through
 * the kit's flip-flops as they switch; with only the clock source's corners both Gear and the

@@ -1,5 +1,8 @@
 module zamtic_ctrl #(
-    parameter int unsigned READY_CYCLES = 6
+    // ready rises 20 to 24 us after en, over twice the bias start-up: vbp and vpump are within
+    // 0.1% of their settled levels 9 us after en at every corner run (benches/enable.sp), and
+    // the readings within 0.2% of full scale from the first sample
+    parameter int unsigned READY_CYCLES = 4
 ) (
     input  logic       clk,
     input  logic       en,

@@ -136,3 +136,19 @@ def test_analysis_time_missing_fails(tmp_path):
         measure.analysis_seconds(log)
     with pytest.raises(measure.MeasureError):
         measure.analysis_seconds(tmp_path / "absent.log")
+
+
+def test_settled_from_the_last_value_outside_the_band():
+    values = [0.0, 0.9, 0.995, 1.0004, 0.9996, 1.0]
+    assert measure.settled_from(values, 1e-3) == 3
+    assert measure.settled_from([-v for v in values], 1e-3) == 3
+    assert measure.settled_from([1.0, 1.0, 1.0], 1e-3) == 0
+
+
+def test_settled_from_needs_two_values_in_the_band():
+    with pytest.raises(measure.MeasureError):
+        measure.settled_from([0.0, 0.5, 1.0], 1e-3)
+    with pytest.raises(measure.MeasureError):
+        measure.settled_from([1.0, float("nan"), 1.0, 1.0], 1e-3)
+    with pytest.raises(measure.MeasureError):
+        measure.settled_from([1.0, 1.0], 1e-3)

@@ -83,3 +83,31 @@ def test_noise_refers_the_hold_part_by_the_capacitance_ratio(tmp_path):
 def test_noise_without_the_hold_figure_fails(tmp_path):
     with pytest.raises(measure.MeasureError):
         post.noise(folder_with(tmp_path, **{"noise.txt": "noise_missing_hold.txt"}))
+
+
+def test_enable_cycles_from_known_settling(tmp_path):
+    figures = post.enable(folder_with(tmp_path, **{"enable.txt": "enable_good.txt"}))
+    # vbp within 0.1% from cycle 2, vpump from cycle 4, the reading within 0.6 mV from cycle 5
+    assert figures["vbp_settle_us"] == pytest.approx(8.99)
+    assert figures["vpump_settle_us"] == pytest.approx(16.99)
+    assert figures["bias_settle_us"] == pytest.approx(16.99)
+    assert figures["reading_settle_us"] == pytest.approx(20.99)
+    assert figures["reading_settle_cycle"] == 5
+    assert figures["ready_us"] == pytest.approx(29.0)
+    assert figures["ready_cycle"] == 7
+    assert figures["ready_error_mv"] == pytest.approx(0.5)
+
+
+def test_enable_takes_the_worst_reading_in_either_order(tmp_path):
+    text = (cases / "enable_good.txt").read_text()
+    text = text.replace(" 0.3005 1", " 0.2999 1").replace(" 0.2996 1", " 0.3007 1")
+    (tmp_path / "enable.txt").write_text(text)
+    assert post.enable(tmp_path)["ready_error_mv"] == pytest.approx(0.7)
+
+
+@pytest.mark.parametrize("case", ["enable_garbled.txt", None])
+def test_enable_without_good_records_fails(tmp_path, case):
+    if case:
+        folder_with(tmp_path, **{"enable.txt": case})
+    with pytest.raises(measure.MeasureError):
+        post.enable(tmp_path)

@@ -85,6 +85,20 @@ def settle_time(time, value, start, stop, band=0.002):
     return times[last + 1] - start
 
 
+def settled_from(values, band):
+    """Index of the first value from which every later one lies within band of the last."""
+    values = np.asarray(values, float)
+    if values.ndim != 1 or len(values) < 3 or not np.all(np.isfinite(values)):
+        raise MeasureError("settling needs three or more finite values in order")
+    if not band > 0:
+        raise MeasureError("the band must be above zero")
+    outside = np.flatnonzero(np.abs(values - values[-1]) > band)
+    first = outside[-1] + 1 if len(outside) else 0
+    if first >= len(values) - 1:
+        raise MeasureError("only the last value lies in the band, so nothing shows it settled")
+    return int(first)
+
+
 def cycle_average(time, value, start, period, cycles):
     """Mean of value over whole cycles from start, by the trapezoid rule."""
     time, value = np.asarray(time, float), np.asarray(value, float)

@@ -6,6 +6,9 @@ import numpy as np
 
 from zamtic import measure
 
+# 0.2% of full scale, 0.6 mV of differential output
+READING_BAND = 0.6e-3
+
 
 def analysis_seconds(folder):
     return measure.analysis_seconds(folder / "run.log")
@@ -28,6 +31,33 @@ def channel(folder):
         "sample_error_uv": 1e6 * np.max(np.abs(gate_error)),
         "input_drift_uv": 1e6 * np.max(np.abs(input_drift)),
         "sensor_mv_per_pct": 10 * sensor,
+    }
+
+
+def enable(folder):
+    path = folder / "enable.txt"
+    enabled, ready = measure.read_records(path, "times", 2)[0]
+    rows = measure.read_records(path, "cycle", 7)
+    cycle, lift, vbp, vpump, vin, vout, high = rows.T
+    if np.any(np.diff(cycle) != 1) or ready <= enabled:
+        raise measure.MeasureError(f"{path}: cycles out of order, or ready before enable")
+    first_vbp = measure.settled_from(vbp, 1e-3 * abs(vbp[-1]))
+    first_vpump = measure.settled_from(vpump, 1e-3 * abs(vpump[-1]))
+    # the first cycle samples nothing, since the phase generator waits for a clk rise after enable
+    sampled = cycle >= 1
+    first_reading = measure.settled_from(vout[sampled], READING_BAND) + np.flatnonzero(sampled)[0]
+    judged = high > 0.5
+    if not judged.any():
+        raise measure.MeasureError(f"{path}: ready is high at no reading")
+    return {
+        "vbp_settle_us": 1e6 * (lift[first_vbp] - enabled),
+        "vpump_settle_us": 1e6 * (lift[first_vpump] - enabled),
+        "bias_settle_us": 1e6 * (lift[max(first_vbp, first_vpump)] - enabled),
+        "reading_settle_us": 1e6 * (lift[first_reading] - enabled),
+        "reading_settle_cycle": cycle[first_reading],
+        "ready_us": 1e6 * (ready - enabled),
+        "ready_cycle": cycle[np.argmax(judged)],
+        "ready_error_mv": 1e3 * np.max(np.abs(vout[judged] - vout[-1])),
     }
 
 
