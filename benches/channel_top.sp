@@ -3,13 +3,14 @@ xchannel vdd 0 clk en trim0 trim1 trim2 trim3 trim4 vref inp inn outp outn ready
 * input of the next logic stage
 cready ready 0 5f
 
-* the kit's cells have no junction areas, so their inner nodes hold under 1 fC and the default
-* charge tolerance of 10 fC let ngspice step over their switching: flip-flops took wrong states at
-* clock and rst edges; 0.1 fC brings those nodes under the step control, and Gear keeps the latches
-* from the trapezoid rule's ringing, which flipped them
+* the kit's cells have no junction areas, so their inner nodes hold under 1 fC; at the default
+* charge tolerance of 10 fC ngspice stepped over their switching and the flip-flops took wrong
+* states, and the trapezoid rule rang on those nodes until the latches flipped; at 0.1 fC the
+* sampled input of one level also read the same within 3 uV at tt, where it spread by 24 uV at 1 fC
 .option method=gear chgtol=1e-16
-* 1 TOhm from every node: without it an input left floating as the input reset released took
-* another charge in one cycle at ss_lowcap, 0.29 mV of sampled input
+* 1 TOhm from every node: without it the trim register's flip-flops took wrong states at an rst
+* edge at ss_cold, and an input left floating as the input reset released took another charge in
+* one cycle at ss_lowcap, 0.29 mV of sampled input
 .option rshunt=1e12
 
 * time points every 0.25 ns through each clk edge and 2 ns past it, so that ngspice steps through

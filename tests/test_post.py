@@ -51,20 +51,96 @@ def test_trim_without_its_file_fails(tmp_path):
         post.trim(tmp_path)
 
 
-def test_channel_gain_from_levels(tmp_path):
-    figures = post.channel(folder_with(tmp_path, **{"levels.txt": "levels_good.txt"}))
-    assert figures["gain"] == pytest.approx(2.0, rel=0.01)
-    assert figures["out_cm_v"] == pytest.approx(1.2533, abs=1e-3)
+def test_channel_from_readings(tmp_path):
+    figures = post.channel(folder_with(tmp_path, **{"readings.txt": "readings_good.txt"}))
+    assert figures["gain"] == pytest.approx(2.0, abs=1e-9)
+    assert figures["residual_mv"] == pytest.approx(0.0, abs=1e-6)
+    assert figures["sensor_mv_per_pct"] == pytest.approx(10.2, abs=1e-3)
+    assert figures["out_cm_v"] == pytest.approx(1.25)
     assert figures["gate_margin_v"] == pytest.approx(0.19)
-    assert figures["sample_error_uv"] == pytest.approx(25.0)
-    assert figures["input_drift_uv"] == pytest.approx(8.0)
+    assert figures["sample_error_uv"] == pytest.approx(12.0)
+    assert figures["input_drift_uv"] == pytest.approx(4.0)
+    # the first reading after enable is 0.3 mV off, the first after the re-enable 0.4 mV
+    assert figures["ready_error_first_mv"] == pytest.approx(0.3)
+    assert figures["ready_error_again_mv"] == pytest.approx(0.4)
+    assert figures["ready_error_mv"] == pytest.approx(0.4)
+    assert figures["input_spread_uv"] == pytest.approx(8.0)
+    assert figures["readings"] == 18
+    assert figures["ready_us"] == pytest.approx(21.0)
+    assert figures["ready_again_us"] == pytest.approx(18.9)
+    assert figures["ready_early_us"] == pytest.approx(18.9)
+    assert figures["ready_late_us"] == pytest.approx(21.0)
+    assert figures["ready_fall_ns"] == pytest.approx(0.5)
+    assert figures["ready_follows_en"] == 1
+
+
+def edited_readings(tmp_path, *pairs):
+    text = (cases / "readings_good.txt").read_text()
+    for old, new in pairs:
+        assert old in text
+        text = text.replace(old, new)
+    (tmp_path / "readings.txt").write_text(text)
+    return tmp_path
+
+
+def test_ready_error_takes_the_worst_in_either_order(tmp_path):
+    # the first enable's reading now 0.5 mV off, past the re-enable's 0.4 mV
+    folder = edited_readings(tmp_path, ("reading 5 2.399e-05 0 -3e-06 0.0003", "reading 5 2.399e-05 0 -3e-06 -0.0005"))
+    figures = post.channel(folder)
+    assert figures["ready_error_mv"] == pytest.approx(0.5)
+    assert figures["ready_error_first_mv"] == pytest.approx(0.5)
+
+
+def test_readings_before_ready_are_not_judged(tmp_path):
+    folder = edited_readings(tmp_path, ("reading 3 1.599e-05 0 0 0.005 1.25 2e-06 1e-06 0", "reading 3 1.599e-05 0 0 0.005 1.25 2e-06 1e-06 1"))
+    assert post.channel(folder)["ready_error_mv"] == pytest.approx(5.0)
+
+
+def test_spread_leaves_out_the_first_reading_after_a_step(tmp_path):
+    folder = edited_readings(tmp_path, ("reading 7 3.199e-05 0.15 0.153 ", "reading 7 3.199e-05 0.15 0.15302 "))
+    assert post.channel(folder)["input_spread_uv"] == pytest.approx(8.0)
+
+
+def test_spread_takes_the_widest_pair(tmp_path):
+    folder = edited_readings(tmp_path, ("reading 20 8.399e-05 0 0 ", "reading 20 8.399e-05 0 1.5e-05 "))
+    assert post.channel(folder)["input_spread_uv"] == pytest.approx(18.0)
 
 
 def test_gate_margin_takes_the_nearer_rail(tmp_path):
-    high = tmp_path / "high.txt"
-    high.write_text((cases / "levels_good.txt").read_text().replace("gates 1.1 -0.01 1.62", "gates 1.8 0.1 1.62"))
-    shutil.copy(high, tmp_path / "levels.txt")
-    assert post.channel(tmp_path)["gate_margin_v"] == pytest.approx(0.02)
+    folder = edited_readings(tmp_path, ("gates 1.62 -0.01 1.8", "gates 1.98 0.1 1.8"))
+    assert post.channel(folder)["gate_margin_v"] == pytest.approx(0.02)
+
+
+@pytest.mark.parametrize("old, new", [
+    ("0.001 0.002 1.8", "0.001 1.79 1.8"),
+    ("ready 2.2e-05 8.46005e-05", "ready 2.2e-05 8.36e-05"),
+])
+def test_ready_high_while_disabled_or_falling_early_is_caught(tmp_path, old, new):
+    assert post.channel(edited_readings(tmp_path, (old, new)))["ready_follows_en"] == 0
+
+
+def test_ready_falling_with_the_en_edge_follows_it(tmp_path):
+    folder = edited_readings(tmp_path, ("ready 2.2e-05 8.46005e-05", "ready 2.2e-05 8.45997e-05"))
+    figures = post.channel(folder)
+    assert figures["ready_fall_ns"] == pytest.approx(-0.3)
+    assert figures["ready_follows_en"] == 1
+
+
+@pytest.mark.parametrize("pairs", [
+    [("reading 26 0.00010799 0 0 -0.0004 1.25 2e-06 1e-06 1", "reading 26 0.00010799 0 0 -0.0004 1.25 2e-06 1e-06 0"),
+     ("reading 27 0.00011199 0 5e-06 0 1.25 2e-06 1e-06 1", "reading 27 0.00011199 0 5e-06 0 1.25 2e-06 1e-06 0")],
+    [("reading 8 3.599e-05 0.15 0.153 0.306", "reading 8 3.599e-05 0.15 0.153 0.3o6")],
+    [("reading 19", "reading")],
+    [("enable 1e-06 8.46e-05 8.71e-05", "enable 1e-06 8.71e-05 8.46e-05")],
+])
+def test_channel_with_bad_readings_fails(tmp_path, pairs):
+    with pytest.raises(measure.MeasureError):
+        post.channel(edited_readings(tmp_path, *pairs))
+
+
+def test_channel_without_readings_fails(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        post.channel(tmp_path)
 
 
 def test_settling_from_the_bench_files(tmp_path):
@@ -111,3 +187,4 @@ def test_enable_without_good_records_fails(tmp_path, case):
         folder_with(tmp_path, **{"enable.txt": case})
     with pytest.raises(measure.MeasureError):
         post.enable(tmp_path)
+

@@ -6,12 +6,11 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 
-from zamtic import measure
+from zamtic import measure, post
 
 
 def channel(folder, target):
-    rows = measure.read_records(Path(folder) / "levels.txt", "level", 7)
-    fraction, vin, vout = rows[:, 1], rows[:, 2], rows[:, 3]
+    fraction, vin, vout = post.settled_levels(Path(folder))
     gain, intercept, _ = measure.gain_fit(vin, vout)
     order = vin.argsort()
     figure, (transfer, error) = plt.subplots(1, 2, figsize=(8, 3.2), dpi=100)

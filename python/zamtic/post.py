@@ -14,24 +14,82 @@ def analysis_seconds(folder):
     return measure.analysis_seconds(folder / "run.log")
 
 
-def channel(folder):
-    rows = measure.read_records(folder / "levels.txt", "level", 7)
-    fraction, vin, vout, common = rows[:, 1], rows[:, 2], rows[:, 3], rows[:, 4]
-    gate_error, input_drift = rows[:, 5], rows[:, 6]
-    gain, _, residual = measure.gain_fit(vin, vout)
-    sensor = measure.gain_fit(fraction, vin)[0]
-    high, low, supply = measure.read_records(folder / "levels.txt", "gates", 3)[0]
-    return {
+def _channel(folder):
+    path = Path(folder) / "readings.txt"
+    enabled, disabled, enabled_again = measure.read_records(path, "enable", 3)[0]
+    rise, fall, rise_again, highest_before, highest_disabled, supply = measure.read_records(path, "ready", 6)[0]
+    rows = measure.read_records(path, "reading", 9)
+    high, low, _ = measure.read_records(path, "gates", 3)[0]
+    if not enabled < disabled < enabled_again:
+        raise measure.MeasureError(f"{path}: en does not rise, fall and rise again in order")
+    if not enabled < rise < fall < rise_again or rise_again < enabled_again:
+        raise measure.MeasureError(f"{path}: ready does not rise, fall and rise again after each enable")
+
+    # the readings taken while ready is high, before the disable and after the re-enable
+    if np.any(np.diff(rows[:, 0]) != 1):
+        raise measure.MeasureError(f"{path}: the readings are not one a cycle in order")
+    chosen = rows[:, 8] > 0.5
+    # a reading whose cycle follows one at the same input; the first after a step differs from
+    # the settled one by the one-sample memory, which the settle bench judges
+    repeated = np.concatenate([[False], np.round(rows[1:, 2], 6) == np.round(rows[:-1, 2], 6)])[chosen]
+    taken = rows[chosen]
+    _, time, pressure, vin, vout, common, gate_error, input_drift, _ = taken.T
+    level = np.round(pressure, 6)
+    before = time < disabled
+    after = time > enabled_again
+    if not after.any():
+        raise measure.MeasureError(f"{path}: no reading was taken after the re-enable")
+
+    # the settled reading of each input is the last taken before the disable
+    levels = sorted(set(level[before]))
+    if len(levels) != 7:
+        raise measure.MeasureError(f"{path}: {len(levels)} input levels read before the disable, 7 expected")
+    settled = {value: np.flatnonzero(before & (level == value))[-1] for value in levels}
+    if not set(level) <= set(levels):
+        raise measure.MeasureError(f"{path}: a reading after the re-enable has no settled reading")
+    distance = np.abs(vout - np.array([vout[settled[value]] for value in level]))
+    groups = [vin[repeated & (level == value)] for value in levels]
+    if max(len(group) for group in groups) < 2:
+        raise measure.MeasureError(f"{path}: no input was read twice after a cycle at that input")
+    spread = max(np.ptp(group) for group in groups if len(group))
+
+    reference = np.array([settled[value] for value in levels])
+    gain, _, residual = measure.gain_fit(vin[reference], vout[reference])
+    sensor = measure.gain_fit(pressure[reference], vin[reference])[0]
+    # ready low before the first enable and while en is low, and falling within 20 ns of en
+    followed = highest_before < 0.1 * supply and highest_disabled < 0.1 * supply and abs(fall - disabled) <= 20e-9
+    figures = {
         "gate_margin_v": min(supply + 0.2 - high, low + 0.2),
         "gain": gain,
-        "out_cm_v": float(np.mean(common)),
-        "vin_low_mv": 1e3 * vin.min(),
-        "vin_high_mv": 1e3 * vin.max(),
+        "out_cm_v": float(np.mean(common[reference])),
+        "vin_low_mv": 1e3 * vin[reference].min(),
+        "vin_high_mv": 1e3 * vin[reference].max(),
         "residual_mv": 1e3 * residual,
-        "sample_error_uv": 1e6 * np.max(np.abs(gate_error)),
-        "input_drift_uv": 1e6 * np.max(np.abs(input_drift)),
+        "sample_error_uv": 1e6 * np.max(gate_error),
+        "input_drift_uv": 1e6 * np.max(input_drift),
         "sensor_mv_per_pct": 10 * sensor,
+        "ready_error_mv": 1e3 * np.max(distance),
+        "ready_error_first_mv": 1e3 * np.max(distance[before]),
+        "ready_error_again_mv": 1e3 * np.max(distance[after]),
+        "input_spread_uv": 1e6 * spread,
+        "readings": len(taken),
+        "ready_us": 1e6 * (rise - enabled),
+        "ready_again_us": 1e6 * (rise_again - enabled_again),
+        "ready_early_us": 1e6 * min(rise - enabled, rise_again - enabled_again),
+        "ready_late_us": 1e6 * max(rise - enabled, rise_again - enabled_again),
+        "ready_fall_ns": 1e9 * (fall - disabled),
+        "ready_follows_en": float(followed),
     }
+    return figures, (pressure[reference], vin[reference], vout[reference])
+
+
+def channel(folder):
+    return _channel(folder)[0]
+
+
+def settled_levels(folder):
+    """Pressure, sampled input and output of the settled reading of each level."""
+    return _channel(folder)[1]
 
 
 def enable(folder):
