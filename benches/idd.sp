@@ -1,7 +1,7 @@
-Zamtic supply current over whole clock cycles after start-up
-.include ../spice/zamtic_analog.sp
+Zamtic supply current over whole clock cycles after start-up, with the logic
+.include ../spice/zamtic_channel.sp
 .include stimulus.sp
-.include analog.sp
+.include channel_top.sp
 .param vdd=1.8 full=0.15
 
 * pressure steps between cycles, so the pump and outputs move
