@@ -188,3 +188,45 @@ def test_enable_without_good_records_fails(tmp_path, case):
     with pytest.raises(measure.MeasureError):
         post.enable(tmp_path)
 
+
+def test_startup_judged_once_a_cycle(tmp_path):
+    figures = post.startup(folder_with(tmp_path, **{"startup.txt": "startup_good.txt"}))
+    # both within 1% from the lift at 25.99 us, within 0.1% from 33.99 us; en at 21 us, ready at 42 us
+    assert figures["t_start_us"] == pytest.approx(25.99)
+    assert figures["t_start_enable_us"] == pytest.approx(4.99)
+    assert figures["t_start_fine_us"] == pytest.approx(33.99)
+    assert figures["ready_after_start_us"] == pytest.approx(16.01)
+    assert figures["enable_hold_us"] == pytest.approx(12.0)
+    assert figures["ready_low_before_en"] == 1
+    assert figures["vref_return_mv"] == pytest.approx(600.0)
+    assert figures["vref_kick_mv"] == pytest.approx(10.0)
+    assert figures["vpump_dip_mv"] == pytest.approx(2.5)
+    assert figures["clock_stop_vbp_mv"] == pytest.approx(1.0)
+    assert figures["clock_stop_vpump_mv"] == pytest.approx(100.0)
+
+
+def test_startup_kicks_take_the_larger_side(tmp_path):
+    text = (cases / "startup_good.txt").read_text()
+    text = text.replace("kicks 0.8995 0.2995 0.9005 0.8895", "kicks 0.8995 0.2995 0.9125 0.8985").replace("stopped 0.749 0.7502", "stopped 0.7499 0.7530")
+    (tmp_path / "startup.txt").write_text(text)
+    figures = post.startup(tmp_path)
+    assert figures["vref_kick_mv"] == pytest.approx(13.0)
+    assert figures["clock_stop_vbp_mv"] == pytest.approx(3.0)
+
+
+@pytest.mark.parametrize("old, new", [
+    ("times 9e-06 2.1e-05 4.2e-05", "times 9e-06 2.1e-05 2e-05"),
+    ("cycle 7 2.999e-05 0.7495", "cycle 7 2.999e-05 0.74x5"),
+    ("kicks 0.8995 0.2995 0.9005 0.8895 1.2 1.1975", "kicks 0.8995 0.2995 0.9005 0.8895 1.2"),
+])
+def test_startup_with_bad_records_fails(tmp_path, old, new):
+    text = (cases / "startup_good.txt").read_text()
+    assert old in text
+    (tmp_path / "startup.txt").write_text(text.replace(old, new))
+    with pytest.raises(measure.MeasureError):
+        post.startup(tmp_path)
+
+
+def test_startup_without_its_file_fails(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        post.startup(tmp_path)

@@ -156,7 +156,32 @@ def idd(folder):
 
 
 def startup(folder):
-    return {}
+    path = folder / "startup.txt"
+    powered, enabled, ready, highest_before, supply = measure.read_records(path, "times", 5)[0]
+    cycle, lift, vbp, vpump = measure.read_records(path, "cycle", 4).T
+    vref_lift, vref_return, vref_high, vref_low, vpump_lift, vpump_low = measure.read_records(path, "kicks", 6)[0]
+    vbp_low, vbp_high, vpump_end = measure.read_records(path, "stopped", 3)[0]
+    if not powered < enabled < ready or np.any(np.diff(lift) <= 0):
+        raise measure.MeasureError(f"{path}: the supply, en and ready are out of order")
+    # judged at one instant of each cycle against the last whole cycle before the clock stops
+    first = max(measure.settled_from(vbp, 0.01 * abs(vbp[-1])), measure.settled_from(vpump, 0.01 * abs(vpump[-1])))
+    fine = max(measure.settled_from(vbp, 1e-3 * abs(vbp[-1])), measure.settled_from(vpump, 1e-3 * abs(vpump[-1])))
+    return {
+        "t_start_us": 1e6 * lift[first],
+        "t_start_enable_us": 1e6 * (lift[first] - enabled),
+        "t_start_fine_us": 1e6 * lift[fine],
+        "vbp_v": vbp[-1],
+        "vpump_v": vpump[-1],
+        "enable_hold_us": 1e6 * (enabled - powered),
+        "ready_us": 1e6 * ready,
+        "ready_after_start_us": 1e6 * (ready - lift[first]),
+        "ready_low_before_en": float(highest_before < 0.1 * supply),
+        "vref_return_mv": 1e3 * (vref_lift - vref_return),
+        "vref_kick_mv": 1e3 * max(vref_high - vref_lift, vref_lift - vref_low),
+        "vpump_dip_mv": 1e3 * (vpump_lift - vpump_low),
+        "clock_stop_vbp_mv": 1e3 * max(abs(vbp_low - vbp[-1]), abs(vbp_high - vbp[-1])),
+        "clock_stop_vpump_mv": 1e3 * abs(vpump_end - vpump[-1]),
+    }
 
 
 def stability(folder):
