@@ -17,6 +17,8 @@ rclk clksrc clk 1k
 * falls: 15 ns after a clk fall, in p2d, 20 ns after a clk rise, 30 ns after a clk fall,
 * 3 ns before a clk rise, 40 ns after a clk fall, in clk low, 3 ns after a clk fall,
 * 3 ns before a clk rise
+* then within 1 ns of a clk rise, where the enable flip-flop takes en: a fall 0.5 ns before one,
+* a rise 0.5 ns before one, a fall 0.5 ns after one and a rise 0.5 ns after one
 ven ensrc 0 pwl(0 0 6u 0 6.005u {vdd} 18u {vdd} 18.005u 0
 + 20.997u 0 21.002u {vdd} 27.015u {vdd} 27.02u 0
 + 29.003u 0 29.008u {vdd} 36u {vdd} 36.005u 0
@@ -26,7 +28,9 @@ ven ensrc 0 pwl(0 0 6u 0 6.005u {vdd} 18u {vdd} 18.005u 0
 + 63.003u 0 63.008u {vdd} 67.04u {vdd} 67.045u 0
 + 72u 0 72.005u {vdd} 72.5u {vdd} 72.505u 0 72.8u 0 72.805u {vdd} 75.003u {vdd} 75.008u 0
 + 77u 0 77.005u {vdd} 84.997u {vdd} 85.002u 0
-+ 85.5u 0 85.505u {vdd})
++ 85.5u 0 85.505u {vdd} 92.9995u {vdd} 93.0045u 0
++ 96.9995u 0 97.0045u {vdd} 105.0005u {vdd} 105.0055u 0
++ 109.0005u 0 109.0055u {vdd})
 ren ensrc en 1k
 
 xdut vdd vss clk en p1 p1b p2 pref prefb p2d p2db rst zamtic_clkgen
@@ -43,7 +47,7 @@ xlrst rst vss sky130_fd_pr__cap_mim_m3_1 w=3.72 l=3.72
 
 .control
 save vdd clk en p1 p1b p2 pref prefb p2d p2db rst i(vdd)
-tran 0.1n 93.5u 0 0.5n
+tran 0.1n 121.5u 0 0.5n
 let half = 0.5*v(vdd)[0]
 let lo = 0.1*v(vdd)[0]
 let hi = 0.9*v(vdd)[0]
@@ -312,8 +316,8 @@ while k lt falls_en
     let from = fall_en[k] + 300e-9
   end
   let to = rise_en[k+1] - 5e-9
-  if to gt 93.5e-6
-    let to = 93.5e-6
+  if to gt 121.5e-6
+    let to = 121.5e-6
   end
   if to gt from
     foreach signal p1 p2 p2d rst
