@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 YOSYS ?= yosys
 JOBS ?= $(shell nproc)
 CONFIG = signoff/zamtic.toml
-BENCHES = channel gain settle noise idd trim drift stability startup
+BENCHES = channel transfer gain settle noise idd trim drift stability startup
 export PYTHONPATH := $(CURDIR)/python
 comma := ,
 
@@ -49,7 +49,7 @@ SWEEP = sweeps/corners.toml
 CROSSINGS = ss_1v62_0c_high,ss_1v62_0c_low,ss_1v62_70c_high,ss_1v62_70c_low,ss_1v98_0c_high,ss_1v98_0c_low,ss_1v98_70c_high,ss_1v98_70c_low,ff_1v62_0c_high,ff_1v62_0c_low,ff_1v62_70c_high,ff_1v62_70c_low,ff_1v98_0c_high,ff_1v98_0c_low,ff_1v98_70c_high,ff_1v98_70c_low,tt_1v62_70c
 SKEW = sf_1v62_0c,fs_1v62_0c,sf_1v98_70c,fs_1v98_70c
 BLOCK_BENCHES = clkgen trimdac stability follower core
-CHANNEL_FIGURES = channel.gain channel.residual_mv channel.sample_error_uv channel.input_drift_uv channel.gate_margin_v channel.out_cm_v settle.headroom_sample_v settle.headroom_v settle.memory_mv settle.t_settle_ns
+CHANNEL_FIGURES = transfer.gain transfer.residual_mv transfer.sample_error_uv transfer.input_drift_uv transfer.gate_margin_v transfer.out_cm_v settle.headroom_sample_v settle.headroom_v settle.memory_mv settle.t_settle_ns
 BLOCK_FIGURES = clkgen.early_amplify_edges clkgen.short_sample_phases clkgen.overlap_max_v clkgen.p2_to_p2d_min_ns clkgen.rst_release_max_ns trimdac.step_mv trimdac.dnl_lsb_max stability.phase_margin_deg follower.gain follower.t_settle_ns core.gain
 
 # each runs signoff sim, keeps its log and exit status, and writes an rst table of the figures; a run
@@ -64,7 +64,7 @@ endef
 passed = test "$$(cat $(foreach name,$(1),build/sweeps/$(name).status) | sort -u)" = 0
 
 # the block benches run even where a channel row missed; each part also has a target of its own
-CROSSINGS_CHANNEL = $(call record,$(SWEEP) channel settle --corner $(CROSSINGS) --at excitation=2.8975$(comma)3.2025,crossings,runs,crossings,$(CHANNEL_FIGURES))
+CROSSINGS_CHANNEL = $(call record,$(SWEEP) transfer settle --corner $(CROSSINGS) --at excitation=2.8975$(comma)3.2025,crossings,runs,crossings,$(CHANNEL_FIGURES))
 CROSSINGS_BLOCKS = $(call record,$(SWEEP) $(BLOCK_BENCHES) --corner $(CROSSINGS),crossings-blocks,runs,crossings-blocks,$(BLOCK_FIGURES))
 crossings:
 	$(CROSSINGS_CHANNEL)
@@ -80,7 +80,7 @@ crossings-blocks:
 	$(call passed,crossings-blocks)
 
 skew:
-	$(call record,$(SWEEP) channel settle gain --corner $(SKEW) --at excitation=3.05$(comma)3.2025,skew,runs,skew,$(CHANNEL_FIGURES) gain.gain)
+	$(call record,$(SWEEP) transfer settle gain --corner $(SKEW) --at excitation=3.05$(comma)3.2025,skew,runs,skew,$(CHANNEL_FIGURES) gain.gain)
 	$(call passed,skew)
 
 mismatch:

@@ -143,6 +143,30 @@ def test_channel_without_readings_fails(tmp_path):
         post.channel(tmp_path)
 
 
+def test_transfer_gain_from_levels(tmp_path):
+    figures = post.transfer(folder_with(tmp_path, **{"levels.txt": "levels_good.txt"}))
+    assert figures["gain"] == pytest.approx(2.0, rel=0.01)
+    assert figures["out_cm_v"] == pytest.approx(1.2533, abs=1e-3)
+    assert figures["gate_margin_v"] == pytest.approx(0.19)
+    assert figures["sample_error_uv"] == pytest.approx(25.0)
+    assert figures["input_drift_uv"] == pytest.approx(8.0)
+
+
+def test_transfer_gate_margin_takes_the_nearer_rail(tmp_path):
+    high = tmp_path / "high.txt"
+    high.write_text((cases / "levels_good.txt").read_text().replace("gates 1.1 -0.01 1.62", "gates 1.8 0.1 1.62"))
+    shutil.copy(high, tmp_path / "levels.txt")
+    assert post.transfer(tmp_path)["gate_margin_v"] == pytest.approx(0.02)
+
+
+@pytest.mark.parametrize("case", ["levels_garbled.txt", "levels_short.txt", None])
+def test_transfer_without_good_levels_fails(tmp_path, case):
+    if case:
+        folder_with(tmp_path, **{"levels.txt": case})
+    with pytest.raises(measure.MeasureError):
+        post.transfer(tmp_path)
+
+
 def test_settling_from_the_bench_files(tmp_path):
     folder = folder_with(tmp_path, **{"settle.txt": "settle_window.txt", "settle_wave.txt": "settle_wave.txt"})
     # 0.2 V step, band 0.2% of 0.3 V: 40 ns times ln(0.2 / 0.0006) after the edge

@@ -92,6 +92,26 @@ def settled_levels(folder):
     return _channel(folder)[1]
 
 
+def transfer(folder):
+    rows = measure.read_records(folder / "levels.txt", "level", 7)
+    fraction, vin, vout, common = rows[:, 1], rows[:, 2], rows[:, 3], rows[:, 4]
+    gate_error, input_drift = rows[:, 5], rows[:, 6]
+    gain, _, residual = measure.gain_fit(vin, vout)
+    sensor = measure.gain_fit(fraction, vin)[0]
+    high, low, supply = measure.read_records(folder / "levels.txt", "gates", 3)[0]
+    return {
+        "gate_margin_v": min(supply + 0.2 - high, low + 0.2),
+        "gain": gain,
+        "out_cm_v": float(np.mean(common)),
+        "vin_low_mv": 1e3 * vin.min(),
+        "vin_high_mv": 1e3 * vin.max(),
+        "residual_mv": 1e3 * residual,
+        "sample_error_uv": 1e6 * np.max(np.abs(gate_error)),
+        "input_drift_uv": 1e6 * np.max(np.abs(input_drift)),
+        "sensor_mv_per_pct": 10 * sensor,
+    }
+
+
 def enable(folder):
     path = folder / "enable.txt"
     enabled, ready = measure.read_records(path, "times", 2)[0]
