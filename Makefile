@@ -11,7 +11,7 @@ comma := ,
 
 channel: doc/channel.png
 
-doc/channel.png: spice/*.sp benches/channel.sp benches/stimulus.sp python/zamtic/*.py
+doc/channel.png: spice/*.sp benches/channel.sp benches/channel_top.sp benches/stimulus.sp python/zamtic/*.py
 	$(SIGNOFF) sim $(CONFIG) channel --corner tt
 	$(PYTHON) -m zamtic.plot channel build/signoff/zamtic.sim.channel/spec/channel/tt $@
 

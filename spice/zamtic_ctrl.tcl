@@ -8,7 +8,7 @@ file mkdir $folder
 # the low-power isolation and probe cells have no place in plain logic
 # set flip-flops are left out, so trim bit 4 is stored inverted in a reset flip-flop and all five
 # bits load on the same edge; a set flip-flop behind a clock inverter glitched its output at the
-# load edge at transistor level
+# load edge in ngspice
 yosys read_slang rtl/zamtic_ctrl.sv
 yosys synth -top zamtic_ctrl -flatten
 yosys dfflibmap -liberty $liberty -dont_use *lpflow* -dont_use *probe* -dont_use *dfstp* -dont_use *dfsbp* -dont_use *dfbb*
@@ -40,8 +40,8 @@ close $spice
 close $stubs
 yosys read_verilog -lib $folder/kit_cells.v
 
-# a buffer on each clock, since clk reaches the pin with 5 ns edges and the counter's flip-flops,
-# clocked that slowly, raced through at transistor level
+# a buffer on each clock: clk reaches the pin with 5 ns edges, where the kit's Liberty allows
+# its flip-flops 1.5 ns
 yosys clkbufmap -buf sky130_fd_sc_hd__clkbuf_2 X:A w:clk w:input_reset
 
 yosys opt_clean -purge
