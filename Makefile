@@ -1,17 +1,18 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
+YOSYS ?= yosys
 JOBS ?= $(shell nproc)
 CONFIG = signoff/zamtic.toml
-BENCHES = channel gain settle noise idd trim drift stability startup model logic flow
+BENCHES = channel transfer gain settle noise idd trim drift stability startup model logic flow
 LAYOUT = build/layout/zamtic_core.gds
 export PYTHONPATH := $(CURDIR)/python
 comma := ,
 
-.PHONY: flow channel test benches $(addprefix bench-,$(BENCHES)) signoff schematic results clean crossings crossings-channel crossings-blocks skew mismatch model-record model-sine layout layout-png
+.PHONY: ctrl flow channel test benches $(addprefix bench-,$(BENCHES)) signoff schematic results clean crossings crossings-channel crossings-blocks skew mismatch model-record model-sine layout layout-png
 
 channel: doc/channel.png
 
-doc/channel.png: spice/*.sp benches/channel.sp benches/stimulus.sp python/zamtic/*.py $(LAYOUT)
+doc/channel.png: spice/*.sp benches/channel.sp benches/channel_top.sp benches/stimulus.sp python/zamtic/*.py $(LAYOUT)
 	$(SIGNOFF) sim $(CONFIG) channel --corner tt
 	$(PYTHON) -m zamtic.plot channel build/signoff/zamtic.sim.channel/spec/channel/tt $@
 
@@ -23,11 +24,17 @@ benches: $(addprefix bench-,$(BENCHES))
 $(addprefix bench-,$(BENCHES)): bench-%: $(LAYOUT)
 	$(SIGNOFF) sim $(CONFIG) $* --corner tt
 
-signoff: $(LAYOUT)
+signoff: $(LAYOUT) ctrl
 	$(SIGNOFF) run $(CONFIG) -j $(JOBS)
 
 clean:
 	rm -rf build
+
+# the control logic's netlist; signoff's rebuilt check compares it with spice/zamtic_ctrl.sp
+ctrl:
+	mkdir -p build/ctrl
+	$(YOSYS) -q -l build/ctrl/yosys.log -c spice/zamtic_ctrl.tcl
+	test -s build/ctrl/zamtic_ctrl.sp
 
 # the schematic run simulates every block from its schematic, the drawn core too; the trim and
 # drift benches, 80 mismatch runs, are left out of it
@@ -47,7 +54,7 @@ SWEEP = sweeps/corners.toml
 CROSSINGS = ss_1v62_0c_high,ss_1v62_0c_low,ss_1v62_70c_high,ss_1v62_70c_low,ss_1v98_0c_high,ss_1v98_0c_low,ss_1v98_70c_high,ss_1v98_70c_low,ff_1v62_0c_high,ff_1v62_0c_low,ff_1v62_70c_high,ff_1v62_70c_low,ff_1v98_0c_high,ff_1v98_0c_low,ff_1v98_70c_high,ff_1v98_70c_low,tt_1v62_70c
 SKEW = sf_1v62_0c,fs_1v62_0c,sf_1v98_70c,fs_1v98_70c
 BLOCK_BENCHES = clkgen trimdac stability follower core
-CHANNEL_FIGURES = channel.gain channel.residual_mv channel.sample_error_uv channel.input_drift_uv channel.gate_margin_v channel.out_cm_v settle.headroom_sample_v settle.headroom_v settle.memory_mv settle.t_settle_ns
+CHANNEL_FIGURES = transfer.gain transfer.residual_mv transfer.sample_error_uv transfer.input_drift_uv transfer.gate_margin_v transfer.out_cm_v settle.headroom_sample_v settle.headroom_v settle.memory_mv settle.t_settle_ns
 BLOCK_FIGURES = clkgen.early_amplify_edges clkgen.short_sample_phases clkgen.overlap_max_v clkgen.p2_to_p2d_min_ns clkgen.rst_release_max_ns trimdac.step_mv trimdac.dnl_lsb_max stability.phase_margin_deg follower.gain follower.t_settle_ns core.gain
 
 # each runs signoff sim, keeps its log and exit status, and writes an rst table of the figures; a run
@@ -62,7 +69,7 @@ endef
 passed = test "$$(cat $(foreach name,$(1),build/sweeps/$(name).status) | sort -u)" = 0
 
 # the block benches run even where a channel row missed; each part also has a target of its own
-CROSSINGS_CHANNEL = $(call record,$(SWEEP) channel settle --corner $(CROSSINGS) --at excitation=2.8975$(comma)3.2025,crossings,runs,crossings,$(CHANNEL_FIGURES))
+CROSSINGS_CHANNEL = $(call record,$(SWEEP) transfer settle --corner $(CROSSINGS) --at excitation=2.8975$(comma)3.2025,crossings,runs,crossings,$(CHANNEL_FIGURES))
 CROSSINGS_BLOCKS = $(call record,$(SWEEP) $(BLOCK_BENCHES) --corner $(CROSSINGS),crossings-blocks,runs,crossings-blocks,$(BLOCK_FIGURES))
 crossings: $(LAYOUT)
 	$(CROSSINGS_CHANNEL)
@@ -78,7 +85,7 @@ crossings-blocks: $(LAYOUT)
 	$(call passed,crossings-blocks)
 
 skew: $(LAYOUT)
-	$(call record,$(SWEEP) channel settle gain --corner $(SKEW) --at excitation=3.05$(comma)3.2025,skew,runs,skew,$(CHANNEL_FIGURES) gain.gain)
+	$(call record,$(SWEEP) transfer settle gain --corner $(SKEW) --at excitation=3.05$(comma)3.2025,skew,runs,skew,$(CHANNEL_FIGURES) gain.gain)
 	$(call passed,skew)
 
 # SEED 0 is signoff's own draw; each seed keeps its own log and table

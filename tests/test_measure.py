@@ -163,3 +163,19 @@ def test_spread_takes_the_widest_group_in_both_orders():
 def test_spread_of_too_few_readings_fails(groups):
     with pytest.raises(measure.MeasureError):
         measure.spread(groups)
+
+
+def test_settled_from_the_last_value_outside_the_band():
+    values = [0.0, 0.9, 0.995, 1.0004, 0.9996, 1.0]
+    assert measure.settled_from(values, 1e-3) == 3
+    assert measure.settled_from([-v for v in values], 1e-3) == 3
+    assert measure.settled_from([1.0, 1.0, 1.0], 1e-3) == 0
+
+
+def test_settled_from_needs_two_values_in_the_band():
+    with pytest.raises(measure.MeasureError):
+        measure.settled_from([0.0, 0.5, 1.0], 1e-3)
+    with pytest.raises(measure.MeasureError):
+        measure.settled_from([1.0, float("nan"), 1.0, 1.0], 1e-3)
+    with pytest.raises(measure.MeasureError):
+        measure.settled_from([1.0, 1.0], 1e-3)

@@ -6,12 +6,93 @@ import numpy as np
 
 from zamtic import measure
 
+# 0.2% of full scale, 0.6 mV of differential output
+READING_BAND = 0.6e-3
+
 
 def analysis_seconds(folder):
     return measure.analysis_seconds(folder / "run.log")
 
 
+def _channel(folder):
+    path = Path(folder) / "readings.txt"
+    enabled, disabled, enabled_again = measure.read_records(path, "enable", 3)[0]
+    rise, fall, rise_again, highest_before, highest_disabled, supply = measure.read_records(path, "ready", 6)[0]
+    rows = measure.read_records(path, "reading", 9)
+    high, low, _ = measure.read_records(path, "gates", 3)[0]
+    if not enabled < disabled < enabled_again:
+        raise measure.MeasureError(f"{path}: en does not rise, fall and rise again in order")
+    if not enabled < rise < fall < rise_again or rise_again < enabled_again:
+        raise measure.MeasureError(f"{path}: ready does not rise, fall and rise again after each enable")
+
+    # the readings taken while ready is high, before the disable and after the re-enable
+    if np.any(np.diff(rows[:, 0]) != 1):
+        raise measure.MeasureError(f"{path}: the readings are not one a cycle in order")
+    chosen = rows[:, 8] > 0.5
+    # a reading whose cycle follows one at the same input; the first after a step differs from
+    # the settled one by the one-sample memory, which the settle bench judges
+    repeated = np.concatenate([[False], np.round(rows[1:, 2], 6) == np.round(rows[:-1, 2], 6)])[chosen]
+    taken = rows[chosen]
+    _, time, pressure, vin, vout, common, gate_error, input_drift, _ = taken.T
+    level = np.round(pressure, 6)
+    before = time < disabled
+    after = time > enabled_again
+    if not after.any():
+        raise measure.MeasureError(f"{path}: no reading was taken after the re-enable")
+
+    # the settled reading of each input is the last taken before the disable
+    levels = sorted(set(level[before]))
+    if len(levels) != 7:
+        raise measure.MeasureError(f"{path}: {len(levels)} input levels read before the disable, 7 expected")
+    settled = {value: np.flatnonzero(before & (level == value))[-1] for value in levels}
+    if not set(level) <= set(levels):
+        raise measure.MeasureError(f"{path}: a reading after the re-enable has no settled reading")
+    distance = np.abs(vout - np.array([vout[settled[value]] for value in level]))
+    groups = [vin[repeated & (level == value)] for value in levels]
+    if max(len(group) for group in groups) < 2:
+        raise measure.MeasureError(f"{path}: no input was read twice after a cycle at that input")
+    spread = max(np.ptp(group) for group in groups if len(group))
+
+    reference = np.array([settled[value] for value in levels])
+    gain, _, residual = measure.gain_fit(vin[reference], vout[reference])
+    sensor = measure.gain_fit(pressure[reference], vin[reference])[0]
+    # ready low before the first enable and while en is low, and falling within 20 ns of en
+    followed = highest_before < 0.1 * supply and highest_disabled < 0.1 * supply and abs(fall - disabled) <= 20e-9
+    figures = {
+        "gate_margin_v": min(supply + 0.2 - high, low + 0.2),
+        "gain": gain,
+        "out_cm_v": float(np.mean(common[reference])),
+        "vin_low_mv": 1e3 * vin[reference].min(),
+        "vin_high_mv": 1e3 * vin[reference].max(),
+        "residual_mv": 1e3 * residual,
+        "sample_error_uv": 1e6 * np.max(gate_error),
+        "input_drift_uv": 1e6 * np.max(input_drift),
+        "sensor_mv_per_pct": 10 * sensor,
+        "ready_error_mv": 1e3 * np.max(distance),
+        "ready_error_first_mv": 1e3 * np.max(distance[before]),
+        "ready_error_again_mv": 1e3 * np.max(distance[after]),
+        "input_spread_uv": 1e6 * spread,
+        "readings": len(taken),
+        "ready_us": 1e6 * (rise - enabled),
+        "ready_again_us": 1e6 * (rise_again - enabled_again),
+        "ready_early_us": 1e6 * min(rise - enabled, rise_again - enabled_again),
+        "ready_late_us": 1e6 * max(rise - enabled, rise_again - enabled_again),
+        "ready_fall_ns": 1e9 * (fall - disabled),
+        "ready_follows_en": float(followed),
+    }
+    return figures, (pressure[reference], vin[reference], vout[reference])
+
+
 def channel(folder):
+    return _channel(folder)[0]
+
+
+def settled_levels(folder):
+    """Pressure, sampled input and output of the settled reading of each level."""
+    return _channel(folder)[1]
+
+
+def transfer(folder):
     rows = measure.read_records(folder / "levels.txt", "level", 7)
     fraction, vin, vout, common = rows[:, 1], rows[:, 2], rows[:, 3], rows[:, 4]
     gate_error, input_drift = rows[:, 5], rows[:, 6]
@@ -28,6 +109,33 @@ def channel(folder):
         "sample_error_uv": 1e6 * np.max(np.abs(gate_error)),
         "input_drift_uv": 1e6 * np.max(np.abs(input_drift)),
         "sensor_mv_per_pct": 10 * sensor,
+    }
+
+
+def enable(folder):
+    path = folder / "enable.txt"
+    enabled, ready = measure.read_records(path, "times", 2)[0]
+    rows = measure.read_records(path, "cycle", 7)
+    cycle, lift, vbp, vpump, vin, vout, high = rows.T
+    if np.any(np.diff(cycle) != 1) or ready <= enabled:
+        raise measure.MeasureError(f"{path}: cycles out of order, or ready before enable")
+    first_vbp = measure.settled_from(vbp, 1e-3 * abs(vbp[-1]))
+    first_vpump = measure.settled_from(vpump, 1e-3 * abs(vpump[-1]))
+    # the first cycle samples nothing, since the phase generator waits for a clk rise after enable
+    sampled = cycle >= 1
+    first_reading = measure.settled_from(vout[sampled], READING_BAND) + np.flatnonzero(sampled)[0]
+    judged = high > 0.5
+    if not judged.any():
+        raise measure.MeasureError(f"{path}: ready is high at no reading")
+    return {
+        "vbp_settle_us": 1e6 * (lift[first_vbp] - enabled),
+        "vpump_settle_us": 1e6 * (lift[first_vpump] - enabled),
+        "bias_settle_us": 1e6 * (lift[max(first_vbp, first_vpump)] - enabled),
+        "reading_settle_us": 1e6 * (lift[first_reading] - enabled),
+        "reading_settle_cycle": cycle[first_reading],
+        "ready_us": 1e6 * (ready - enabled),
+        "ready_cycle": cycle[np.argmax(judged)],
+        "ready_error_mv": 1e3 * np.max(np.abs(vout[judged] - vout[-1])),
     }
 
 
@@ -68,7 +176,32 @@ def idd(folder):
 
 
 def startup(folder):
-    return {}
+    path = folder / "startup.txt"
+    powered, enabled, ready, highest_before, supply = measure.read_records(path, "times", 5)[0]
+    cycle, lift, vbp, vpump = measure.read_records(path, "cycle", 4).T
+    vref_lift, vref_return, vref_high, vref_low, vpump_lift, vpump_low = measure.read_records(path, "kicks", 6)[0]
+    vbp_low, vbp_high, vpump_end = measure.read_records(path, "stopped", 3)[0]
+    if not powered < enabled < ready or np.any(np.diff(lift) <= 0):
+        raise measure.MeasureError(f"{path}: the supply, en and ready are out of order")
+    # judged at one instant of each cycle against the last whole cycle before the clock stops
+    first = max(measure.settled_from(vbp, 0.01 * abs(vbp[-1])), measure.settled_from(vpump, 0.01 * abs(vpump[-1])))
+    fine = max(measure.settled_from(vbp, 1e-3 * abs(vbp[-1])), measure.settled_from(vpump, 1e-3 * abs(vpump[-1])))
+    return {
+        "t_start_us": 1e6 * lift[first],
+        "t_start_enable_us": 1e6 * (lift[first] - enabled),
+        "t_start_fine_us": 1e6 * lift[fine],
+        "vbp_v": vbp[-1],
+        "vpump_v": vpump[-1],
+        "enable_hold_us": 1e6 * (enabled - powered),
+        "ready_us": 1e6 * ready,
+        "ready_after_start_us": 1e6 * (ready - lift[first]),
+        "ready_low_before_en": float(highest_before < 0.1 * supply),
+        "vref_return_mv": 1e3 * (vref_lift - vref_return),
+        "vref_kick_mv": 1e3 * max(vref_high - vref_lift, vref_lift - vref_low),
+        "vpump_dip_mv": 1e3 * (vpump_lift - vpump_low),
+        "clock_stop_vbp_mv": 1e3 * max(abs(vbp_low - vbp[-1]), abs(vbp_high - vbp[-1])),
+        "clock_stop_vpump_mv": 1e3 * abs(vpump_end - vpump[-1]),
+    }
 
 
 def stability(folder):
