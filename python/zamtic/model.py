@@ -24,8 +24,9 @@ ORDER = 5
 # bench's cells hold the logic, else the analog top with the trim sources at code 16
 ANALOG_TOP = ("spice/zamtic_analog.sp",
               "xchannel vdd 0 clk en trim0 trim1 trim2 trim3 trim4 vref inp inn outp outn rst zamtic_analog")
-LOGIC_TOP = ("spice/zamtic_channel.sp",
-             "xchannel vdd 0 clk en trim0 trim1 trim2 trim3 trim4 vref inp inn outp outn ready zamtic_channel")
+# the top with the logic comes with the channel bench's solver settings, without which the kit's
+# flip-flops took wrong states
+LOGIC_TOP = ("spice/zamtic_channel.sp", f".include {ROOT / 'benches' / 'channel_top.sp'}")
 LOGIC = "zamtic_ctrl"
 
 MODEL_SOURCES = ["model/zamtic_channel.sv", "rtl/zamtic_ctrl.sv", "model/zamtic_record.sv"]
