@@ -273,10 +273,10 @@ ss_1v62_0c_low --at excitation=3.2025`` and the channel bench at ss_cold and ff_
        30 uV in the last 100 ns at ss_cold, and the residual at ff_hot grows to 0.39 mV
 
 No fixed shift holds both this crossing and the gain at ss_cold with the passives high and
-the excitation low, which differ by 0.43 V in held common mode. The fix is the loop that
-the architecture keeps in reserve: a sampled loop that sets the level-shift plates'
-sample-phase level from the output common mode once a cycle, with the follower current
-fixed. The crossing stays in ``signoff/pending`` as the rows ``headroom_crossing`` and
+the excitation low, which differ by 0.43 V in held common mode. The fix is the common-mode
+calibration of the plan: a latched comparator on the outputs and a successive
+approximation in the logic over the offset code and a 3-bit common-mode code of plain
+shift units, with the follower current fixed. The crossing stays in ``signoff/pending`` as the rows ``headroom_crossing`` and
 ``linearity_crossing`` at the project's fourth corner, ss_lowcap.
 
 Sensor model not charge-exact
@@ -345,1027 +345,122 @@ the runs keep the deck's Gear: an explicit ``option method = gear`` after the re
 the same drift.txt to the last digit in two samples at tt (development run of ``signoff
 sim signoff/zamtic.toml drift --corner tt --samples 2``), so the bench has no such line.
 
-Figures of this revision
-------------------------
+Chatter on the floating input island
+------------------------------------
 
-The whole sign-off of this revision ran as ``.ci/run`` on a clean clone, with an empty HOME,
-the core extracted and 20 mismatch samples a corner where a row has samples. It ended in
-SIGNOFF OPEN, with only the pending rows failing, and zamtic_core in SIGNOFF PASS. The
-replica-load fault was caught by the stability row and the finger fault by LVS. Its
-figures, beside those of ``make schematic``, are the results table of ``README.md``. Noise
-is estimated from .noise in frozen phases at 70 C.
+A 100-sample run of the trim bench with the seed 20261221 had two samples at tt
+(612210026 and 612210064) whose sampled input at zero pressure jumped by 0.2 to 0.4 V from
+cycle to cycle, and the search then read noise (a trimmed offset of 4.48 mV and a step of
+2.31 mV in sample 64). The input island has no DC path while it samples or while the
+channel is disabled, and the simulator's solution wandered on it. Every configuration now
+sets ``rshunt=1e12`` through signoff's spice options (1 TOhm from every node, 1 pA at 1 V,
+far under the junctions' leakage). Samples 26 and 64 then read a spread of 1.1 and 0.7 uV
+and trim to 0.37 and 0.62 mV (``signoff sim signoff/zamtic.toml trim --corner tt --samples
+100 --seed 20261221``, those samples). The trim and drift benches print the spread of
+their readings of the zero input, held to 10 uV by the rows ``trim_input_spread`` and
+``drift_input_spread``. Without the leak the same samples read 289,732 and 328,714 uV.
 
-The whole check took 47.8 minutes in a clean-clone run on an earlier 8-core machine, with
-three trim runs of ``make mismatch`` sharing the cores for its first 20 minutes, and 44.6
-minutes there in a second run with nothing else on the cores. Its benches took 19,120 s of
-analysis in all, against 25,300 s in the run of the revision before. On the 8-core machine
-of the latest run, with nothing else on the cores, the same decks took 8,201 s of analysis
-and the whole ``.ci/run`` of a clean clone, with an empty HOME, took 21.4 minutes, under
-the 30-minute aim. A second such run, of the revision that records the block benches at
-the crossings, took 17.4 minutes. A trim run took 53 s on average in the 21.4-minute run
-against 147 s on the earlier machine, so the machine, not the benches, made most of that
-difference. The benches of the 21.4-minute run took, in wall time of analysis:
+With the leak the memory at tt fell to 0.9 uV, which signoff took for a figure missing its
+unit prefix. The settle bench lists ``memory_mv`` as printed.
 
-.. list-table::
-   :header-rows: 1
+Charge tolerance on the floating input
+--------------------------------------
 
-   * - bench
-     - runs
-     - in all (s)
-     - worst run (s)
-   * - trim
-     - 60
-     - 3,153
-     - 67
-   * - channel
-     - 12
-     - 1,817
-     - 167
-   * - settle
-     - 8
-     - 1,398
-     - 182
-   * - drift
-     - 20
-     - 1,217
-     - 75
-   * - startup
-     - 4
-     - 347
-     - 95
-   * - gain
-     - 4
-     - 165
-     - 45
-   * - idd
-     - 1
-     - 47
-     - 47
-   * - stability
-     - 4
-     - 34
-     - 9
-   * - noise
-     - 4
-     - 24
-     - 7
-   * - core (zamtic_core)
-     - 3
-     - 47
-     - 17
+With the leak, the spread rows still missed in 6 of 60 trim samples (434.5 uV at ff_hot,
+sample 4, at code 0) and in 2 of 20 drift samples, with Gear at 50 ns. The error sat on
+one reading, moved with the time step and not with the instant of the code change, so it
+was the island's charge error: at the default chgtol of 10 fC a 6 pF node may lose about
+1.7 mV. The trim and drift decks now set ``chgtol=1e-17``, and the 60 trim samples read a
+spread of 1.4 to 8.6 uV (``signoff sim signoff/zamtic.toml trim --corner
+tt,ss_cold,ff_hot --samples 20``). A trim run takes about 19 s of analysis against 9 s.
 
-The runs with an excitation at the ends of its tolerance start last, so the check ends
-with channel and settle runs. The control logic at transistor level and the model bench
-will add to these times.
+A code change made while ``rst`` still held the inputs (a development run with the change
+100 ns before the release) moved the sampled input by about 0.3 uV for each code step,
+9 uV from code 0 to code 31, so part of the remaining spread is the array's own load on the
+sensor and not the simulator. It is 0.02% of a trim step.
 
-The start-up figure is 9.9 us at ff_hot but 65 us at tt, ss_cold and ss_lowcap, against
-the 100 us limit and the 50 us budget. At ss the bias is settled by 10.2 us, but vpump is
-still more than 1% off 1 us after each lift of the 28-finger capacitors, so the figure is the last lift before the clock stops rather than a
-start-up time. The regulator's recovery at ss, not its start-up, misses the budget.
+The drift bench's second zero reading was first taken in the first sample after enable,
+which at 70 C read 16.7 uV from the settled one in sample 6. That sample is taken before
+ready rises. The second reading is now taken after the half-scale cycle, and the 20
+samples read 2.7 to 4.5 uV (``signoff sim signoff/zamtic.toml drift --corner tt --samples
+20``).
 
-The noise, 86.5 to 99.3 uV, misses the 90 uV budget at three corners, though it meets the
-150 uV limit. The charge frozen when the input reset opens (57 to 65 uV) and the tracking noise of the
-sensor's resistance and the input switch (51 to 59 uV) are the larger parts. Both fall
-with the sample-phase capacitance, which the gain and the sensor's range fix. The estimate
-integrates the reset noise from 1 Hz, so it also counts noise that varies far slower than
-one sample. The budget is not met and is left as it is.
+Trim code changed with the input reset's release
+------------------------------------------------
 
-Crossings
----------
+The trim and drift benches drive the array's code inputs as the trim register would, just
+after ``rst`` releases. A change at the release itself left 0.1 to 1.2 mV on the floating
+inputs at 50 ns steps (``signoff sim signoff/zamtic.toml trim --corner ss_cold,ff_hot
+--samples 2``, spread up to 1,207 uV); at 2 ns steps the same change left no systematic
+error. The benches change the code 50 ns after the release, which is still well before
+any amplify edge.
 
-``make crossings`` runs the channel and settle benches at the 17 crossings of process,
-supply, temperature and passives at both ends of the excitation tolerance, 68 runs, and
-then each block's shortest bench at the same crossings. On this revision its first part
-ran in full. The target then stopped, because the missed rows failed the first command
-before the block benches began; it now runs both parts and fails at the end, and each part
-has a target of its own. The block benches ran later on the same circuit as ``make
-crossings-blocks``, 85 runs in 23.6 minutes on 8 cores. Each place below is named
-as the crossing and the excitation. The tables are the ones that the target writes to
-``build/sweeps/crossings.rst`` and ``build/sweeps/crossings-blocks.rst``.
+Model held at one common mode
+-----------------------------
 
-One crossing misses, ss at 1.62 V and 0 C with the passives low and the excitation 5%
-high, which is the project's corner ss_lowcap. There the follower current source has 0.058
-V at the end of the amplify phase and the residual is 3.21 mV. These are the held common-
-mode fault of C7, and the rows ``headroom_crossing_excitation`` and
-``linearity_crossing_excitation`` stay pending. Every other figure holds at every
-crossing. The gain runs from 1.835 to 2.125, the residual is at most 0.30 mV, the sample
-error at most 0.1 uV, the gate margin at least 0.171 V and the settling at most 362 ns.
-The memory is highest at ff, 1.98 V, 0 C with the passives low and the excitation 5% high,
-0.140 mV against the 0.15 mV limit, and 0.104 mV with the passives high. That margin is
-thin: at ss_cold the two integration methods put the memory 20% apart, so this crossing is
-the one to watch when the level shift or the trim array changes. At ss, 1.62 V, 70 C,
-where a partial run of an earlier revision bent the transfer by 0.9 to 1.2 mV with the
-excitation 5% high, the residual is now 0.14 and 0.30 mV. That run used the trapezoid rule
-at 5 ns and the old trim-array clear switches.
+The model first fitted the core's held transfer at one gate common mode and gave -74.2 dBc
+at tt, where a coherent sine through the whole channel gave -68.6 dBc. The sensor moves
+the input common mode with the square of the difference (about 4 mV over full scale), and
+the held gain moves with the common mode (about 0.6 per volt), which together add a third
+order that the fixed common mode missed. Each level of the held-transfer run is now driven
+at the common mode that the sampling run gives for that difference, and the model gives
+-67.4 dBc against -68.6 dBc (``make model-sine``).
 
-Every block bench works at every crossing, and no block misses a row there. The phase
-generator gives no amplify edge before a complete sample phase and no short sample phase,
-its phases overlap by at most 0.1 mV, p2d follows p2 by at least 22.3 ns, and the input
-reset releases at most 412 ns after the clock edge, at ss, 1.62 V, 70 C, which leaves 188
-ns before the excitation rises. The trim array's step is 1.504 to 1.595 mV, inside the
-1.5 to 1.75 mV of the ``trim_step`` row, which holds it at 1.8 V and 27 C. Its lowest step
-is at ss, 1.62 V, 70 C with the passives low, 0.3% above the floor. Its differential
-nonlinearity is at most 0.144 LSB, at ss, 1.62 V, 0 C with the passives high, against
-under 0.01 LSB at 1.8 V. It is largest where the supply is 1.62 V and the vref switches
-are weakest. No row holds it off 1.8 V and 27 C. The followers' gain is 0.960 to 0.972 and
-they settle in 228 to 256 ns. The drawn core's gain is 1.861 to 2.106 against the 1.76 to
-2.24 of ``core_gain``. The stability bench's worst phase margin is 63.1 deg at ff, 1.98 V,
-0 C with the passives high, and 64.0 deg at ff, 1.62 V, 0 C with the passives high, above
-the 60 deg limit but under the 65 deg budget. At the other 15 crossings it is 65.6 to 74.8
-deg.
+Standard cells stepped over at transistor level
+-----------------------------------------------
 
-The first table that the target wrote held only the stability and core columns, and the
-target passed. The script that writes it read only runs with a post script, so the phase
-generator, trim array and follower runs, whose decks print their own figures, were
-left out. It now reads every run that signoff set up, and it fails where a bench ran and
-a figure is missing. The table below was written again by the mended script from the same
-run folders.
+With the synthesised logic inside the channel bench, the ready counter missed or doubled
+counts and trim register bits flipped, which moved the output by up to 50 mV. The kit's
+cells carry no junction areas, so their inner nodes hold under 1 fC. At the default
+charge tolerance of 10 fC ngspice stepped over their switching with Gear, and the
+trapezoid rule rang on those nodes until the latches flipped. The 5 ns clk edge is also
+slower than the 1.5 ns that the kit's Liberty allows its flip-flops. The netlist now has
+clock buffers from the generator, and ``benches/channel_top.sp`` runs Gear with
+``chgtol=1e-16`` and time points every 0.25 ns through each clk edge. Without the charge
+tolerance one trim bit still flipped at ss_lowcap (3.3 mV). The runs were development runs
+of ``signoff sim signoff/zamtic.toml channel`` at tt and ss_cold. The model bench's
+whole-channel run takes the same settings.
 
-.. list-table::
-   :header-rows: 1
+A set flip-flop for trim bit 4, behind an inverter on its clock, glitched at each load
+edge (a debug copy of the channel deck at tt). The generator now leaves set flip-flops out
+and stores bit 4 inverted, so every bit loads from one edge.
 
-   * - where
-     - clkgen.early_amplify_edges
-     - clkgen.short_sample_phases
-     - clkgen.overlap_max_v
-     - clkgen.p2_to_p2d_min_ns
-     - clkgen.rst_release_max_ns
-     - trimdac.step_mv
-     - trimdac.dnl_lsb_max
-     - stability.phase_margin_deg
-     - follower.gain
-     - follower.t_settle_ns
-     - core.gain
-   * - ff_1v62_0c_high
-     - 0
-     - 0
-     - 2.024e-05
-     - 31.36
-     - 256.9
-     - 1.529
-     - 0.1198
-     - 64.04
-     - 0.9663
-     - 230.2
-     - 1.878
-   * - ff_1v62_0c_low
-     - 0
-     - 0
-     - 2.635e-05
-     - 31.2
-     - 256.8
-     - 1.523
-     - 0.09405
-     - 70.17
-     - 0.9663
-     - 230.2
-     - 2.106
-   * - ff_1v62_70c_high
-     - 0
-     - 0
-     - 5.047e-05
-     - 37.67
-     - 326.8
-     - 1.55
-     - 0.002605
-     - 66.29
-     - 0.9601
-     - 255.1
-     - 1.861
-   * - ff_1v62_70c_low
-     - 0
-     - 0
-     - 6.493e-05
-     - 37.7
-     - 326.8
-     - 1.595
-     - 0.009217
-     - 71.86
-     - 0.9601
-     - 255.1
-     - 2.085
-   * - ff_1v98_0c_high
-     - 0
-     - 0
-     - 4.917e-05
-     - 22.27
-     - 191.7
-     - 1.587
-     - 0.003372
-     - 63.1
-     - 0.9665
-     - 228.3
-     - 1.877
-   * - ff_1v98_0c_low
-     - 0
-     - 0
-     - 7.621e-05
-     - 22.55
-     - 191.5
-     - 1.586
-     - 0.006206
-     - 69.18
-     - 0.9665
-     - 228.3
-     - 2.106
-   * - ff_1v98_70c_high
-     - 0
-     - 0
-     - 9.213e-05
-     - 28.33
-     - 254.2
-     - 1.583
-     - 0.003694
-     - 65.65
-     - 0.9603
-     - 253.3
-     - 1.861
-   * - ff_1v98_70c_low
-     - 0
-     - 0
-     - 0.0001029
-     - 28.58
-     - 254.1
-     - 1.589
-     - 0.003834
-     - 71.21
-     - 0.9603
-     - 253.3
-     - 2.086
-   * - ss_1v62_0c_high
-     - 0
-     - 0
-     - 1.902e-05
-     - 41.97
-     - 330.8
-     - 1.528
-     - 0.1438
-     - 66.85
-     - 0.9714
-     - 230.6
-     - 1.879
-   * - ss_1v62_0c_low
-     - 0
-     - 0
-     - 1.959e-05
-     - 41.66
-     - 331
-     - 1.52
-     - 0.1048
-     - 72.5
-     - 0.9714
-     - 230.6
-     - 2.101
-   * - ss_1v62_70c_high
-     - 0
-     - 0
-     - 1.494e-05
-     - 49.12
-     - 412.4
-     - 1.525
-     - 0.0157
-     - 69.77
-     - 0.9662
-     - 256.3
-     - 1.863
-   * - ss_1v62_70c_low
-     - 0
-     - 0
-     - 1.598e-05
-     - 48.95
-     - 412
-     - 1.504
-     - 0.1216
-     - 74.84
-     - 0.9662
-     - 256.3
-     - 2.086
-   * - ss_1v98_0c_high
-     - 0
-     - 0
-     - 2.313e-05
-     - 29.44
-     - 240.7
-     - 1.586
-     - 0.002786
-     - 65.83
-     - 0.9718
-     - 228.1
-     - 1.879
-   * - ss_1v98_0c_low
-     - 0
-     - 0
-     - 7.792e-05
-     - 29.18
-     - 240.7
-     - 1.583
-     - 0.004875
-     - 71.49
-     - 0.9718
-     - 228.1
-     - 2.103
-   * - ss_1v98_70c_high
-     - 0
-     - 0
-     - 2.264e-05
-     - 36.58
-     - 316.2
-     - 1.582
-     - 0.004428
-     - 69.1
-     - 0.9665
-     - 254.2
-     - 1.864
-   * - ss_1v98_70c_low
-     - 0
-     - 0
-     - 2.81e-05
-     - 36.75
-     - 316.2
-     - 1.586
-     - 0.002578
-     - 74.19
-     - 0.9665
-     - 254.2
-     - 2.085
-   * - tt_1v62_70c
-     - 0
-     - 0
-     - 1.969e-05
-     - 42.71
-     - 365
-     - 1.563
-     - 0.01308
-     - 70.61
-     - 0.9634
-     - 255.7
-     - 1.969
+Ready sized from the bias start-up
+----------------------------------
 
-The channel and settle benches gave the table below.
+The enable bench (``signoff sim sweeps/corners.toml enable --corner
+tt,ss_cold,ff_hot,ss_lowcap,ss_1v62_70c_high,ss_1v62_70c_low``) raises en with the supply
+already up and judges vbp and vpump 10 ns before each pump lift. Both are within 0.1% of
+their settled levels 9 us after en at every corner run, while at 5 us vbp is still 7.3%
+off at ss_cold. The channel's readings are within 0.6 mV of the settled reading from the
+first sample (0.18 mV at worst). The logic counts four falls of clk after its two-stage
+synchroniser, so ready rises 20 to 24 us after en, over twice the bias start-up.
 
-.. list-table::
-   :header-rows: 1
+At ss_cold the first reading after each step of the input differs by about 50 uV of
+sampled input from the next. That is the one-sample memory that the ``memory`` row holds,
+so the channel bench's spread counts only readings that follow a cycle at the same input.
 
-   * - where
-     - channel.gain
-     - channel.residual_mv
-     - channel.sample_error_uv
-     - channel.input_drift_uv
-     - channel.gate_margin_v
-     - channel.out_cm_v
-     - settle.headroom_sample_v
-     - settle.headroom_v
-     - settle.memory_mv
-     - settle.t_settle_ns
-   * - ff_1v62_0c_high_excitation_2.8975
-     - 1.853
-     - 0.1299
-     - 0
-     - 0
-     - 0.1847
-     - 0.8269
-     - 0.5484
-     - 0.6632
-     - 0.005
-     - 242.6
-   * - ff_1v62_0c_high_excitation_3.2025
-     - 1.896
-     - 0.1219
-     - 0
-     - 0.1
-     - 0.1846
-     - 0.9584
-     - 0.4738
-     - 0.5149
-     - 0.006
-     - 284.4
-   * - ff_1v62_0c_low_excitation_2.8975
-     - 2.078
-     - 0.1727
-     - 0
-     - 0.1
-     - 0.185
-     - 1.069
-     - 0.484
-     - 0.4006
-     - 0.009
-     - 259.3
-   * - ff_1v62_0c_low_excitation_3.2025
-     - 2.124
-     - 0.1831
-     - 0
-     - 0.1
-     - 0.1757
-     - 1.226
-     - 0.4051
-     - 0.2246
-     - 0.012
-     - 304
-   * - ff_1v62_70c_high_excitation_2.8975
-     - 1.836
-     - 0.1377
-     - 0
-     - 0.1
-     - 0.1842
-     - 0.6991
-     - 0.7171
-     - 0.7898
-     - 0.005
-     - 305.8
-   * - ff_1v62_70c_high_excitation_3.2025
-     - 1.88
-     - 0.1402
-     - 0.1
-     - 0.1
-     - 0.1837
-     - 0.8304
-     - 0.6426
-     - 0.6419
-     - 0.001
-     - 349.2
-   * - ff_1v62_70c_low_excitation_2.8975
-     - 2.059
-     - 0.1947
-     - 0
-     - 0.1
-     - 0.1846
-     - 0.9484
-     - 0.6521
-     - 0.5204
-     - 0.0011
-     - 314.4
-   * - ff_1v62_70c_low_excitation_3.2025
-     - 2.103
-     - 0.2316
-     - 0
-     - 0.1
-     - 0.1836
-     - 1.104
-     - 0.5731
-     - 0.3455
-     - 0.0031
-     - 362.1
-   * - ff_1v98_0c_high_excitation_2.8975
-     - 1.852
-     - 0.1235
-     - 0
-     - 0.1
-     - 0.1715
-     - 0.8248
-     - 0.9093
-     - 1.025
-     - 0.0696
-     - 235.7
-   * - ff_1v98_0c_high_excitation_3.2025
-     - 1.895
-     - 0.1693
-     - 0
-     - 0.1
-     - 0.1715
-     - 0.9563
-     - 0.8347
-     - 0.8768
-     - 0.1035
-     - 277.5
-   * - ff_1v98_0c_low_excitation_2.8975
-     - 2.076
-     - 0.2451
-     - 0
-     - 0.1
-     - 0.1735
-     - 1.067
-     - 0.8449
-     - 0.7624
-     - 0.0278
-     - 253.8
-   * - ff_1v98_0c_low_excitation_3.2025
-     - 2.125
-     - 0.1836
-     - 0
-     - 0.1
-     - 0.172
-     - 1.224
-     - 0.7659
-     - 0.5862
-     - 0.14
-     - 298.4
-   * - ff_1v98_70c_high_excitation_2.8975
-     - 1.835
-     - 0.126
-     - 0
-     - 0.1
-     - 0.1708
-     - 0.6971
-     - 1.078
-     - 1.152
-     - 0.0163
-     - 298.6
-   * - ff_1v98_70c_high_excitation_3.2025
-     - 1.879
-     - 0.1189
-     - 0.1
-     - 0.2
-     - 0.1728
-     - 0.8283
-     - 1.003
-     - 1.004
-     - 0.0272
-     - 342.3
-   * - ff_1v98_70c_low_excitation_2.8975
-     - 2.058
-     - 0.1655
-     - 0
-     - 0.1
-     - 0.1713
-     - 0.9466
-     - 1.013
-     - 0.8822
-     - 0.0178
-     - 309.6
-   * - ff_1v98_70c_low_excitation_3.2025
-     - 2.103
-     - 0.2787
-     - 0.1
-     - 0.1
-     - 0.1734
-     - 1.102
-     - 0.934
-     - 0.7073
-     - 0.0457
-     - 358.2
-   * - ss_1v62_0c_high_excitation_2.8975
-     - 1.853
-     - 0.1636
-     - 0.1
-     - 0.1
-     - 0.188
-     - 1.007
-     - 0.3481
-     - 0.4829
-     - 0.104
-     - 226.1
-   * - ss_1v62_0c_high_excitation_3.2025
-     - 1.897
-     - 0.202
-     - 0
-     - 0.1
-     - 0.1881
-     - 1.139
-     - 0.2731
-     - 0.3343
-     - 0.1157
-     - 266
-   * - ss_1v62_0c_low_excitation_2.8975
-     - 2.074
-     - 0.1769
-     - 0.1
-     - 0.1
-     - 0.1885
-     - 1.247
-     - 0.2837
-     - 0.2239
-     - 0.035
-     - 240.1
-   * - ss_1v62_0c_low_excitation_3.2025
-     - 2.075
-     - 3.211
-     - 0
-     - 1
-     - 0.1885
-     - 1.401
-     - 0.2045
-     - 0.05802
-     - 0.034
-     - 267
-   * - ss_1v62_70c_high_excitation_2.8975
-     - 1.837
-     - 0.1624
-     - 0
-     - 0.1
-     - 0.1869
-     - 0.8776
-     - 0.5178
-     - 0.6113
-     - 0.0004
-     - 284.7
-   * - ss_1v62_70c_high_excitation_3.2025
-     - 1.881
-     - 0.1403
-     - 0.1
-     - 0.1
-     - 0.1865
-     - 1.009
-     - 0.4427
-     - 0.4629
-     - 0.0008
-     - 327
-   * - ss_1v62_70c_low_excitation_2.8975
-     - 2.056
-     - 0.2833
-     - 0
-     - 0.1
-     - 0.1872
-     - 1.125
-     - 0.4519
-     - 0.3437
-     - 0.001
-     - 292
-   * - ss_1v62_70c_low_excitation_3.2025
-     - 2.099
-     - 0.3008
-     - 0
-     - 0.1
-     - 0.1867
-     - 1.281
-     - 0.3725
-     - 0.1689
-     - 0.003
-     - 337
-   * - ss_1v98_0c_high_excitation_2.8975
-     - 1.853
-     - 0.1868
-     - 0
-     - 0.1
-     - 0.1761
-     - 1.003
-     - 0.7098
-     - 0.8466
-     - 0.0033
-     - 219.3
-   * - ss_1v98_0c_high_excitation_3.2025
-     - 1.897
-     - 0.1367
-     - 0
-     - 0.1
-     - 0.1751
-     - 1.135
-     - 0.6347
-     - 0.6978
-     - 0.0006
-     - 259.4
-   * - ss_1v98_0c_low_excitation_2.8975
-     - 2.075
-     - 0.1656
-     - 0
-     - 0.1
-     - 0.1749
-     - 1.244
-     - 0.6446
-     - 0.5858
-     - 0.021
-     - 235.3
-   * - ss_1v98_0c_low_excitation_3.2025
-     - 2.122
-     - 0.1061
-     - 0
-     - 0.1
-     - 0.1749
-     - 1.401
-     - 0.5652
-     - 0.4097
-     - 0.027
-     - 276.3
-   * - ss_1v98_70c_high_excitation_2.8975
-     - 1.838
-     - 0.1415
-     - 0
-     - 0.1
-     - 0.1743
-     - 0.8757
-     - 0.8787
-     - 0.9732
-     - 0.0093
-     - 279.1
-   * - ss_1v98_70c_high_excitation_3.2025
-     - 1.882
-     - 0.126
-     - 0
-     - 0
-     - 0.1738
-     - 1.007
-     - 0.8035
-     - 0.8246
-     - 0.0092
-     - 320.4
-   * - ss_1v98_70c_low_excitation_2.8975
-     - 2.058
-     - 0.152
-     - 0
-     - 0.1
-     - 0.1749
-     - 1.123
-     - 0.8125
-     - 0.7049
-     - 0.0115
-     - 287.2
-   * - ss_1v98_70c_low_excitation_3.2025
-     - 2.104
-     - 0.2119
-     - 0
-     - 0.9
-     - 0.1748
-     - 1.28
-     - 0.7332
-     - 0.5299
-     - 0.005
-     - 331.3
-   * - tt_1v62_70c_excitation_2.8975
-     - 1.942
-     - 0.1521
-     - 0
-     - 0.1
-     - 0.185
-     - 0.906
-     - 0.5854
-     - 0.5735
-     - 0.0001
-     - 302.7
-   * - tt_1v62_70c_excitation_3.2025
-     - 1.987
-     - 0.283
-     - 0
-     - 0.1
-     - 0.1859
-     - 1.049
-     - 0.5084
-     - 0.4124
-     - 0.0009
-     - 348.1
+Start-up judged at the pump lift
+--------------------------------
 
-Mismatch, 100 samples
----------------------
+The startup bench gave 64.9 us at tt and 65.0 us at ss_cold, but vbp and vpump were within
+0.1% of their final values at the end of every sample phase from about 12 us (tt) and 16
+us (ss_cold). The figure was the last cycle before the clock stops: 0.8 us into each
+sample phase, as the excitation rises, the sampling capacitors kick vref through its 1
+kOhm source, and vpump, regulated from vref, follows it by about 1%. An earlier note put
+this on the regulator's recovery after each lift, but 1 us after the lift vpump is 0.05%
+off. The bench now judges vbp and vpump once a cycle, 10 ns before the lift, against the
+last whole cycle before the clock stops, and prints the vref kick and the vpump dip after
+the lift as figures of their own. It also holds en low for 11 us after the supply reaches
+1.62 V, as the operating conditions ask, and prints when ready rises.
 
-``make mismatch`` runs the trim bench with 100 fixed-seed samples at tt, ss_cold and ff_hot,
-each at 1.8 V and 27 C. On this revision the target ran tt and ss_cold in full. To use the
-cores that stood idle, ff_hot ran beside it as ``signoff sim signoff/zamtic.toml trim
---corner ff_hot --samples 100``, which is the same command for one corner, and the target
-was stopped once its own ff_hot runs began. The table below comes from ``python -m
-zamtic.sweep spread`` over both runs. All 300 samples meet every limit. The worst trimmed
-offset is 0.795 mV at tt, under the 0.9 mV budget. The untrimmed offset has a mean of 0.05
-to 0.08 mV and a 3 sigma of 2.51 to 2.81 mV. The average step is 1.589 to 1.602 mV, and
-the DAC spans at least 25.36 mV down and 23.83 mV up from the untrimmed offset.
+Check time with the logic
+-------------------------
 
-.. list-table::
-   :header-rows: 1
-
-   * - figure
-     - corner
-     - samples
-     - least
-     - greatest
-     - mean
-     - 3 sigma
-   * - offset_trimmed_mv
-     - ff_hot
-     - 100
-     - -0.7652
-     - 0.7846
-     - -0.01909
-     - 1.426
-   * - offset_trimmed_mv
-     - ss_cold
-     - 100
-     - -0.7789
-     - 0.788
-     - -0.02478
-     - 1.418
-   * - offset_trimmed_mv
-     - tt
-     - 100
-     - -0.7523
-     - 0.7946
-     - -0.01529
-     - 1.429
-   * - offset_untrimmed_mv
-     - ff_hot
-     - 100
-     - -1.519
-     - 2.763
-     - 0.0776
-     - 2.507
-   * - offset_untrimmed_mv
-     - ss_cold
-     - 100
-     - -1.783
-     - 3.084
-     - 0.05412
-     - 2.814
-   * - offset_untrimmed_mv
-     - tt
-     - 100
-     - -1.646
-     - 2.92
-     - 0.06498
-     - 2.66
-   * - step_mv
-     - ff_hot
-     - 100
-     - 1.589
-     - 1.595
-     - 1.592
-     - 0.003555
-   * - step_mv
-     - ss_cold
-     - 100
-     - 1.592
-     - 1.595
-     - 1.593
-     - 0.001637
-   * - step_mv
-     - tt
-     - 100
-     - 1.598
-     - 1.602
-     - 1.6
-     - 0.002598
-   * - step_mid_mv
-     - ff_hot
-     - 100
-     - 1.578
-     - 1.605
-     - 1.593
-     - 0.01106
-   * - step_mid_mv
-     - ss_cold
-     - 100
-     - 1.585
-     - 1.601
-     - 1.592
-     - 0.008011
-   * - step_mid_mv
-     - tt
-     - 100
-     - 1.594
-     - 1.609
-     - 1.601
-     - 0.008619
-   * - span_low_mv
-     - ff_hot
-     - 100
-     - -25.54
-     - -25.36
-     - -25.46
-     - 0.09227
-   * - span_low_mv
-     - ss_cold
-     - 100
-     - -25.5
-     - -25.45
-     - -25.48
-     - 0.03379
-   * - span_low_mv
-     - tt
-     - 100
-     - -25.65
-     - -25.52
-     - -25.6
-     - 0.06294
-   * - span_high_mv
-     - ff_hot
-     - 100
-     - 23.83
-     - 23.96
-     - 23.89
-     - 0.05676
-   * - span_high_mv
-     - ss_cold
-     - 100
-     - 23.88
-     - 23.94
-     - 23.9
-     - 0.03463
-   * - span_high_mv
-     - tt
-     - 100
-     - 23.98
-     - 24.05
-     - 24.01
-     - 0.03579
-
-Skewed corners
---------------
-
-``make skew`` ran the channel, settle and gain benches at sf and fs, at 1.62 V, 0 C and at
-1.98 V, 70 C, at the nominal and the high excitation, 24 runs in 6.5 minutes on 8 cores,
-with the bench windows and integration described above. Gain, residual, memory, sample
-settling, settling and gate range hold. The residual is 0.144 to 0.281 mV, where the run
-of an earlier revision, with the trapezoid rule at 5 ns, gave up to 0.454 mV. One figure
-misses: with the excitation 5% high, the headroom at the end of the amplify phase is 0.131
-V at sf, 1.62 V, 0 C, the same held common-mode fault as at the ss crossings (C7). The
-target therefore ends in failure. On the revision before the final clear switches of the
-trim array, the settling took 1195 ns at fs, 1.62 V, 0 C and the residual was 0.75 mV at
-fs, 1.98 V, 70 C; both came from the leakage of the old clear switches. The skewed corners
-are recorded and gate nothing. The table is the one that ``make skew`` writes to
-``build/sweeps/skew.rst``.
-
-.. list-table::
-   :header-rows: 1
-
-   * - where
-     - channel.gain
-     - channel.residual_mv
-     - channel.sample_error_uv
-     - channel.input_drift_uv
-     - channel.gate_margin_v
-     - channel.out_cm_v
-     - settle.headroom_sample_v
-     - settle.headroom_v
-     - settle.memory_mv
-     - settle.t_settle_ns
-     - gain.gain
-   * - fs_1v62_0c_excitation_3.05
-     - 1.962
-     - 0.1452
-     - 0
-     - 0.1
-     - 0.1879
-     - 0.9417
-     - 0.5212
-     - 0.532
-     - 0.0029
-     - 252.8
-     - 1.965
-   * - fs_1v62_0c_excitation_3.2025
-     - 1.986
-     - 0.1705
-     - 0
-     - 0.1
-     - 0.1882
-     - 1.013
-     - 0.4828
-     - 0.4514
-     - 0.0015
-     - 274.1
-     - 1.988
-   * - fs_1v98_70c_excitation_3.05
-     - 1.944
-     - 0.1607
-     - 0
-     - 0.1
-     - 0.1743
-     - 0.8145
-     - 1.05
-     - 1.018
-     - 0.0142
-     - 305.5
-     - 1.947
-   * - fs_1v98_70c_excitation_3.2025
-     - 1.967
-     - 0.1736
-     - 0
-     - 0.1
-     - 0.1742
-     - 0.8858
-     - 1.012
-     - 0.9373
-     - 0.0149
-     - 326.9
-     - 1.97
-   * - sf_1v62_0c_excitation_3.05
-     - 1.998
-     - 0.1441
-     - 0
-     - 0.1
-     - 0.1859
-     - 1.258
-     - 0.2403
-     - 0.212
-     - 0.007
-     - 280
-     - 2
-   * - sf_1v62_0c_excitation_3.2025
-     - 2.015
-     - 0.2812
-     - 0
-     - 0.1
-     - 0.1849
-     - 1.33
-     - 0.2019
-     - 0.1311
-     - 0.007
-     - 303
-     - 2.018
-   * - sf_1v98_70c_excitation_3.05
-     - 1.983
-     - 0.1534
-     - 0
-     - 0.1
-     - 0.1715
-     - 1.131
-     - 0.7704
-     - 0.6976
-     - 0.0172
-     - 334.3
-     - 1.985
-   * - sf_1v98_70c_excitation_3.2025
-     - 2.002
-     - 0.1559
-     - 0
-     - 0.1
-     - 0.1715
-     - 1.203
-     - 0.7319
-     - 0.6163
-     - 0.019
-     - 357.2
-     - 2.003
+With the logic at transistor level a channel run takes about 89 s of analysis at tt
+against 17 s before, because of the finer steps through each clk edge, and 12 channel runs
+would have taken the check near 47 minutes. The channel bench with the logic now runs at
+the nominal excitation only, and a transfer bench on the analog top, with the trim code on
+its pins, holds the rows at both ends of the excitation tolerance (``function_excitation``,
+``linearity_excitation``, ``sample_settling_excitation`` and
+``linearity_crossing_excitation``).
