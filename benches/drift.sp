@@ -32,7 +32,7 @@ set level4 = $&bit4
 foreach temperature 0 70
   reset
   option temp = $temperature chgtol=1e-17
-  stop when time = $change_at
+  stop when time > $change_at
   tran 50n 18u
   delete all
   alter vtrim0 dc = $level0

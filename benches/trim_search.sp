@@ -33,9 +33,11 @@ let loads = vector(last + 1)
 * change follows that fall, as read in cycle 3, by 50 ns. A change at the fall itself left up to
 * 1.2 mV on the floating inputs at 50 ns steps; the array's bottom plates sit at vref until the
 * amplify edge either way.
+* A stop when time equals its pause was missed once in 300 samples, and the search ran on to the
+* end; a stop past the pause is met at the first time point after it, within about 2 ns.
 let cycle = first + 2
 let pause = cycle*period
-stop when time = $&pause
+stop when time > $&pause
 tran 50n 48u
 let supply = v(vdd)[length(v(vdd)) - 1]
 let from = (first + 1)*period
@@ -54,7 +56,7 @@ while cycle <= last
   delete all
   if cycle = first + 2
     let pause = cycle*period + load
-    stop when time = $&pause
+    stop when time > $&pause
     resume
     delete all
   end
@@ -99,7 +101,7 @@ while cycle <= last
   let cycle = cycle + 1
   if cycle <= last
     let pause = cycle*period + load
-    stop when time = $&pause
+    stop when time > $&pause
   end
   resume
 end

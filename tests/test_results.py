@@ -48,3 +48,21 @@ def test_unknown_corner_fails():
 def test_missing_run_fails():
     with pytest.raises(measure.MeasureError):
         results.table(cases / "absent.csv", cases / "values.csv", LIMITS)
+
+
+def test_each_row_says_what_its_figure_comes_from():
+    figures = {"gain": "gain.gain", "offset_trimmed": "model.thd_dbc", "headroom": "logic.failures",
+               "settling": "flow.violations", "noise": "noise.vn_in_uv"}
+    lines = results.table(cases / "values_extracted.csv", cases / "values.csv", LIMITS, figures)
+    assert lines[0].startswith("| row | limit | from | tt schematic |")
+    assert lines[2].startswith("| gain | 1.76 to 2.24 | transistors | 2.02 |")
+    assert lines[3].startswith("| offset_trimmed | -1 to 1 mV | model |")
+    assert lines[4].startswith("| headroom | at least 0.15 V | RTL |")
+    assert lines[5].startswith("| settling | at most 1000 ns | routed logic |")
+
+
+def test_a_row_without_a_figure_fails(tmp_path):
+    config = tmp_path / "bad.toml"
+    config.write_text('[[spec]]\nname = "gain"\nmin = 1\n')
+    with pytest.raises(measure.MeasureError):
+        results.figures_of(config)

@@ -40,12 +40,18 @@ def read_run(values_csv):
     return found, units
 
 
-def table(extracted_csv, schematic_csv, limits):
-    """README rows: the value nearest a limit at each corner, schematic and extracted core side by side."""
+# what each bench's figures come from
+SOURCES = {"model": "model", "logic": "RTL", "flow": "routed logic"}
+
+
+def table(extracted_csv, schematic_csv, limits, figures=None):
+    """README rows: the value nearest a limit at each corner, schematic and extracted core side by side,
+    with what each row's figure comes from where the rows' figures are given."""
     runs = [read_run(schematic_csv), read_run(extracted_csv)]
     units = {**runs[0][1], **runs[1][1]}
-    header = "| row | limit | " + " | ".join(f"{corner} {kind}" for corner in CORNERS for kind in ("schematic", "extracted")) + " |"
-    lines = [header, "|---|---|" + "---|" * 2 * len(CORNERS)]
+    source = "| from " if figures is not None else ""
+    header = f"| row | limit {source}| " + " | ".join(f"{corner} {kind}" for corner in CORNERS for kind in ("schematic", "extracted")) + " |"
+    lines = [header, "|---|---|" + "---|" * (figures is not None) + "---|" * 2 * len(CORNERS)]
     for row, (text, low, high) in limits.items():
         if not any(row in found for found, _ in runs):
             continue
@@ -56,8 +62,24 @@ def table(extracted_csv, schematic_csv, limits):
                 cells.append(f"{nearest_limit(values, low, high):.4g}" if values else "")
         unit = f" {units[row]}" if units.get(row) else ""
         text = text.replace(" (stretch)", f"{unit} (stretch)") if "(stretch)" in text else text + unit
+        if figures is not None:
+            bench = figures[row].split(".")[0]
+            text += f" | {SOURCES.get(bench, 'transistors')}"
         lines.append(f"| {row} | {text} | " + " | ".join(cells) + " |")
     return lines
+
+
+def figures_of(*configs):
+    """The figure that each row reads."""
+    found = {}
+    for config in configs:
+        for block in re.findall(r"(?ms)^\[\[spec\]\]\n(.*?)(?=^\[|\Z)", Path(config).read_text()):
+            name = re.search(r'^name = "(\w+)"', block, re.M)[1]
+            figure = re.search(r'^figure = "([\w.]+)"', block, re.M)
+            if not figure:
+                raise measure.MeasureError(f"{config}: row {name} names no figure")
+            found[name] = figure[1]
+    return found
 
 
 def limits_of(*configs):
@@ -77,7 +99,7 @@ def limits_of(*configs):
 
 
 def main(extracted_csv, schematic_csv, readme, *configs):
-    rows = table(extracted_csv, schematic_csv, limits_of(*configs))
+    rows = table(extracted_csv, schematic_csv, limits_of(*configs), figures_of(*configs))
     text = Path(readme).read_text()
     if BEGIN not in text or END not in text:
         raise measure.MeasureError(f"{readme} has no results markers")
