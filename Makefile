@@ -7,8 +7,9 @@ BENCHES = channel transfer gain settle noise idd trim drift stability startup mo
 LAYOUT = build/layout/zamtic_core.gds
 export PYTHONPATH := $(CURDIR)/python
 comma := ,
+space := $(subst ,, )
 
-.PHONY: ctrl flow channel test benches $(addprefix bench-,$(BENCHES)) signoff schematic results clean crossings crossings-channel crossings-blocks skew mismatch model-record model-sine layout layout-png
+.PHONY: plots ctrl flow channel test benches $(addprefix bench-,$(BENCHES)) signoff schematic results clean crossings crossings-channel crossings-blocks skew mismatch model-record model-sine layout layout-png
 
 channel: doc/channel.png
 
@@ -95,6 +96,17 @@ MISMATCH = mismatch_seed$(SEED)
 mismatch: $(LAYOUT)
 	$(call record,$(CONFIG) trim --corner tt$(comma)ss_cold$(comma)ff_hot --samples $(SAMPLES) --seed $(SEED),$(MISMATCH),spread,$(MISMATCH),trim offset_trimmed_mv offset_untrimmed_mv step_mv step_mid_mv span_low_mv span_high_mv input_spread_uv)
 	$(call passed,$(MISMATCH))
+
+# the datasheet's curves at the four corners; the settling is drawn at ff_hot, the slowest
+PLOT_CORNERS = tt ss_cold ff_hot ss_lowcap
+PLOTS = build/plots
+plots: $(LAYOUT) ctrl
+	$(SIGNOFF) sim $(CONFIG) channel settle noise --corner $(subst $(space),$(comma),$(PLOT_CORNERS)) -j $(JOBS) --out $(PLOTS)/channel
+	$(SIGNOFF) sim $(SWEEP) trimdac --corner $(subst $(space),$(comma),$(PLOT_CORNERS)) -j $(JOBS) --out $(PLOTS)/trim
+	$(PYTHON) -m zamtic.plot transfers doc/transfer.png $(foreach corner,$(PLOT_CORNERS),$(corner)=$(PLOTS)/channel/spec/channel/$(corner))
+	$(PYTHON) -m zamtic.plot trim_codes doc/trim_codes.png $(foreach corner,$(PLOT_CORNERS),$(corner)=$(PLOTS)/trim/spec/trimdac/$(corner))
+	$(PYTHON) -m zamtic.plot settling doc/settling.png ff_hot=$(PLOTS)/channel/spec/settle/ff_hot
+	$(PYTHON) -m zamtic.plot noise doc/noise.png $(foreach corner,$(PLOT_CORNERS),$(corner)=$(PLOTS)/channel/spec/noise/$(corner)_temp_70)
 
 # layout draws the core anew; every target that simulates the channel draws it first if it is missing
 # or older than its script; stdin closed, so a script error ends magic instead of waiting for input

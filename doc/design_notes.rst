@@ -464,3 +464,13 @@ the nominal excitation only, and a transfer bench on the analog top, with the tr
 its pins, holds the rows at both ends of the excitation tolerance (``function_excitation``,
 ``linearity_excitation``, ``sample_settling_excitation`` and
 ``linearity_crossing_excitation``).
+
+Sweep tables without their figures
+----------------------------------
+
+The first table that the target wrote held only the stability and core columns, and the
+target passed. The script that writes it read only runs with a post script, so the phase
+generator, trim array and follower runs, whose decks print their own figures, were
+left out. It now reads every run that signoff set up, and it fails where a bench ran and
+a figure is missing. The crossings tables were written again by the mended script from the same
+run folders (``make crossings-blocks``).

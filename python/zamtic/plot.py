@@ -60,8 +60,109 @@ def spectrum(folder, target):
     figure.savefig(target)
 
 
+
+def printed(log, name):
+    """A figure that a run printed as 'name = value' in its log."""
+    found = re.findall(rf"^{re.escape(name)} += +(\S+)\s*$", Path(log).read_text(errors="replace"), re.MULTILINE)
+    if not found:
+        raise measure.MeasureError(f"{log} prints no {name}")
+    try:
+        return float(found[-1])
+    except ValueError:
+        raise measure.MeasureError(f"{log}: '{name} = {found[-1]}' is not a number") from None
+
+
+def corners(runs):
+    """Pairs of corner name and run folder from arguments written as corner=folder."""
+    pairs = []
+    for run in runs:
+        corner, _, folder = run.partition("=")
+        if not folder:
+            raise measure.MeasureError(f"'{run}' is not corner=folder")
+        pairs.append((corner, Path(folder)))
+    return pairs
+
+
+def transfers(target, *runs):
+    figure, (transfer, error) = plt.subplots(1, 2, figsize=(8, 3.2), dpi=100)
+    for corner, folder in corners(runs):
+        _, vin, vout = post.settled_levels(folder)
+        gain, intercept, _ = measure.gain_fit(vin, vout)
+        order = vin.argsort()
+        transfer.plot(1e3 * vin[order], 1e3 * vout[order], "o-", label=f"{corner}, gain {gain:.3f}")
+        error.plot(1e3 * vin[order], 1e3 * (vout - (gain * vin + intercept))[order], "o-", label=corner)
+    transfer.set_xlabel("sampled input, mV differential")
+    transfer.set_ylabel("output, mV differential")
+    transfer.legend(fontsize=7)
+    transfer.grid(True, alpha=0.3)
+    error.set_xlabel("sampled input, mV differential")
+    error.set_ylabel("deviation from the line, mV")
+    error.legend(fontsize=7)
+    error.grid(True, alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(target)
+
+
+def trim_codes(target, *runs):
+    figure, (offset, step) = plt.subplots(1, 2, figsize=(8, 3.2), dpi=100)
+    codes = np.arange(32)
+    for corner, folder in corners(runs):
+        values = np.array([printed(folder / "run.log", f"offset_mv_{code}") for code in codes])
+        offset.plot(codes, values, ".-", label=corner)
+        step.plot(codes[1:], np.diff(values), ".-", label=corner)
+    offset.set_xlabel("trim code")
+    offset.set_ylabel("input-referred offset moved, mV")
+    offset.legend(fontsize=7)
+    offset.grid(True, alpha=0.3)
+    step.set_xlabel("trim code")
+    step.set_ylabel("step from the code below, mV")
+    step.grid(True, alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(target)
+
+
+def settling(target, run):
+    corner, folder = corners([run])[0]
+    start, stop = measure.read_records(folder / "settle.txt", "window", 2)[0]
+    time, (differential,) = measure.read_waveform(folder / "settle_wave.txt", 1)
+    window = (time >= start - 0.2e-6) & (time <= stop)
+    final = np.interp(stop, time, differential)
+    figure, (whole, near) = plt.subplots(1, 2, figsize=(8, 3.2), dpi=100)
+    whole.plot(1e6 * (time[window] - start), 1e3 * differential[window])
+    whole.set_xlabel("time from the pump lift, us")
+    whole.set_ylabel("output, mV differential")
+    whole.set_title(f"full-scale step at {corner}", fontsize=9)
+    whole.grid(True, alpha=0.3)
+    near.plot(1e6 * (time[window] - start), 1e2 * (differential[window] / final - 1))
+    near.axhline(0.2, color="grey", linewidth=0.8)
+    near.axhline(-0.2, color="grey", linewidth=0.8)
+    near.set_ylim(-1, 1)
+    near.set_xlabel("time from the pump lift, us")
+    near.set_ylabel("error from the final value, %")
+    near.grid(True, alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(target)
+
+
+def noise(target, *runs):
+    parts = (("reset_uv", "charge frozen at the input reset"), ("track_uv", "tracking noise at sampling"),
+             ("hold_in_uv", "hold phase, input-referred"), ("vn_in_uv", "total"))
+    pairs = corners(runs)
+    figure, axes = plt.subplots(figsize=(8, 3.2), dpi=100)
+    width = 0.8 / len(parts)
+    for index, (name, label) in enumerate(parts):
+        values = [printed(folder / "post.log", name) for _, folder in pairs]
+        axes.bar(np.arange(len(pairs)) + index * width, values, width, label=label)
+    axes.set_xticks(np.arange(len(pairs)) + width * (len(parts) - 1) / 2, [corner for corner, _ in pairs])
+    axes.set_ylabel("uV rms at the input")
+    axes.set_title("noise per sample at 70 C, estimated from .noise", fontsize=9)
+    axes.legend(fontsize=7)
+    axes.grid(True, axis="y", alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(target)
+
 if __name__ == "__main__":
     try:
-        globals()[sys.argv[1]](sys.argv[2], sys.argv[3])
+        globals()[sys.argv[1]](*sys.argv[2:])
     except measure.MeasureError as error:
         sys.exit(f"plot: {error}")

@@ -1,0 +1,789 @@
+Recorded sweeps
+---------------
+
+The make targets below run longer than CI allows. Their results are recorded here with
+their failures. Each writes its log and an rst table under ``build/sweeps/``.
+
+MISMATCH_PLACEHOLDER
+
+Crossings
+~~~~~~~~~
+
+``make crossings`` runs the channel's transfer and the settle bench at the 17 crossings of
+process, supply, temperature and passives at both ends of the excitation tolerance, 68 runs,
+and then each block's shortest bench at the same crossings (``make crossings-blocks``, 85
+runs). The tables below were recorded before the control logic and the 1 TOhm leak on every
+node were added, with the channel bench of that time in place of the transfer bench, and
+were not run again on this revision. The analog blocks and the drawn core have not changed
+since. Each place is named as the crossing and the excitation.
+
+One crossing misses, ss at 1.62 V and 0 C with the passives low and the excitation 5%
+high, which is the project's corner ss_lowcap. There the follower current source has 0.058
+V at the end of the amplify phase and the residual is 3.21 mV. These are the held common-
+mode fault of C7, and the rows ``headroom_crossing_excitation`` and
+``linearity_crossing_excitation`` stay pending. Every other figure holds at every
+crossing. The gain runs from 1.835 to 2.125, the residual is at most 0.30 mV, the sample
+error at most 0.1 uV, the gate margin at least 0.171 V and the settling at most 362 ns.
+The memory is highest at ff, 1.98 V, 0 C with the passives low and the excitation 5% high,
+0.140 mV against the 0.15 mV limit, and 0.104 mV with the passives high. That margin is
+thin: at ss_cold the two integration methods put the memory 20% apart, so this crossing is
+the one to watch when the level shift or the trim array changes. At ss, 1.62 V, 70 C,
+where a partial run of an earlier revision bent the transfer by 0.9 to 1.2 mV with the
+excitation 5% high, the residual is now 0.14 and 0.30 mV. That run used the trapezoid rule
+at 5 ns and the old trim-array clear switches.
+
+Every block bench works at every crossing, and no block misses a row there. The phase
+generator gives no amplify edge before a complete sample phase and no short sample phase,
+its phases overlap by at most 0.1 mV, p2d follows p2 by at least 22.3 ns, and the input
+reset releases at most 412 ns after the clock edge, at ss, 1.62 V, 70 C, which leaves 188
+ns before the excitation rises. The trim array's step is 1.504 to 1.595 mV, inside the
+1.5 to 1.75 mV of the ``trim_step`` row, which holds it at 1.8 V and 27 C. Its lowest step
+is at ss, 1.62 V, 70 C with the passives low, 0.3% above the floor. Its differential
+nonlinearity is at most 0.144 LSB, at ss, 1.62 V, 0 C with the passives high, against
+under 0.01 LSB at 1.8 V. It is largest where the supply is 1.62 V and the vref switches
+are weakest. No row holds it off 1.8 V and 27 C. The followers' gain is 0.960 to 0.972 and
+they settle in 228 to 256 ns. The drawn core's gain is 1.861 to 2.106 against the 1.76 to
+2.24 of ``core_gain``. The stability bench's worst phase margin is 63.1 deg at ff, 1.98 V,
+0 C with the passives high, and 64.0 deg at ff, 1.62 V, 0 C with the passives high, above
+the 60 deg limit but under the 65 deg budget. At the other 15 crossings it is 65.6 to 74.8
+deg.
+
+.. list-table::
+   :header-rows: 1
+
+   * - where
+     - clkgen.early_amplify_edges
+     - clkgen.short_sample_phases
+     - clkgen.overlap_max_v
+     - clkgen.p2_to_p2d_min_ns
+     - clkgen.rst_release_max_ns
+     - trimdac.step_mv
+     - trimdac.dnl_lsb_max
+     - stability.phase_margin_deg
+     - follower.gain
+     - follower.t_settle_ns
+     - core.gain
+   * - ff_1v62_0c_high
+     - 0
+     - 0
+     - 2.024e-05
+     - 31.36
+     - 256.9
+     - 1.529
+     - 0.1198
+     - 64.04
+     - 0.9663
+     - 230.2
+     - 1.878
+   * - ff_1v62_0c_low
+     - 0
+     - 0
+     - 2.635e-05
+     - 31.2
+     - 256.8
+     - 1.523
+     - 0.09405
+     - 70.17
+     - 0.9663
+     - 230.2
+     - 2.106
+   * - ff_1v62_70c_high
+     - 0
+     - 0
+     - 5.047e-05
+     - 37.67
+     - 326.8
+     - 1.55
+     - 0.002605
+     - 66.29
+     - 0.9601
+     - 255.1
+     - 1.861
+   * - ff_1v62_70c_low
+     - 0
+     - 0
+     - 6.493e-05
+     - 37.7
+     - 326.8
+     - 1.595
+     - 0.009217
+     - 71.86
+     - 0.9601
+     - 255.1
+     - 2.085
+   * - ff_1v98_0c_high
+     - 0
+     - 0
+     - 4.917e-05
+     - 22.27
+     - 191.7
+     - 1.587
+     - 0.003372
+     - 63.1
+     - 0.9665
+     - 228.3
+     - 1.877
+   * - ff_1v98_0c_low
+     - 0
+     - 0
+     - 7.621e-05
+     - 22.55
+     - 191.5
+     - 1.586
+     - 0.006206
+     - 69.18
+     - 0.9665
+     - 228.3
+     - 2.106
+   * - ff_1v98_70c_high
+     - 0
+     - 0
+     - 9.213e-05
+     - 28.33
+     - 254.2
+     - 1.583
+     - 0.003694
+     - 65.65
+     - 0.9603
+     - 253.3
+     - 1.861
+   * - ff_1v98_70c_low
+     - 0
+     - 0
+     - 0.0001029
+     - 28.58
+     - 254.1
+     - 1.589
+     - 0.003834
+     - 71.21
+     - 0.9603
+     - 253.3
+     - 2.086
+   * - ss_1v62_0c_high
+     - 0
+     - 0
+     - 1.902e-05
+     - 41.97
+     - 330.8
+     - 1.528
+     - 0.1438
+     - 66.85
+     - 0.9714
+     - 230.6
+     - 1.879
+   * - ss_1v62_0c_low
+     - 0
+     - 0
+     - 1.959e-05
+     - 41.66
+     - 331
+     - 1.52
+     - 0.1048
+     - 72.5
+     - 0.9714
+     - 230.6
+     - 2.101
+   * - ss_1v62_70c_high
+     - 0
+     - 0
+     - 1.494e-05
+     - 49.12
+     - 412.4
+     - 1.525
+     - 0.0157
+     - 69.77
+     - 0.9662
+     - 256.3
+     - 1.863
+   * - ss_1v62_70c_low
+     - 0
+     - 0
+     - 1.598e-05
+     - 48.95
+     - 412
+     - 1.504
+     - 0.1216
+     - 74.84
+     - 0.9662
+     - 256.3
+     - 2.086
+   * - ss_1v98_0c_high
+     - 0
+     - 0
+     - 2.313e-05
+     - 29.44
+     - 240.7
+     - 1.586
+     - 0.002786
+     - 65.83
+     - 0.9718
+     - 228.1
+     - 1.879
+   * - ss_1v98_0c_low
+     - 0
+     - 0
+     - 7.792e-05
+     - 29.18
+     - 240.7
+     - 1.583
+     - 0.004875
+     - 71.49
+     - 0.9718
+     - 228.1
+     - 2.103
+   * - ss_1v98_70c_high
+     - 0
+     - 0
+     - 2.264e-05
+     - 36.58
+     - 316.2
+     - 1.582
+     - 0.004428
+     - 69.1
+     - 0.9665
+     - 254.2
+     - 1.864
+   * - ss_1v98_70c_low
+     - 0
+     - 0
+     - 2.81e-05
+     - 36.75
+     - 316.2
+     - 1.586
+     - 0.002578
+     - 74.19
+     - 0.9665
+     - 254.2
+     - 2.085
+   * - tt_1v62_70c
+     - 0
+     - 0
+     - 1.969e-05
+     - 42.71
+     - 365
+     - 1.563
+     - 0.01308
+     - 70.61
+     - 0.9634
+     - 255.7
+     - 1.969
+
+The channel and settle benches gave the table below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - where
+     - channel.gain
+     - channel.residual_mv
+     - channel.sample_error_uv
+     - channel.input_drift_uv
+     - channel.gate_margin_v
+     - channel.out_cm_v
+     - settle.headroom_sample_v
+     - settle.headroom_v
+     - settle.memory_mv
+     - settle.t_settle_ns
+   * - ff_1v62_0c_high_excitation_2.8975
+     - 1.853
+     - 0.1299
+     - 0
+     - 0
+     - 0.1847
+     - 0.8269
+     - 0.5484
+     - 0.6632
+     - 0.005
+     - 242.6
+   * - ff_1v62_0c_high_excitation_3.2025
+     - 1.896
+     - 0.1219
+     - 0
+     - 0.1
+     - 0.1846
+     - 0.9584
+     - 0.4738
+     - 0.5149
+     - 0.006
+     - 284.4
+   * - ff_1v62_0c_low_excitation_2.8975
+     - 2.078
+     - 0.1727
+     - 0
+     - 0.1
+     - 0.185
+     - 1.069
+     - 0.484
+     - 0.4006
+     - 0.009
+     - 259.3
+   * - ff_1v62_0c_low_excitation_3.2025
+     - 2.124
+     - 0.1831
+     - 0
+     - 0.1
+     - 0.1757
+     - 1.226
+     - 0.4051
+     - 0.2246
+     - 0.012
+     - 304
+   * - ff_1v62_70c_high_excitation_2.8975
+     - 1.836
+     - 0.1377
+     - 0
+     - 0.1
+     - 0.1842
+     - 0.6991
+     - 0.7171
+     - 0.7898
+     - 0.005
+     - 305.8
+   * - ff_1v62_70c_high_excitation_3.2025
+     - 1.88
+     - 0.1402
+     - 0.1
+     - 0.1
+     - 0.1837
+     - 0.8304
+     - 0.6426
+     - 0.6419
+     - 0.001
+     - 349.2
+   * - ff_1v62_70c_low_excitation_2.8975
+     - 2.059
+     - 0.1947
+     - 0
+     - 0.1
+     - 0.1846
+     - 0.9484
+     - 0.6521
+     - 0.5204
+     - 0.0011
+     - 314.4
+   * - ff_1v62_70c_low_excitation_3.2025
+     - 2.103
+     - 0.2316
+     - 0
+     - 0.1
+     - 0.1836
+     - 1.104
+     - 0.5731
+     - 0.3455
+     - 0.0031
+     - 362.1
+   * - ff_1v98_0c_high_excitation_2.8975
+     - 1.852
+     - 0.1235
+     - 0
+     - 0.1
+     - 0.1715
+     - 0.8248
+     - 0.9093
+     - 1.025
+     - 0.0696
+     - 235.7
+   * - ff_1v98_0c_high_excitation_3.2025
+     - 1.895
+     - 0.1693
+     - 0
+     - 0.1
+     - 0.1715
+     - 0.9563
+     - 0.8347
+     - 0.8768
+     - 0.1035
+     - 277.5
+   * - ff_1v98_0c_low_excitation_2.8975
+     - 2.076
+     - 0.2451
+     - 0
+     - 0.1
+     - 0.1735
+     - 1.067
+     - 0.8449
+     - 0.7624
+     - 0.0278
+     - 253.8
+   * - ff_1v98_0c_low_excitation_3.2025
+     - 2.125
+     - 0.1836
+     - 0
+     - 0.1
+     - 0.172
+     - 1.224
+     - 0.7659
+     - 0.5862
+     - 0.14
+     - 298.4
+   * - ff_1v98_70c_high_excitation_2.8975
+     - 1.835
+     - 0.126
+     - 0
+     - 0.1
+     - 0.1708
+     - 0.6971
+     - 1.078
+     - 1.152
+     - 0.0163
+     - 298.6
+   * - ff_1v98_70c_high_excitation_3.2025
+     - 1.879
+     - 0.1189
+     - 0.1
+     - 0.2
+     - 0.1728
+     - 0.8283
+     - 1.003
+     - 1.004
+     - 0.0272
+     - 342.3
+   * - ff_1v98_70c_low_excitation_2.8975
+     - 2.058
+     - 0.1655
+     - 0
+     - 0.1
+     - 0.1713
+     - 0.9466
+     - 1.013
+     - 0.8822
+     - 0.0178
+     - 309.6
+   * - ff_1v98_70c_low_excitation_3.2025
+     - 2.103
+     - 0.2787
+     - 0.1
+     - 0.1
+     - 0.1734
+     - 1.102
+     - 0.934
+     - 0.7073
+     - 0.0457
+     - 358.2
+   * - ss_1v62_0c_high_excitation_2.8975
+     - 1.853
+     - 0.1636
+     - 0.1
+     - 0.1
+     - 0.188
+     - 1.007
+     - 0.3481
+     - 0.4829
+     - 0.104
+     - 226.1
+   * - ss_1v62_0c_high_excitation_3.2025
+     - 1.897
+     - 0.202
+     - 0
+     - 0.1
+     - 0.1881
+     - 1.139
+     - 0.2731
+     - 0.3343
+     - 0.1157
+     - 266
+   * - ss_1v62_0c_low_excitation_2.8975
+     - 2.074
+     - 0.1769
+     - 0.1
+     - 0.1
+     - 0.1885
+     - 1.247
+     - 0.2837
+     - 0.2239
+     - 0.035
+     - 240.1
+   * - ss_1v62_0c_low_excitation_3.2025
+     - 2.075
+     - 3.211
+     - 0
+     - 1
+     - 0.1885
+     - 1.401
+     - 0.2045
+     - 0.05802
+     - 0.034
+     - 267
+   * - ss_1v62_70c_high_excitation_2.8975
+     - 1.837
+     - 0.1624
+     - 0
+     - 0.1
+     - 0.1869
+     - 0.8776
+     - 0.5178
+     - 0.6113
+     - 0.0004
+     - 284.7
+   * - ss_1v62_70c_high_excitation_3.2025
+     - 1.881
+     - 0.1403
+     - 0.1
+     - 0.1
+     - 0.1865
+     - 1.009
+     - 0.4427
+     - 0.4629
+     - 0.0008
+     - 327
+   * - ss_1v62_70c_low_excitation_2.8975
+     - 2.056
+     - 0.2833
+     - 0
+     - 0.1
+     - 0.1872
+     - 1.125
+     - 0.4519
+     - 0.3437
+     - 0.001
+     - 292
+   * - ss_1v62_70c_low_excitation_3.2025
+     - 2.099
+     - 0.3008
+     - 0
+     - 0.1
+     - 0.1867
+     - 1.281
+     - 0.3725
+     - 0.1689
+     - 0.003
+     - 337
+   * - ss_1v98_0c_high_excitation_2.8975
+     - 1.853
+     - 0.1868
+     - 0
+     - 0.1
+     - 0.1761
+     - 1.003
+     - 0.7098
+     - 0.8466
+     - 0.0033
+     - 219.3
+   * - ss_1v98_0c_high_excitation_3.2025
+     - 1.897
+     - 0.1367
+     - 0
+     - 0.1
+     - 0.1751
+     - 1.135
+     - 0.6347
+     - 0.6978
+     - 0.0006
+     - 259.4
+   * - ss_1v98_0c_low_excitation_2.8975
+     - 2.075
+     - 0.1656
+     - 0
+     - 0.1
+     - 0.1749
+     - 1.244
+     - 0.6446
+     - 0.5858
+     - 0.021
+     - 235.3
+   * - ss_1v98_0c_low_excitation_3.2025
+     - 2.122
+     - 0.1061
+     - 0
+     - 0.1
+     - 0.1749
+     - 1.401
+     - 0.5652
+     - 0.4097
+     - 0.027
+     - 276.3
+   * - ss_1v98_70c_high_excitation_2.8975
+     - 1.838
+     - 0.1415
+     - 0
+     - 0.1
+     - 0.1743
+     - 0.8757
+     - 0.8787
+     - 0.9732
+     - 0.0093
+     - 279.1
+   * - ss_1v98_70c_high_excitation_3.2025
+     - 1.882
+     - 0.126
+     - 0
+     - 0
+     - 0.1738
+     - 1.007
+     - 0.8035
+     - 0.8246
+     - 0.0092
+     - 320.4
+   * - ss_1v98_70c_low_excitation_2.8975
+     - 2.058
+     - 0.152
+     - 0
+     - 0.1
+     - 0.1749
+     - 1.123
+     - 0.8125
+     - 0.7049
+     - 0.0115
+     - 287.2
+   * - ss_1v98_70c_low_excitation_3.2025
+     - 2.104
+     - 0.2119
+     - 0
+     - 0.9
+     - 0.1748
+     - 1.28
+     - 0.7332
+     - 0.5299
+     - 0.005
+     - 331.3
+   * - tt_1v62_70c_excitation_2.8975
+     - 1.942
+     - 0.1521
+     - 0
+     - 0.1
+     - 0.185
+     - 0.906
+     - 0.5854
+     - 0.5735
+     - 0.0001
+     - 302.7
+   * - tt_1v62_70c_excitation_3.2025
+     - 1.987
+     - 0.283
+     - 0
+     - 0.1
+     - 0.1859
+     - 1.049
+     - 0.5084
+     - 0.4124
+     - 0.0009
+     - 348.1
+
+
+Skewed corners
+~~~~~~~~~~~~~~
+
+``make skew`` ran the channel, settle and gain benches at sf and fs, at 1.62 V, 0 C and at
+1.98 V, 70 C, at the nominal and the high excitation, 24 runs in 6.5 minutes on 8 cores,
+before the control logic and the leak were added; it was not run again on this revision.
+Gain, residual, memory, sample settling, settling and gate range hold. The residual is 0.144
+to 0.281 mV, where the run of an earlier revision, with the trapezoid rule at 5 ns, gave up
+to 0.454 mV. One figure misses: with the excitation 5% high, the headroom at the end of the
+amplify phase is 0.131 V at sf, 1.62 V, 0 C, the same held common-mode fault as at the ss
+crossings (C7). The target therefore ends in failure. On the revision before the final clear
+switches of the trim array, the settling took 1195 ns at fs, 1.62 V, 0 C and the residual
+was 0.75 mV at fs, 1.98 V, 70 C; both came from the leakage of the old clear switches. The
+skewed corners are recorded and gate nothing. The table is the one that ``make skew`` writes
+to ``build/sweeps/skew.rst``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - where
+     - channel.gain
+     - channel.residual_mv
+     - channel.sample_error_uv
+     - channel.input_drift_uv
+     - channel.gate_margin_v
+     - channel.out_cm_v
+     - settle.headroom_sample_v
+     - settle.headroom_v
+     - settle.memory_mv
+     - settle.t_settle_ns
+     - gain.gain
+   * - fs_1v62_0c_excitation_3.05
+     - 1.962
+     - 0.1452
+     - 0
+     - 0.1
+     - 0.1879
+     - 0.9417
+     - 0.5212
+     - 0.532
+     - 0.0029
+     - 252.8
+     - 1.965
+   * - fs_1v62_0c_excitation_3.2025
+     - 1.986
+     - 0.1705
+     - 0
+     - 0.1
+     - 0.1882
+     - 1.013
+     - 0.4828
+     - 0.4514
+     - 0.0015
+     - 274.1
+     - 1.988
+   * - fs_1v98_70c_excitation_3.05
+     - 1.944
+     - 0.1607
+     - 0
+     - 0.1
+     - 0.1743
+     - 0.8145
+     - 1.05
+     - 1.018
+     - 0.0142
+     - 305.5
+     - 1.947
+   * - fs_1v98_70c_excitation_3.2025
+     - 1.967
+     - 0.1736
+     - 0
+     - 0.1
+     - 0.1742
+     - 0.8858
+     - 1.012
+     - 0.9373
+     - 0.0149
+     - 326.9
+     - 1.97
+   * - sf_1v62_0c_excitation_3.05
+     - 1.998
+     - 0.1441
+     - 0
+     - 0.1
+     - 0.1859
+     - 1.258
+     - 0.2403
+     - 0.212
+     - 0.007
+     - 280
+     - 2
+   * - sf_1v62_0c_excitation_3.2025
+     - 2.015
+     - 0.2812
+     - 0
+     - 0.1
+     - 0.1849
+     - 1.33
+     - 0.2019
+     - 0.1311
+     - 0.007
+     - 303
+     - 2.018
+   * - sf_1v98_70c_excitation_3.05
+     - 1.983
+     - 0.1534
+     - 0
+     - 0.1
+     - 0.1715
+     - 1.131
+     - 0.7704
+     - 0.6976
+     - 0.0172
+     - 334.3
+     - 1.985
+   * - sf_1v98_70c_excitation_3.2025
+     - 2.002
+     - 0.1559
+     - 0
+     - 0.1
+     - 0.1715
+     - 1.203
+     - 0.7319
+     - 0.6163
+     - 0.019
+     - 357.2
+     - 2.003
