@@ -1,7 +1,9 @@
 import os
 import re
+import resource
 import subprocess
 import sys
+import time
 from pathlib import Path
 
 from zamtic import measure
@@ -44,10 +46,14 @@ def simulate(folder, test, sources):
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "logic"))
     folder.mkdir(parents=True, exist_ok=True)
+    start = time.monotonic()
     for test, name, sources in TESTS:
         text = simulate(folder, test, sources)
         print(f"{name} = {count(text, name)}")
         print(f"{test}_checks = {count(text, 'checks')}")
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"analysis_s = {time.monotonic() - start:.2f}")
+    print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.2f}")
 
 
 if __name__ == "__main__":

@@ -11,7 +11,7 @@ def main(folder):
     for log in sorted(Path(folder).glob("spec/**/run.log")):
         bench = log.relative_to(Path(folder) / "spec").parts[0]
         seconds[bench].append(measure.analysis_seconds(log))
-    # a command bench prints the sum over its own simulations
+    # a command bench prints the sum over its own simulations or tools
     for log in sorted(Path(folder).glob("spec/**/command.log")):
         bench = log.relative_to(Path(folder) / "spec").parts[0]
         analysis, processor = measure.command_seconds(log)
@@ -19,7 +19,7 @@ def main(folder):
         cpu[bench].append(processor)
     if not seconds:
         raise measure.MeasureError(f"no bench logs under {folder}/spec")
-    print("ngspice analysis time, which is elapsed (wall) time, not CPU time")
+    print("analysis time of each bench, which is elapsed (wall) time, not CPU time: ngspice's, or a command bench's own tools")
     print("bench        runs  wall s in all  wall s worst run")
     for bench, values in sorted(seconds.items()):
         print(f"{bench:<12} {len(values):>4}  {sum(values):>13.1f}  {max(values):>16.1f}")
