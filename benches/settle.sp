@@ -7,9 +7,14 @@ Zamtic output settling and memory after a full-scale step from the opposite full
 * pressure: full scale down up to cycle 4, full scale up from cycle 5
 vpressure pressure 0 pwl(0 {-full} 19.4u {-full} 19.5u {full})
 
+* The memory is a difference of 1e-4 of the output, and the held gates float: with the trapezoid
+* rule at 1 ns and the 1 TOhm leak it read 0.168 mV at ss_lowcap, against 0.036 mV here, which
+* halving the step or a reltol of 1e-4 moves by under 5%.
+.option method=gear reltol=1e-5 chgtol=1e-18
+
 .control
 save v(outp) v(outn) v(xchannel.p2d) v(xchannel.p1) v(vdd)
-tran 1n 28u
+tran 0.5n 28u
 rusage time
 meas tran edge when v(xchannel.p2d)=0.9 rise=1 from=22u
 meas tran supply find v(vdd) at=23.99u

@@ -474,3 +474,17 @@ generator, trim array and follower runs, whose decks print their own figures, we
 left out. It now reads every run that signoff set up, and it fails where a bench ran and
 a figure is missing. The crossings tables were written again by the mended script from the same
 run folders (``make crossings-blocks``).
+
+Memory read from the solver's error
+-----------------------------------
+
+After the 1 TOhm leak was added, the whole check read a memory of 0.168 mV at ss_lowcap
+against the 0.15 mV limit, where the revision before had read 0.014 mV. The figure is a
+difference of about 1e-4 of the output, read from gates that float through the amplify
+phase, and it followed the solver rather than the circuit: 0.095 mV with Gear at 1 ns, and
+0.031 mV at ss_lowcap but 0.180 mV at ss_cold with the trapezoid rule and a charge
+tolerance of 1e-17. Gear at 0.5 ns with ``reltol=1e-5`` and ``chgtol=1e-18`` reads 0.036,
+0.109 and 0.002 mV at ss_lowcap, ss_cold and tt; at 0.25 ns it reads 0.036 and 0.111 mV,
+and with ``reltol=1e-4`` 0.035, 0.116 and 0.002 mV (development runs of ``signoff sim
+signoff/zamtic.toml settle`` with the options changed). The settle bench now uses those
+settings, at about 60 s a run against 14 s.
