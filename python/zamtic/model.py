@@ -192,7 +192,7 @@ def held_run(setting, clock, common, settle_cycles=1, levels=11):
     ]
     for bit in range(5):
         level = setting.vdd * ((codes.astype(int) >> bit) & 1)
-        # the register takes a new code early in the sample phase, while the reset holds
+        # each code changes early in the sample phase, while the reset still holds the inputs
         generated.append(f"vtrim{bit} trimsource{bit} 0 pwl({staircase(level, PERIOD + 100e-9 - START)})")
     deck = write_deck(setting, "benches/model/held.sp", "held", generated)
     simulate(setting, clock, deck, "held")
@@ -299,8 +299,8 @@ def run_model(setting, clock, program, levels, name):
     return read_model_output(outputs, levels)
 
 
-def read_model_output(path, levels):
-    """The output difference that the record testbench wrote for each level, at code 16."""
+def read_record(path):
+    """The rows of level, output difference and code that the record testbench wrote."""
     path = Path(path)
     if not path.is_file():
         raise measure.MeasureError(f"{path} is missing")
@@ -308,8 +308,16 @@ def read_model_output(path, levels):
         rows = np.loadtxt(path, ndmin=2)
     except ValueError as error:
         raise measure.MeasureError(f"{path}: {error}") from None
-    if rows.shape != (len(levels), 3) or not np.all(np.isfinite(rows)):
-        raise measure.MeasureError(f"{path}: {len(levels)} finite rows of level, output and code expected")
+    if rows.shape[1] != 3 or not np.all(np.isfinite(rows)):
+        raise measure.MeasureError(f"{path}: finite rows of level, output and code expected")
+    return rows
+
+
+def read_model_output(path, levels):
+    """The output difference that the record testbench wrote for each level, at code 16."""
+    rows = read_record(path)
+    if len(rows) != len(levels):
+        raise measure.MeasureError(f"{path}: {len(levels)} rows expected, {len(rows)} found")
     if not np.allclose(rows[:, 0], levels, rtol=0, atol=1e-9):
         raise measure.MeasureError(f"{path}: the levels differ from those given")
     if np.any(rows[:, 2] != 16):

@@ -8,25 +8,28 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy as np
 
-from zamtic import distortion, measure, post
+from zamtic import distortion, measure, model, post
+
+
+def draw_transfer(transfer, error, vin, vout, label):
+    """One transfer and its deviation from its own straight line; the gain for the label."""
+    gain, intercept, _ = measure.gain_fit(vin, vout)
+    order = vin.argsort()
+    transfer.plot(1e3 * vin[order], 1e3 * vout[order], "o-", label=label.format(gain=gain))
+    error.plot(1e3 * vin[order], 1e3 * (vout - (gain * vin + intercept))[order], "o-", label=label.format(gain=gain))
+    for axes, what in ((transfer, "output, mV differential"), (error, "deviation from the line, mV")):
+        axes.set_xlabel("sampled input, mV differential")
+        axes.set_ylabel(what)
+        axes.grid(True, alpha=0.3)
 
 
 def channel(folder, target):
     fraction, vin, vout = post.settled_levels(Path(folder))
-    gain, intercept, _ = measure.gain_fit(vin, vout)
-    order = vin.argsort()
     figure, (transfer, error) = plt.subplots(1, 2, figsize=(8, 3.2), dpi=100)
-    transfer.plot(1e3 * vin[order], 1e3 * vout[order], "o-")
+    draw_transfer(transfer, error, vin, vout, "channel at tt: gain {gain:.3f}")
     for x, y, f in zip(vin, vout, fraction):
         transfer.annotate(f"x = {100 * f:+.1f}%", (1e3 * x, 1e3 * y), fontsize=7, xytext=(4, -10), textcoords="offset points")
-    transfer.set_xlabel("sampled input, mV differential")
-    transfer.set_ylabel("output, mV differential")
-    transfer.set_title(f"channel at tt: gain {gain:.3f}", fontsize=9)
-    transfer.grid(True, alpha=0.3)
-    error.plot(1e3 * vin[order], 1e3 * (vout - (gain * vin + intercept))[order], "o-")
-    error.set_xlabel("sampled input, mV differential")
-    error.set_ylabel("deviation from the line, mV")
-    error.grid(True, alpha=0.3)
+    transfer.legend(fontsize=7)
     figure.tight_layout()
     figure.savefig(target)
 
@@ -34,15 +37,7 @@ def channel(folder, target):
 def spectrum(folder, target):
     """The model's output spectrum of one record run, against frequency at 250 kS/s."""
     folder = Path(folder)
-    path = folder / "record_out.txt"
-    if not path.is_file():
-        raise measure.MeasureError(f"{path} is missing")
-    try:
-        rows = np.loadtxt(path, ndmin=2)
-    except ValueError as error:
-        raise measure.MeasureError(f"{path}: {error}") from None
-    if rows.shape[1] != 3:
-        raise measure.MeasureError(f"{path}: level, output and code expected on each line")
+    rows = model.read_record(folder / "record_out.txt")
     found = re.search(r"^thd_dbc = (\S+)$", (folder / "command.log").read_text(), re.M)
     if not found:
         raise measure.MeasureError(f"{folder}/command.log gives no thd_dbc")
@@ -58,7 +53,6 @@ def spectrum(folder, target):
     axes.grid(True, alpha=0.3)
     figure.tight_layout()
     figure.savefig(target)
-
 
 
 def printed(log, name):
@@ -87,18 +81,9 @@ def transfers(target, *runs):
     figure, (transfer, error) = plt.subplots(1, 2, figsize=(8, 3.2), dpi=100)
     for corner, folder in corners(runs):
         _, vin, vout = post.settled_levels(folder)
-        gain, intercept, _ = measure.gain_fit(vin, vout)
-        order = vin.argsort()
-        transfer.plot(1e3 * vin[order], 1e3 * vout[order], "o-", label=f"{corner}, gain {gain:.3f}")
-        error.plot(1e3 * vin[order], 1e3 * (vout - (gain * vin + intercept))[order], "o-", label=corner)
-    transfer.set_xlabel("sampled input, mV differential")
-    transfer.set_ylabel("output, mV differential")
+        draw_transfer(transfer, error, vin, vout, corner + ", gain {gain:.3f}")
     transfer.legend(fontsize=7)
-    transfer.grid(True, alpha=0.3)
-    error.set_xlabel("sampled input, mV differential")
-    error.set_ylabel("deviation from the line, mV")
     error.legend(fontsize=7)
-    error.grid(True, alpha=0.3)
     figure.tight_layout()
     figure.savefig(target)
 
@@ -150,13 +135,16 @@ def noise(target, *runs):
     pairs = corners(runs)
     figure, axes = plt.subplots(figsize=(8, 3.2), dpi=100)
     width = 0.8 / len(parts)
+    highest = 0.0
     for index, (name, label) in enumerate(parts):
         values = [printed(folder / "post.log", name) for _, folder in pairs]
         axes.bar(np.arange(len(pairs)) + index * width, values, width, label=label)
+        highest = max(highest, *values)
+    axes.set_ylim(0, 1.35 * highest)
     axes.set_xticks(np.arange(len(pairs)) + width * (len(parts) - 1) / 2, [corner for corner, _ in pairs])
     axes.set_ylabel("uV rms at the input")
     axes.set_title("noise per sample at 70 C, estimated from .noise", fontsize=9)
-    axes.legend(fontsize=7)
+    axes.legend(fontsize=7, ncol=4, loc="upper center")
     axes.grid(True, axis="y", alpha=0.3)
     figure.tight_layout()
     figure.savefig(target)

@@ -72,29 +72,32 @@ def table(extracted_csv, schematic_csv, limits, figures=None):
 def figures_of(*configs):
     """The figure that each row reads."""
     found = {}
+    for name, block in spec_rows(*configs):
+        figure = re.search(r'^figure = "([\w.]+)"', block, re.M)
+        if not figure:
+            raise measure.MeasureError(f"row {name} names no figure")
+        found[name] = figure[1]
+    return found
+
+
+def spec_rows(*configs):
+    """The name and text of every [[spec]] row of the configurations."""
     for config in configs:
         for block in re.findall(r"(?ms)^\[\[spec\]\]\n(.*?)(?=^\[|\Z)", Path(config).read_text()):
-            name = re.search(r'^name = "(\w+)"', block, re.M)[1]
-            figure = re.search(r'^figure = "([\w.]+)"', block, re.M)
-            if not figure:
-                raise measure.MeasureError(f"{config}: row {name} names no figure")
-            found[name] = figure[1]
-    return found
+            yield re.search(r'^name = "(\w+)"', block, re.M)[1], block
 
 
 def limits_of(*configs):
     found = {}
-    for config in configs:
-        for block in re.findall(r"(?ms)^\[\[spec\]\]\n(.*?)(?=^\[|\Z)", Path(config).read_text()):
-            name = re.search(r'^name = "(\w+)"', block, re.M)[1]
-            low = re.search(r"^min = (\S+)", block, re.M)
-            high = re.search(r"^max = (\S+)", block, re.M)
-            if low and high:
-                text = f"{low[1]} to {high[1]}"
-            else:
-                text = f"at least {low[1]}" if low else f"at most {high[1]}" if high else ""
-            text += " (stretch)" * ("stretch = true" in block)
-            found[name] = (text, float(low[1]) if low else None, float(high[1]) if high else None)
+    for name, block in spec_rows(*configs):
+        low = re.search(r"^min = (\S+)", block, re.M)
+        high = re.search(r"^max = (\S+)", block, re.M)
+        if low and high:
+            text = f"{low[1]} to {high[1]}"
+        else:
+            text = f"at least {low[1]}" if low else f"at most {high[1]}" if high else ""
+        text += " (stretch)" * ("stretch = true" in block)
+        found[name] = (text, float(low[1]) if low else None, float(high[1]) if high else None)
     return found
 
 
