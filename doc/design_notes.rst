@@ -488,3 +488,15 @@ tolerance of 1e-17. Gear at 0.5 ns with ``reltol=1e-5`` and ``chgtol=1e-18`` rea
 and with ``reltol=1e-4`` 0.035, 0.116 and 0.002 mV (development runs of ``signoff sim
 signoff/zamtic.toml settle`` with the options changed). The settle bench now uses those
 settings, at about 60 s a run against 14 s.
+
+Trim search stop missed
+-----------------------
+
+In ``make mismatch SEED=20261221`` one sample of 300 (ff_hot, 612210022) failed its post:
+the search's stop at 24.34 us, ``stop when time`` equal to the pause, was never met, the
+transient ran to its end, and every later reading carried code 20 under another label. The
+post refused the run because each reading's label is checked against the code read back
+from the pins. The trim and drift searches now stop when the time is past the pause, which
+is met at the first time point after it, 1.2 to 1.7 ns late, and that sample reads all its
+codes (``signoff sim signoff/zamtic.toml trim --corner ff_hot --samples 22 --seed
+20261221``).
