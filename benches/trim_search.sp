@@ -12,7 +12,8 @@ cedge4 trim4 0 100f
 
 * trap integration put 50 uV of ringing on the inputs at 5 ns steps; gear holds 3 uV at 50 ns
 * The floating input island keeps its charge only to chgtol: at the default 10 fC about one sample
-* in ten read one zero input up to 0.43 mV off the others, and 1e-17 holds every reading to 9 uV.
+* in ten read one zero input up to 0.43 mV off the others. At 1e-17 the readings lie within about
+* 10 uV, most of it the array's own load on the sensor, about 0.3 uV a code.
 .option method=gear chgtol=1e-17
 .csparam half_supply={vdd/2}
 .save v(inp) v(inn) v(outp) v(outn) v(vdd) v(rst) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4)

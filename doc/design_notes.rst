@@ -377,7 +377,9 @@ tt,ss_cold,ff_hot --samples 20``). A trim run takes about 19 s of analysis again
 A code change made while ``rst`` still held the inputs (a development run with the change
 100 ns before the release) moved the sampled input by about 0.3 uV for each code step,
 9 uV from code 0 to code 31, so part of the remaining spread is the array's own load on the
-sensor and not the simulator. It is 0.02% of a trim step.
+sensor and not the simulator. It is 0.02% of a trim step. In ``make mismatch`` one sample of
+the 300 of the default seed reads 10.3 uV (ff_hot, sample 70), over the row's 10 uV, and
+none of the 300 of the seed 20261221 does; that miss is listed in ``signoff/pending``.
 
 The drift bench's second zero reading was first taken in the first sample after enable,
 which at 70 C read 16.7 uV from the settled one in sample 6. That sample is taken before

@@ -1,11 +1,13 @@
 Design review
 =============
 
-The plan was reviewed before design work, and again after the first cut had been run at
-cases that its own benches did not cover. Each finding is kept here with its failing case,
-its severity, the fix and the row or run that covers it. Figures in the state column come
-from ``signoff run signoff/zamtic.toml`` with the drawn core extracted and every other
-block from its schematic, unless a row names another run.
+The plan was reviewed before design work, again after the first cut had been run at cases
+that its own benches did not cover, and again, by reading, after the drawn core had been run
+at such cases (D1 to D5) and the model, logic and datasheet work was planned (E1 to E5).
+Each finding is kept here with its failing case, its severity, the fix and the row or run
+that covers it. Figures in the state column come from ``signoff run signoff/zamtic.toml``
+with the drawn core extracted and every other block from its schematic, unless a row names
+another run.
 
 .. list-table::
    :header-rows: 1
@@ -71,9 +73,8 @@ block from its schematic, unless a row names another run.
      - The search runs inside one transient with stops; drift trims once and restarts
        at 0 and 70 C in the same run; the code pins are driven directly.
      - CPU time of each bench printed by CI.
-     - met without the control logic: a clean-clone ``.ci/run`` took 17.4 to 21.4 minutes on
-       8 cores with the extracted core (``doc/design_notes.rst``). The logic at transistor
-       level and the model bench are not in it yet.
+     - met: a clean-clone ``.ci/run`` with the logic at transistor level in the channel, idd,
+       startup and model benches took 9.2 minutes on 8 cores, 54 CPU-minutes.
    * - R8
      - Gain 2.5% from the upper limit at ff_hot.
      - medium
@@ -123,9 +124,9 @@ block from its schematic, unless a row names another run.
      - lvt transmission gates on the level-shift plates; in the new trim array, an lvt
        nfet from each middle node to vref, on only while rst and p1 both hold.
      - ``memory`` row (``settle.memory_mv``, at most 0.15 mV) at every corner.
-     - met: 0.110 mV at ss_cold; 0.116 mV there with the excitation 5% high in a
-       ``signoff sim`` of the settle bench; at most 0.140 mV at the crossings, at ff,
-       1.98 V, 0 C with the passives low and the excitation 5% high.
+     - met: 0.109 mV at ss_cold and 0.036 mV at ss_lowcap with the settle bench's Gear at
+       0.5 ns; at most 0.140 mV at the crossings in an earlier revision's ``make
+       crossings``, at ff, 1.98 V, 0 C with the passives low and the excitation 5% high.
    * - C3
      - Floating gates at -0.5 V in the first amplify phase after every enable, because the
        first sample phase starts mid-phase and samples nothing.
@@ -176,7 +177,7 @@ block from its schematic, unless a row names another run.
        project's fourth corner, ss_lowcap.
      - ``headroom_crossing`` and ``linearity_crossing`` rows and their ``_excitation``
        rows at ss_lowcap; ``make crossings``.
-     - open: 0.058 V of headroom and a 3.21 mV residual with the step 5% high, after
+     - open: 0.058 V of headroom and a 3.19 mV residual with the step 5% high, after
        three recorded attempts; pending. In ``make crossings`` of this revision the
        channel and settle benches miss at no other crossing, and every block bench holds
        at all 17. The fix is the output common-mode loop kept in the plan.
@@ -186,3 +187,111 @@ block from its schematic, unless a row names another run.
      - The column is called wall time.
      - ``python -m zamtic.runtime`` in ``.ci/run``.
      - fixed.
+   * - D1
+     - The start-up figure was the last lift before the clock stopped, not a start-up: 64.9
+       us at tt, where vbp and vpump were within 0.1% at the end of every sample phase from
+       about 12 us. vref is kicked through its 1 kOhm source as the excitation rises, and
+       vpump follows it by about 1%.
+     - medium
+     - vbp and vpump judged once a cycle, just before the lift, against the last whole
+       cycle before the clock stops; the vref kick and the vpump dip after the lift printed
+       as figures of their own.
+     - ``startup`` row at every corner; ``startup.vref_kick_mv`` and
+       ``startup.vpump_dip_mv``.
+     - fixed: 26.0 to 30.0 us from the start of the supply ramp at the four corners, with
+       en raised at 21 us; vref kick 18 to 23 mV and vpump dip 20 to 31 mV (``signoff sim
+       signoff/zamtic.toml startup``, the four corners).
+   * - D2
+     - Distortion at the worst crossing: a 300 mVppd sine at ss_lowcap with the excitation
+       5% high gives about -42 dBc at transistor level against -50 dBc.
+     - high
+     - The model is fitted at the corner and excitation, with the held transfer at the
+       common mode that the sensor sets (E3), so it shows the miss. The fix is the
+       common-mode calibration of the plan, after this revision.
+     - ``thd`` row and ``thd_excitation`` row at both ends of the excitation at every
+       corner; ``make model-sine``.
+     - open: -43.3 dBc from the model at ss_lowcap with the excitation 5% high, where a
+       64-sample sine through the transistors gives -43.4 dBc (``make model-sine``); -60.8
+       dBc or better everywhere else; pending.
+   * - D3
+     - Numerical chatter on the floating input island: two trim samples of the seed
+       20261221 read inputs jumping by 0.2 to 0.4 V, and the search read noise.
+     - high
+     - ``rshunt=1e12`` on every node through signoff's spice options; the trim and drift
+       decks hold the island's charge to ``chgtol=1e-17``; the spread of the readings of
+       one input printed by every bench that reads it more than once.
+     - ``trim_input_spread``, ``drift_input_spread`` and ``channel_input_spread`` rows (10
+       uV); ``make mismatch`` with the default seed and ``SEED=20261221``.
+     - fixed in the check: the spreads are 1.4 to 8.3 uV in the 60 trim samples, 2.6 to
+       4.5 uV in the 20 drift samples and 0.2 uV or less in the channel bench. ``make
+       mismatch`` is recorded in the datasheet for both seeds.
+   * - D4
+     - The README's block diagram named cells that no longer exist.
+     - low
+     - Drawn again from the cells as they are, with the control logic.
+     - README and datasheet.
+     - fixed.
+   * - D5
+     - ``make channel`` failed on a fresh clone because only the sign-off target drew the
+       core.
+     - medium
+     - Every target that simulates the channel depends on the drawn core's GDS, which is
+       drawn when it is missing or older than its script.
+     - ``make channel`` and ``make test`` on a fresh clone.
+     - fixed: both commands ran on a fresh clone with an empty HOME.
+   * - E1
+     - A second enable synchroniser on the rise of clk, feeding the phase generator, would
+       move en inside the phase generator's own latch window and delay the first sample
+       after a re-enable past the end of the channel run.
+     - high
+     - The phase generator and the bias keep the raw en. The logic synchronises en for its
+       own state only, and every flip-flop on clk takes its fall; the trim register loads
+       when ``rst`` releases. The channel run goes on past the re-enable until ready has
+       risen.
+     - ``gate_range`` through the en toggle; the phase generator's block bench with en
+       edges 0.5 and 3 ns from a clk rise; the logic bench's check that no logic output
+       moves within 100 ns of a clk rise.
+     - met: gate margin 0.169 V or more through the en toggle and the re-enable at the
+       four corners; no early amplify edge or short sample phase at the four corners
+       (``signoff sim sweeps/corners.toml clkgen``); the logic bench passes.
+   * - E2
+     - Ready checked only against the model would pass a ready that rises before the bias
+       has settled at ss.
+     - high
+     - Ready after a counted number of cycles, sized from the bias start-up at the slowest
+       corner with margin; the channel bench checks at transistor level that every reading
+       taken while ready is high lies within 0.6 mV of the settled reading, after the first
+       enable and after the re-enable.
+     - ``ready_settled`` row at every corner; the logic bench with a fixed sequencing-only
+       parameter set.
+     - met: every reading taken while ready is high lies within 0.119 to 0.194 mV of the
+       settled one (``ready_error``), after the first enable and after the re-enable; ready
+       rises 21.0 and 22.9 us after the two enables and falls with en.
+   * - E3
+     - A held-transfer fit at a fixed gate common mode is the same at every excitation and
+       would hide the distortion at the worst crossing.
+     - high
+     - The held-transfer run takes its gate common mode from the sampling run through the
+       sensor at the same corner and excitation.
+     - ``thd_excitation`` row; ``make model-sine`` beside the model at tt and at ss_lowcap
+       with the excitation 5% high.
+     - met: ``make model-sine`` gives -68.6 dBc from the transistors and -67.4 dBc from
+       the model at tt, and -43.4 and -43.3 dBc at ss_lowcap with the excitation 5% high.
+   * - E4
+     - CI over 30 minutes with the model bench at three excitations, its fault at every
+       corner and the logic in every whole-channel bench.
+     - medium
+     - The model's transistor run only at the nominal excitation; an analog top without the
+       logic for the benches that do not need it.
+     - The whole check timed on a clean clone.
+     - met: a clean-clone ``.ci/run`` took 9.2 minutes on 8 cores, 54 CPU-minutes.
+   * - E5
+     - The logic has no reset when en rises with the supply, so its state and ready start
+       arbitrary.
+     - medium
+     - An operating condition: en held low for at least two clk cycles after vdd reaches
+       1.62 V; every register clears while en is low.
+     - The startup bench follows the condition and prints when ready rises; the logic
+       bench's reset test powers up with en low.
+     - met: ready rises 12 to 16 us after the bias has settled in the startup bench, and the
+       reset test finds no unknown output after power-up with en low.

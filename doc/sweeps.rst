@@ -4,7 +4,89 @@ Recorded sweeps
 The make targets below run longer than CI allows. Their results are recorded here with
 their failures. Each writes its log and an rst table under ``build/sweeps/``.
 
-MISMATCH_PLACEHOLDER
+Mismatch, 100 samples
+~~~~~~~~~~~~~~~~~~~~~
+
+``make mismatch`` runs the trim bench with 100 fixed-seed samples at tt, ss_cold and
+ff_hot, each at 1.8 V and 27 C, and ``make mismatch SEED=20261221`` draws another 100. Both
+ran on this revision. Every one of the 600 samples meets the offset, span and step limits.
+The worst trimmed offset is 0.799 mV (default seed, tt), the untrimmed 3 sigma is at most
+3.12 mV, the average step lies between 1.590 and 1.602 mV, and the array spans at least
+25.42 mV down and 23.86 mV up from the untrimmed offset. Samples 612210026 and 612210064 of
+the second seed, whose inputs chattered before the 1 TOhm leak, now trim to 0.367 and
+0.631 mV with a spread of 3.3 uV. One sample of the default seed, ff_hot sample 70, reads
+a spread of 10.3 uV against the 10 uV of the ``trim_input_spread`` row, so that target ends
+in failure. About 9 uV of such a spread is the array's own load on the sensor, which moves
+the sampled input by about 0.3 uV a code, and the rest is the solver's. The 20 samples of
+the check itself read at most 8.3 uV. The tables that the targets write are
+``build/sweeps/mismatch_seed0.rst`` and ``build/sweeps/mismatch_seed20261221.rst``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - seed
+     - corner
+     - trimmed offset (mV)
+     - untrimmed mean (mV)
+     - untrimmed 3 sigma (mV)
+     - step (mV)
+     - span down, least (mV)
+     - span up, least (mV)
+     - spread, greatest (uV)
+   * - default
+     - tt
+     - -0.7546 to 0.7992
+     - 0.06475
+     - 2.66
+     - 1.6 to 1.602
+     - -25.59
+     - 24
+     - 4.7
+   * - default
+     - ss_cold
+     - -0.7676 to 0.7853
+     - 0.05396
+     - 2.816
+     - 1.591 to 1.593
+     - -25.45
+     - 23.86
+     - 3.2
+   * - default
+     - ff_hot
+     - -0.7645 to 0.7893
+     - 0.07709
+     - 2.508
+     - 1.592 to 1.593
+     - -25.44
+     - 23.88
+     - 10.3
+   * - 20261221
+     - tt
+     - -0.7921 to 0.7926
+     - 0.1996
+     - 2.96
+     - 1.6 to 1.602
+     - -25.58
+     - 24
+     - 7.5
+   * - 20261221
+     - ss_cold
+     - -0.7902 to 0.7694
+     - 0.1969
+     - 3.119
+     - 1.591 to 1.593
+     - -25.45
+     - 23.86
+     - 3
+   * - 20261221
+     - ff_hot
+     - -0.7939 to 0.7693
+     - 0.2036
+     - 2.797
+     - 1.591 to 1.594
+     - -25.42
+     - 23.88
+     - 7.9
 
 Crossings
 ~~~~~~~~~
@@ -665,14 +747,14 @@ Skewed corners
 
 ``make skew`` ran the channel, settle and gain benches at sf and fs, at 1.62 V, 0 C and at
 1.98 V, 70 C, at the nominal and the high excitation, 24 runs in 6.5 minutes on 8 cores,
-before the control logic and the leak were added; it was not run again on this revision.
+before the control logic and the leak were added, and was not run again on this revision.
 Gain, residual, memory, sample settling, settling and gate range hold. The residual is 0.144
 to 0.281 mV, where the run of an earlier revision, with the trapezoid rule at 5 ns, gave up
 to 0.454 mV. One figure misses: with the excitation 5% high, the headroom at the end of the
 amplify phase is 0.131 V at sf, 1.62 V, 0 C, the same held common-mode fault as at the ss
 crossings (C7). The target therefore ends in failure. On the revision before the final clear
 switches of the trim array, the settling took 1195 ns at fs, 1.62 V, 0 C and the residual
-was 0.75 mV at fs, 1.98 V, 70 C; both came from the leakage of the old clear switches. The
+was 0.75 mV at fs, 1.98 V, 70 C. Both came from the leakage of the old clear switches. The
 skewed corners are recorded and gate nothing. The table is the one that ``make skew`` writes
 to ``build/sweeps/skew.rst``.
 

@@ -40,7 +40,7 @@ each corner. The datasheet is `doc/datasheet.rst`.
 ```
 
 zamtic_channel is zamtic_analog (every analog block) with zamtic_ctrl. The phase generator
-and the bias take en directly; the control logic synchronises it for its own state only.
+and the bias take en directly, and the control logic synchronises it for its own state only.
 
 ## Views
 
@@ -55,7 +55,7 @@ and the bias take en directly; the control logic synchronises it for its own sta
 | zamtic_analog | `spice/zamtic_analog.sp` | none | none | | | |
 | zamtic_channel | `spice/zamtic_channel.sp` | none | none | `model/zamtic_channel.sv` | | |
 
-The datasheet, `doc/datasheet.rst`, covers zamtic_channel. Only the core is drawn; the other
+The datasheet, `doc/datasheet.rst`, covers zamtic_channel. Only the core is drawn, and the other
 blocks are simulated from their schematics with estimated wire loads.
 
 ## Results
@@ -66,11 +66,11 @@ block from its schematic (`make schematic`), side by side. The schematic run lea
 the trim and drift benches and their 80 mismatch runs, so their rows hold extracted
 figures alone. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, resistors and
 capacitors high), ff_hot (ff, 1.98 V, 70 C, resistors and capacitors low) and the
-project's ss_lowcap (ss, 1.62 V, 0 C, resistors and capacitors low); the offset rows run at
+project's ss_lowcap (ss, 1.62 V, 0 C, resistors and capacitors low). The offset rows run at
 1.8 V and 27 C at each process corner, and noise at 70 C. Each cell is the value nearest
 the row's limit over the samples and excitations that the row names. The column "from"
 says whether the figure comes from transistors, the model (with its parameters from block
-simulations of the same core), the RTL in Icarus or the routed logic; the logic and flow
+simulations of the same core), the RTL in Icarus or the routed logic. The logic and flow
 rows have no corner and stand under tt.
 
 <!-- results: written by python/zamtic/results.py from the last signoff runs -->
@@ -106,7 +106,15 @@ rows have no corner and stand under tt.
 | trim_step | 1.5 to 1.75 mV |  | 1.599 |  | 1.592 |  | 1.589 |  |  |
 <!-- end of results -->
 
-RESULTS_SOURCE
+Every row of the specification has its bench and runs in CI. The rows that miss are listed
+in `signoff/pending` with their best figures. All of them come from the worst crossing, ss
+at 1.62 V and 0 C with the passives low, where the held common mode is highest: the
+headroom rows at the nominal excitation and with it 5% high, and the linearity and THD rows
+with it 5% high. The recorded skew run misses the headroom at sf with the excitation 5%
+high for the same reason. The four planted faults (an LVS finger fault in the core, the
+replica load on the stability row, the replica current source on the THD row and the trim
+register's load edge on the logic bench) are each caught. A clean-clone `.ci/run` took 9.2
+minutes on 8 cores (54 CPU-minutes).
 
 The transfer of the channel at tt, from `make channel`:
 
@@ -132,7 +140,7 @@ target that simulates the channel draws the core first where it is missing. `mak
 synthesises the control logic into `build/ctrl/`, and `make flow` takes it through the
 stock OpenROAD flow. The recorded sweeps outside CI are `make crossings` (with its parts
 `make crossings-channel` and `make crossings-blocks`), `make skew` (sf and fs), `make
-mismatch` (100 samples of the trim search at each process corner; `SEED=N` draws other
+mismatch` (100 samples of the trim search at each process corner, where `SEED=N` draws other
 samples), `make model-record` (the model's 8192-sample record at each corner and its
 spectrum) and `make model-sine` (a coherent sine through the whole channel at transistor
 level beside the model). Each writes its log and an rst table under `build/sweeps/`. They
@@ -150,7 +158,7 @@ for the drawn core, Yosys (with read_slang) and the OpenROAD flow in `FLOW_HOME`
 control logic, Icarus Verilog for the logic bench and the model, GNU make, Python 3 with
 numpy, scipy, pytest and matplotlib, and `signoff`, the sign-off command of this
 workplace. `signoff run` prints its verdict on the last line, and only `SIGNOFF PASS` is
-signed off; while rows stand in `signoff/pending` it ends in `SIGNOFF OPEN`. CI
+signed off. While rows stand in `signoff/pending` it ends in `SIGNOFF OPEN`. CI
 (`.ci/run`) installs the Python packages, runs `make test`, draws the core with `make
 layout`, synthesises the logic with `make ctrl`, runs `signoff run` on every configuration
 in `signoff/`, prints the analysis time of each bench and prints the pending list.
