@@ -98,11 +98,13 @@ mismatch: $(LAYOUT)
 	$(call passed,$(MISMATCH))
 
 # the datasheet's curves at the four corners; the settling is drawn at ff_hot, the slowest
+# the rows that miss at ss_lowcap end signoff sim in failure, so the curves are drawn anyway and
+# fail only where a run left no data
 PLOT_CORNERS = tt ss_cold ff_hot ss_lowcap
 PLOTS = build/plots
 plots: $(LAYOUT) ctrl
-	$(SIGNOFF) sim $(CONFIG) channel settle noise --corner $(subst $(space),$(comma),$(PLOT_CORNERS)) -j $(JOBS) --out $(PLOTS)/channel
-	$(SIGNOFF) sim $(SWEEP) trimdac --corner $(subst $(space),$(comma),$(PLOT_CORNERS)) -j $(JOBS) --out $(PLOTS)/trim
+	-$(SIGNOFF) sim $(CONFIG) channel settle noise --corner $(subst $(space),$(comma),$(PLOT_CORNERS)) -j $(JOBS) --out $(PLOTS)/channel
+	-$(SIGNOFF) sim $(SWEEP) trimdac --corner $(subst $(space),$(comma),$(PLOT_CORNERS)) -j $(JOBS) --out $(PLOTS)/trim
 	$(PYTHON) -m zamtic.plot transfers doc/transfer.png $(foreach corner,$(PLOT_CORNERS),$(corner)=$(PLOTS)/channel/spec/channel/$(corner))
 	$(PYTHON) -m zamtic.plot trim_codes doc/trim_codes.png $(foreach corner,$(PLOT_CORNERS),$(corner)=$(PLOTS)/trim/spec/trimdac/$(corner))
 	$(PYTHON) -m zamtic.plot settling doc/settling.png ff_hot=$(PLOTS)/channel/spec/settle/ff_hot

@@ -6,8 +6,10 @@ cready ready 0 5f
 * the kit's cells have no junction areas, so their inner nodes hold under 1 fC; at the default
 * charge tolerance of 10 fC ngspice stepped over their switching and the flip-flops took wrong
 * states, and the trapezoid rule rang on those nodes until the latches flipped; at 0.1 fC the
-* sampled input of one level also read the same within 3 uV at tt, where it spread by 24 uV at 1 fC
-.option method=gear chgtol=1e-16
+* sampled input of one level also read the same within 3 uV at tt, where it spread by 24 uV at 1 fC,
+* but the first sample after a step at ss_cold with the schematic core still took 0.41 mV, which
+* 0.01 fC removes
+.option method=gear chgtol=1e-17
 
 * time points every 0.25 ns through each clk edge and 2 ns past it, so that ngspice steps through
 * the kit's flip-flops as they switch; with only the clock source's corners both Gear and the

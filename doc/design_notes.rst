@@ -502,3 +502,14 @@ from the pins. The trim and drift searches now stop when the time is past the pa
 is met at the first time point after it, 1.2 to 1.7 ns late, and that sample reads all its
 codes (``signoff sim signoff/zamtic.toml trim --corner ff_hot --samples 22 --seed
 20261221``).
+
+Channel reading off after a step
+--------------------------------
+
+``make schematic`` read a distance of 0.786 mV between a reading taken while ready was high
+and the settled one at ss_cold, against the 0.6 mV of ``ready_error``: the first sample
+after the step from -100 mV back to zero took -0.41 mV of sampled input, where the extracted
+run read 0.18 mV. The channel benches ran with ``chgtol=1e-16``. At ``1e-17`` the same
+reading is -0.018 mV and the row reads 0.113 mV (``signoff sim signoff/zamtic.toml channel
+--corner ss_cold --schematic``), and the residual at tt falls from 0.16 to 0.02 mV on the
+schematic core. A channel run takes about 35% longer.
