@@ -511,5 +511,5 @@ and the settled one at ss_cold, against the 0.6 mV of ``ready_error``: the first
 after the step from -100 mV back to zero took -0.41 mV of sampled input, where the extracted
 run read 0.18 mV. The channel benches ran with ``chgtol=1e-16``. At ``1e-17`` the same
 reading is -0.018 mV and the row reads 0.113 mV (``signoff sim signoff/zamtic.toml channel
---corner ss_cold --schematic``), and the residual at tt falls from 0.16 to 0.02 mV on the
-schematic core. A channel run takes about 35% longer.
+--corner ss_cold,tt --schematic``), and the residual at tt falls from 0.106 to 0.020 mV on
+the schematic core. A channel run takes about 35% longer.
