@@ -74,7 +74,7 @@ another run.
        at 0 and 70 C in the same run; the code pins are driven directly.
      - CPU time of each bench printed by CI.
      - met: a clean-clone ``.ci/run`` with the logic at transistor level in the channel, idd,
-       startup and model benches took 9.2 minutes on 8 cores, 54 CPU-minutes.
+       startup and model benches took 9.9 minutes on 8 cores, 58 CPU-minutes.
    * - R8
      - Gain 2.5% from the upper limit at ff_hot.
      - medium
@@ -264,7 +264,7 @@ another run.
        enable and after the re-enable.
      - ``ready_settled`` row at every corner; the logic bench with a fixed sequencing-only
        parameter set.
-     - met: every reading taken while ready is high lies within 0.119 to 0.194 mV of the
+     - met: every reading taken while ready is high lies within 0.091 to 0.244 mV of the
        settled one (``ready_error``), after the first enable and after the re-enable; ready
        rises 21.0 and 22.9 us after the two enables and falls with en.
    * - E3
@@ -284,7 +284,7 @@ another run.
      - The model's transistor run only at the nominal excitation; an analog top without the
        logic for the benches that do not need it.
      - The whole check timed on a clean clone.
-     - met: a clean-clone ``.ci/run`` took 9.2 minutes on 8 cores, 54 CPU-minutes.
+     - met: a clean-clone ``.ci/run`` took 9.9 minutes on 8 cores, 58 CPU-minutes.
    * - E5
      - The logic has no reset when en rises with the supply, so its state and ready start
        arbitrary.

@@ -869,3 +869,62 @@ to ``build/sweeps/skew.rst``.
      - 0.019
      - 357.2
      - 2.003
+
+Model records
+~~~~~~~~~~~~~
+
+``make model-record`` runs the model bench at each corner with a coherent record of 8192
+samples (251 periods) at 300 mVppd, with the parameters fitted at that corner. The record
+gives the same THD as the check's 1024 samples to the last digit shown. The held transfer
+is fitted as b1 x + ... + b5 x^5 on the gates' difference in volts.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - THD (dBc)
+     - b1
+     - b3 (1/V2)
+     - b5 (1/V4)
+     - trim step (mV)
+     - sampled gate common mode (V)
+     - output common mode (V)
+   * - tt
+     - -67.42
+     - 1.978
+     - -0.137
+     - -0.330
+     - 1.589
+     - 0.870
+     - 1.052
+   * - ss_cold
+     - -64.97
+     - 1.880
+     - -0.175
+     - -0.246
+     - 1.579
+     - 0.858
+     - 1.074
+   * - ff_hot
+     - -66.54
+     - 2.085
+     - -0.167
+     - -0.558
+     - 1.583
+     - 0.879
+     - 1.024
+   * - ss_lowcap
+     - -60.77
+     - 2.100
+     - -0.145
+     - -6.634
+     - 1.580
+     - 0.912
+     - 1.325
+
+``make model-sine`` runs a coherent sine of 64 samples (7 periods) at 300 mVppd through the
+whole channel at transistor level, with the logic and the extracted core, and runs the
+model on the same sampled inputs. It shows that the model follows the transistors where
+the transfer bends.
+
+MODEL_SINE_TABLE

@@ -147,6 +147,18 @@ def read_at(time, values, instants):
     return np.interp(instants, time, values)
 
 
+def block_run(setting, clock, name, generated, settle_cycles, cycles):
+    """One block run of benches/model/NAME.sp: its inputs, gates and outputs, the cycles read, and
+    the instants just before and after each sampling edge."""
+    deck = write_deck(setting, f"benches/model/{name}.sp", name, generated)
+    simulate(setting, clock, deck, name)
+    time, waves = measure.read_waveform(setting.folder / f"{name}_wave.txt", 8)
+    cycle = np.arange(settle_cycles, cycles)
+    before = cycle * PERIOD + SAMPLE_EDGE - START - 10e-9
+    after = cycle * PERIOD + SAMPLE_EDGE - START + 15e-9
+    return time, waves[:6], cycle, before, after
+
+
 def sample_run(setting, clock, settle_cycles=1, levels=11):
     """Pressure levels through the sensor: the input difference before the sampling edge against
     the gate difference after it, and the gates' common mode."""
@@ -161,12 +173,8 @@ def sample_run(setting, clock, settle_cycles=1, levels=11):
         f".csparam stop={cycles * PERIOD:.6e}",
         f"vpressure pressure 0 pwl({staircase(stair, 3.4e-6 - START)})",
     ]
-    deck = write_deck(setting, "benches/model/sample.sp", "sample", generated)
-    simulate(setting, clock, deck, "sample")
-    time, (inp, inn, gp, gn, outp, outn, _, _) = measure.read_waveform(setting.folder / "sample_wave.txt", 8)
-    cycle = np.arange(settle_cycles, cycles)
-    before = cycle * PERIOD + SAMPLE_EDGE - START - 10e-9
-    after = cycle * PERIOD + SAMPLE_EDGE - START + 15e-9
+    time, (inp, inn, gp, gn, outp, outn), cycle, before, after = block_run(setting, clock, "sample", generated,
+                                                                            settle_cycles, cycles)
     vin = read_at(time, inp - inn, before)
     gate = read_at(time, gp - gn, after)
     common = read_at(time, (gp + gn) / 2, before)
@@ -194,12 +202,8 @@ def held_run(setting, clock, common, settle_cycles=1, levels=11):
         level = setting.vdd * ((codes.astype(int) >> bit) & 1)
         # each code changes early in the sample phase, while the reset still holds the inputs
         generated.append(f"vtrim{bit} trimsource{bit} 0 pwl({staircase(level, PERIOD + 100e-9 - START)})")
-    deck = write_deck(setting, "benches/model/held.sp", "held", generated)
-    simulate(setting, clock, deck, "held")
-    time, (inp, inn, gp, gn, outp, outn, _, _) = measure.read_waveform(setting.folder / "held_wave.txt", 8)
-    cycle = np.arange(settle_cycles, cycles)
-    before = cycle * PERIOD + SAMPLE_EDGE - START - 10e-9
-    after = cycle * PERIOD + SAMPLE_EDGE - START + 15e-9
+    time, (inp, inn, gp, gn, outp, outn), cycle, before, after = block_run(setting, clock, "held", generated,
+                                                                            settle_cycles, cycles)
     end = (cycle + 1) * PERIOD - START - 10e-9
     gate = read_at(time, gp - gn, after)
     output = read_at(time, outp - outn, end)

@@ -113,8 +113,8 @@ headroom rows at the nominal excitation and with it 5% high, and the linearity a
 with it 5% high. The recorded skew run misses the headroom at sf with the excitation 5%
 high for the same reason. The four planted faults (an LVS finger fault in the core, the
 replica load on the stability row, the replica current source on the THD row and the trim
-register's load edge on the logic bench) are each caught. A clean-clone `.ci/run` took 9.2
-minutes on 8 cores (54 CPU-minutes).
+register's load edge on the logic bench) are each caught. A clean-clone `.ci/run` took 9.9
+minutes on 8 cores (58 CPU-minutes).
 
 The transfer of the channel at tt, from `make channel`:
 
