@@ -211,7 +211,7 @@ another run.
      - ``thd`` row and ``thd_excitation`` row at both ends of the excitation at every
        corner; ``make model-sine``.
      - open: -43.3 dBc from the model at ss_lowcap with the excitation 5% high, where a
-       64-sample sine through the transistors gives -43.4 dBc (``make model-sine``); -60.8
+       64-sample sine through the transistors gives -43.5 dBc (``make model-sine``); -60.8
        dBc or better everywhere else; pending.
    * - D3
      - Numerical chatter on the floating input island: two trim samples of the seed
@@ -275,8 +275,8 @@ another run.
        sensor at the same corner and excitation.
      - ``thd_excitation`` row; ``make model-sine`` beside the model at tt and at ss_lowcap
        with the excitation 5% high.
-     - met: ``make model-sine`` gives -68.6 dBc from the transistors and -67.4 dBc from
-       the model at tt, and -43.4 and -43.3 dBc at ss_lowcap with the excitation 5% high.
+     - met: ``make model-sine`` gives -68.4 dBc from the transistors and -67.4 dBc from
+       the model at tt, and -43.5 and -43.3 dBc at ss_lowcap with the excitation 5% high.
    * - E4
      - CI over 30 minutes with the model bench at three excitations, its fault at every
        corner and the logic in every whole-channel bench.

@@ -927,4 +927,21 @@ whole channel at transistor level, with the logic and the extracted core, and ru
 model on the same sampled inputs. It shows that the model follows the transistors where
 the transfer bends.
 
-MODEL_SINE_TABLE
+.. list-table::
+   :header-rows: 1
+
+   * - corner and excitation
+     - transistors (dBc)
+     - model on the same inputs (dBc)
+     - model, 1024-sample record (dBc)
+     - THD of the sampled input (dBc)
+   * - tt, 3.05 V
+     - -68.4
+     - -67.4
+     - -67.4
+     - -122
+   * - ss_lowcap, 3.2025 V
+     - -43.5
+     - -43.3
+     - -43.3
+     - -96

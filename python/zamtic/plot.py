@@ -83,7 +83,6 @@ def transfers(target, *runs):
         _, vin, vout = post.settled_levels(folder)
         draw_transfer(transfer, error, vin, vout, corner + ", gain {gain:.3f}")
     transfer.legend(fontsize=7)
-    error.legend(fontsize=7)
     figure.tight_layout()
     figure.savefig(target)
 

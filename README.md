@@ -74,36 +74,53 @@ simulations of the same core), the RTL in Icarus or the routed logic. The logic 
 rows have no corner and stand under tt.
 
 <!-- results: written by python/zamtic/results.py from the last signoff runs -->
-| row | limit | tt schematic | tt extracted | ss_cold schematic | ss_cold extracted | ff_hot schematic | ff_hot extracted | ss_lowcap schematic | ss_lowcap extracted |
-|---|---|---|---|---|---|---|---|---|---|
-| function_tt | 1.76 to 2.24 | 2.033 | 1.976 |  |  |  |  |  |  |
-| function | 1.76 to 2.24 | 2.033 | 1.976 | 1.924 | 1.876 | 2.152 | 2.082 | 2.164 | 2.095 |
-| gain | 1.76 to 2.24 | 2.036 | 1.978 | 1.926 | 1.879 | 2.157 | 2.085 | 2.168 | 2.099 |
-| offset_trimmed | -1.0 to 1.0 mV |  | 0.7946 |  | 0.7805 |  | 0.7692 |  |  |
-| offset_untrimmed | -24.0 to 24.0 mV |  | -2.331 |  | -2.491 |  | -2.179 |  |  |
-| noise | at most 150 uV rms | 98.23 | 92.65 | 107.3 | 99.35 | 90.66 | 86.47 | 105.5 | 97.47 |
-| settling | at most 1000 ns | 265.3 | 282.7 | 227.1 | 245 | 316.3 | 332.8 | 245.2 | 261 |
-| supply_current | at most 40 uA | 10.22 | 10.34 |  |  |  |  |  |  |
-| offset_drift | -5.0 to 5.0 uV/C (stretch) |  | 1.072 |  |  |  |  |  |  |
-| stability | at least 60 deg | 69.18 | 69.2 | 66.82 | 66.85 | 71.18 | 71.21 | 72.48 | 72.5 |
-| startup | at most 100 us | 64.91 | 64.91 | 64.99 | 64.99 | 9.949 | 9.949 | 64.93 | 64.93 |
-| sensor_response | at least 5 mV/% | 10.35 | 10.22 | 10.11 | 9.98 | 10.64 | 10.5 | 10.43 | 10.29 |
-| function_excitation | 1.76 to 2.24 | 2.056 | 1.952 | 1.899 | 1.853 | 2.173 | 2.103 |  |  |
-| linearity | at most 0.6 mV | 0.1623 | 0.1492 | 0.1592 | 0.1525 | 0.2094 | 0.2206 |  |  |
-| linearity_excitation | at most 0.6 mV | 0.2355 | 0.1443 | 0.1565 | 0.202 | 0.3175 | 0.2787 |  |  |
-| sample_settling | at most 30 uV | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
-| sample_settling_excitation | at most 30 uV | 0.1 | 0 | 0.1 | 0.1 | 0.1 | 0.1 | 0.1 | 0.1 |
-| memory | at most 0.15 mV | 0.02 | 0.0015 | 0.1091 | 0.11 | 0.0074 | 0.0345 | 0.034 | 0.014 |
-| headroom | at least 0.15 V | 0.5901 | 0.5992 | 0.4058 | 0.4089 | 0.7779 | 0.7938 |  |  |
-| headroom_excitation | at least 0.15 V | 0.506 | 0.5179 | 0.3287 | 0.3343 | 0.6867 | 0.7073 |  |  |
-| headroom_sample | at least 0.15 V | 0.6124 | 0.6245 | 0.3004 | 0.3105 | 0.9594 | 0.9729 |  |  |
-| headroom_sample_excitation | at least 0.15 V | 0.5734 | 0.586 | 0.2625 | 0.2731 | 0.9194 | 0.934 |  |  |
-| headroom_crossing | at least 0.15 V |  |  |  |  |  |  | 0.1234 | 0.1368 |
-| headroom_crossing_excitation | at least 0.15 V |  |  |  |  |  |  | 0.04635 | 0.05802 |
-| linearity_crossing | at most 0.6 mV |  |  |  |  |  |  | 0.4566 | 0.2754 |
-| linearity_crossing_excitation | at most 0.6 mV |  |  |  |  |  |  | 4.786 | 3.211 |
-| gate_range | at least 0 V | 0.1792 | 0.1792 | 0.1878 | 0.1882 | 0.1699 | 0.1735 | 0.1877 | 0.1881 |
-| trim_step | 1.5 to 1.75 mV |  | 1.599 |  | 1.592 |  | 1.589 |  |  |
+| row | limit | from | tt schematic | tt extracted | ss_cold schematic | ss_cold extracted | ff_hot schematic | ff_hot extracted | ss_lowcap schematic | ss_lowcap extracted |
+|---|---|---|---|---|---|---|---|---|---|---|
+| function_tt | 1.76 to 2.24 | transistors | 2.034 | 1.975 |  |  |  |  |  |  |
+| function | 1.76 to 2.24 | transistors | 2.034 | 1.975 | 1.925 | 1.876 | 2.154 | 2.082 | 2.168 | 2.095 |
+| gain | 1.76 to 2.24 | transistors | 2.036 | 1.978 | 1.926 | 1.879 | 2.154 | 2.085 | 2.169 | 2.099 |
+| offset_trimmed | -1.0 to 1.0 mV | transistors |  | 0.7992 |  | 0.773 |  | 0.7764 |  |  |
+| offset_untrimmed | -24.0 to 24.0 mV | transistors |  | -2.33 |  | -2.493 |  | -2.172 |  |  |
+| noise | at most 150 uV rms | transistors | 98.24 | 92.66 | 107.3 | 99.37 | 90.69 | 86.5 | 105.4 | 97.5 |
+| settling | at most 1000 ns | transistors | 265.8 | 283.6 | 226.7 | 245.1 | 316.5 | 333.3 | 244.4 | 260.1 |
+| supply_current | at most 40 uA | transistors | 10.27 | 10.38 |  |  |  |  |  |  |
+| thd | at most -50 dBc | model | -67.6 | -67.42 | -65.07 | -64.97 | -66.07 | -66.54 | -59.02 | -60.77 |
+| model_gain | at most 2.0 % | model | 0.1201 | 0.128 | 0.1175 | 0.1343 | 0.09377 | 0.08065 | 0.06221 | 0.08157 |
+| offset_drift | -5.0 to 5.0 uV/C (stretch) | transistors |  | 0.7226 |  |  |  |  |  |  |
+| stability | at least 60 deg | transistors | 69.18 | 69.2 | 66.82 | 66.85 | 71.18 | 71.21 | 72.48 | 72.5 |
+| startup | at most 100 us | transistors | 29.99 | 29.99 | 29.99 | 29.99 | 25.99 | 25.99 | 25.99 | 25.99 |
+| logic_bench | at most 0 | RTL | 0 | 0 |  |  |  |  |  |  |
+| logic_reset | at most 0 | RTL | 0 | 0 |  |  |  |  |  |  |
+| flow_setup | at least 0 ns | routed logic | 249.7 | 249.7 |  |  |  |  |  |  |
+| flow_hold | at least 0 ns | routed logic | 0.1705 | 0.1705 |  |  |  |  |  |  |
+| flow_violations | at most 0 | routed logic | 0 | 0 |  |  |  |  |  |  |
+| sensor_response | at least 5 mV/% | transistors | 10.35 | 10.22 | 10.11 | 9.981 | 10.64 | 10.5 | 10.43 | 10.29 |
+| function_excitation | 1.76 to 2.24 | transistors | 2.056 | 1.952 | 1.899 | 1.853 | 2.173 | 2.103 |  |  |
+| linearity | at most 0.6 mV | transistors | 0.02035 | 0.09769 | 0.16 | 0.1504 | 0.1652 | 0.173 |  |  |
+| linearity_excitation | at most 0.6 mV | transistors | 0.2205 | 0.149 | 0.1562 | 0.1573 | 0.2908 | 0.2585 |  |  |
+| sample_settling | at most 30 uV | transistors | 0.1 | 0 | 0.1 | 0.1 | 0 | 0 | 0.1 | 0.1 |
+| sample_settling_excitation | at most 30 uV | transistors | 0.1 | 0 | 0.1 | 0.1 | 0 | 0.1 | 0.1 | 0.1 |
+| memory | at most 0.15 mV | transistors | 0.0009 | 0.0019 | 0.1113 | 0.1087 | 0.0022 | 0.0012 | 0.037 | 0.036 |
+| headroom | at least 0.15 V | transistors | 0.5898 | 0.5991 | 0.4056 | 0.4088 | 0.7772 | 0.7944 |  |  |
+| headroom_excitation | at least 0.15 V | transistors | 0.506 | 0.5181 | 0.3286 | 0.3342 | 0.6862 | 0.7067 |  |  |
+| headroom_sample | at least 0.15 V | transistors | 0.6125 | 0.6247 | 0.3004 | 0.3106 | 0.9596 | 0.9737 |  |  |
+| headroom_sample_excitation | at least 0.15 V | transistors | 0.5735 | 0.5862 | 0.2625 | 0.2731 | 0.9196 | 0.9342 |  |  |
+| headroom_crossing | at least 0.15 V | transistors |  |  |  |  |  |  | 0.1233 | 0.1367 |
+| headroom_crossing_excitation | at least 0.15 V | transistors |  |  |  |  |  |  | 0.04616 | 0.05781 |
+| linearity_crossing | at most 0.6 mV | transistors |  |  |  |  |  |  | 0.1969 | 0.3397 |
+| linearity_crossing_excitation | at most 0.6 mV | transistors |  |  |  |  |  |  | 4.704 | 3.193 |
+| thd_excitation | at most -50 dBc | model | -66.53 | -66.37 | -63.79 | -63.77 | -65.4 | -65.97 | -40.23 | -43.27 |
+| gate_range | at least 0 V | transistors | 0.1766 | 0.1779 | 0.1866 | 0.1874 | 0.1676 | 0.169 | 0.1867 | 0.1875 |
+| ready_error | at most 0.6 mV | transistors | 0.104 | 0.132 | 0.113 | 0.096 | 0.373 | 0.091 | 0.4 | 0.244 |
+| ready_with_en | at least 1 | transistors | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
+| ready_delay_early | at least 20 us | transistors | 21 | 21 | 21 | 21 | 21 | 21 | 21 | 21 |
+| ready_delay_late | at most 24 us | transistors | 22.9 | 22.9 | 22.9 | 22.9 | 22.9 | 22.9 | 22.9 | 22.9 |
+| input_spread | at most 10 uV | transistors | 0.1 | 0.2 | 0.1 | 0 | 0 | 0.1 | 0.1 | 0.1 |
+| startup_ready | at least 0 us | transistors | 12.01 | 12.01 | 12.01 | 12.01 | 16.01 | 16.01 | 16.01 | 16.01 |
+| startup_ready_low | at least 1 | transistors | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
+| trim_step | 1.5 to 1.75 mV | transistors |  | 1.6 |  | 1.591 |  | 1.592 |  |  |
+| trim_input_spread | at most 10 uV | transistors |  | 4.5 |  | 2.8 |  | 8.3 |  |  |
+| drift_input_spread | at most 10 uV | transistors |  | 4.5 |  |  |  |  |  |  |
 <!-- end of results -->
 
 Every row of the specification has its bench and runs in CI. The rows that miss are listed
