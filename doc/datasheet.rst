@@ -122,11 +122,11 @@ Operating conditions
    * - vref
      - 0.9 V from a source of 1 kOhm or less, constant over temperature and supply
    * - load on vref
-     - 0.63 uA on average at tt, about 2.5 pC a cycle, drawn by the level-shift and trim
+     - 0.58 to 0.67 uA on average, 2.3 to 2.7 pC a cycle, drawn by the level-shift and trim
        bottom plates as they return to vref at the start of each sample phase. With a 1 kOhm
        source, vref falls by up to 0.71 V for some 50 ns there and by 18 to 23 mV as the
-       excitation rises (``signoff sim signoff/zamtic.toml idd startup``). vref must have
-       recovered before ``p1`` falls.
+       excitation rises (``signoff sim signoff/zamtic.toml idd startup`` at the four
+       corners). vref must have recovered before ``p1`` falls.
    * - sensor
      - two 2 pF capacitors changing in opposite sense by x (full scale near x = 15%), each in
        series with its input
@@ -227,8 +227,8 @@ Electrical characteristics
 Each figure is the least, the typical (tt) and the greatest over the corners tt (1.8 V,
 27 C), ss_cold (ss, 1.62 V, 0 C, passives high), ff_hot (ff, 1.98 V, 70 C, passives low)
 and ss_lowcap (ss, 1.62 V, 0 C, passives low), at the nominal excitation, unless its
-conditions say otherwise. "Extracted" means the whole channel with the drawn core
-extracted and every other block from its schematic. "Model" means the real-number model
+conditions say otherwise. "Extracted" means transistors, with the drawn core extracted and
+every other block from its schematic. "Model" means the real-number model
 with its parameters from block simulations of the extracted core at the corner. Unless a
 row names another run, the figures come from ``make signoff`` (the run that CI makes), whose
 values are in ``build/signoff/zamtic/spec/values.csv``.
@@ -332,7 +332,7 @@ values are in ``build/signoff/zamtic/spec/values.csv``.
      - 0.799
      - -1 to 1
      - mV
-     - transistors
+     - extracted
    * - input offset at code 16, mean plus and minus 3 sigma
      - as above
      - -2.49
@@ -340,7 +340,7 @@ values are in ``build/signoff/zamtic/spec/values.csv``.
      - 2.27
      - -24 to 24
      - mV
-     - transistors
+     - extracted
    * - trim step, averaged over the codes
      - as above
      - 1.591
@@ -348,7 +348,7 @@ values are in ``build/signoff/zamtic/spec/values.csv``.
      - 1.602
      - 1.5 to 1.75
      - mV
-     - transistors
+     - extracted
    * - input-referred noise per sample
      - 70 C, estimated from .noise in frozen phases
      - 86.5
@@ -380,15 +380,15 @@ values are in ``build/signoff/zamtic/spec/values.csv``.
      -
      - 40
      - uA
-     - transistors
+     - extracted
    * - supply current at the other corners
      - ``signoff sim signoff/zamtic.toml idd --corner ss_cold,ff_hot,ss_lowcap``
      - 9.47
      -
-     - 12.44
+     - 12.45
      -
      - uA
-     - transistors
+     - extracted
    * - offset drift after trim
      - 20 samples at tt, trimmed at 27 C, 0 to 70 C
      - -0.44
@@ -396,7 +396,7 @@ values are in ``build/signoff/zamtic/spec/values.csv``.
      - 0.72
      - -5 to 5 (stretch)
      - uV/C
-     - transistors
+     - extracted
    * - phase margin of the bias loops
      -
      - 66.9
@@ -404,7 +404,7 @@ values are in ``build/signoff/zamtic/spec/values.csv``.
      - 72.5
      - 60
      - deg
-     - transistors
+     - extracted
    * - start-up from the supply ramp
      - supply over 10 us, en raised at 21 us
      - 26.0
@@ -412,7 +412,7 @@ values are in ``build/signoff/zamtic/spec/values.csv``.
      - 30.0
      - 100
      - us
-     - transistors
+     - extracted
    * - ready after the bias has settled
      - same run
      - 12.0
@@ -420,7 +420,7 @@ values are in ``build/signoff/zamtic/spec/values.csv``.
      - 16.0
      - at least 0
      - us
-     - transistors
+     - extracted
    * - readings while ready is high, from the settled one
      - after the first enable and after the re-enable
      - 0.091
@@ -492,7 +492,7 @@ values are in ``build/signoff/zamtic/spec/values.csv``.
      - 8.3
      - 10
      - uV
-     - transistors
+     - extracted
    * - vref kick as the excitation rises
      - 1 kOhm source
      - 18.2
@@ -500,7 +500,7 @@ values are in ``build/signoff/zamtic/spec/values.csv``.
      - 22.6
      -
      - mV
-     - transistors
+     - extracted
    * - vpump dip after the pump lift
      -
      - 19.5
@@ -508,7 +508,7 @@ values are in ``build/signoff/zamtic/spec/values.csv``.
      - 31.3
      -
      - mV
-     - transistors
+     - extracted
    * - logic testbench failures, unknown outputs after reset
      - Icarus
      -
