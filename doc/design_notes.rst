@@ -274,10 +274,10 @@ ss_1v62_0c_low --at excitation=3.2025`` and the channel bench at ss_cold and ff_
 
 No fixed shift holds both this crossing and the gain at ss_cold with the passives high and
 the excitation low, which differ by 0.43 V in held common mode. The fix is the common-mode
-calibration of the plan: a latched comparator on the outputs and a successive
-approximation in the logic over the offset code and a 3-bit common-mode code of plain
-shift units, with the follower current fixed. The crossing stays in ``signoff/pending`` as the rows ``headroom_crossing`` and
-``linearity_crossing`` at the project's fourth corner, ss_lowcap.
+calibration of the plan: a latched comparator on the outputs and a successive approximation
+in the logic over the offset code and a 3-bit common-mode code of plain shift units, with
+the follower current fixed. The crossing stays in ``signoff/pending`` as the rows
+``headroom_crossing`` and ``linearity_crossing`` at the project's fourth corner, ss_lowcap.
 
 Sensor model not charge-exact
 -----------------------------
@@ -472,10 +472,10 @@ Sweep tables without their figures
 
 The first table that the target wrote held only the stability and core columns, and the
 target passed. The script that writes it read only runs with a post script, so the phase
-generator, trim array and follower runs, whose decks print their own figures, were
-left out. It now reads every run that signoff set up, and it fails where a bench ran and
-a figure is missing. The crossings tables were written again by the mended script from the same
-run folders (``make crossings-blocks``).
+generator, trim array and follower runs, whose decks print their own figures, were left out.
+It now reads every run that signoff set up, and it fails where a bench ran and a figure is
+missing. The crossings tables were written again by the mended script from the same run
+folders (``make crossings-blocks``).
 
 Memory read from the solver's error
 -----------------------------------
