@@ -9,8 +9,9 @@ vpressure pressure 0 pwl(0 0 19.4u 0 19.5u {full} 27.4u {full} 27.5u {-full}
 + 35.4u {-full} 35.5u {full/3} 43.4u {full/3} 43.5u {-full/3} 51.4u {-full/3} 51.5u {2*full/3}
 + 59.4u {2*full/3} 59.5u {-2*full/3})
 
-* trap integration rang by up to 0.18 mV in the residual at 5 ns steps
-.option method=gear
+* trap integration rang by up to 0.18 mV in the residual at 5 ns steps; the floating inputs and
+* gates keep their charge to 1e-17 C, as in the channel bench with the logic
+.option method=gear chgtol=1e-17
 
 .control
 save v(inp) v(inn) v(outp) v(outn) v(xchannel.gp) v(xchannel.gn) v(vdd)

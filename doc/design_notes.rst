@@ -512,4 +512,12 @@ after the step from -100 mV back to zero took -0.41 mV of sampled input, where t
 run read 0.18 mV. The channel benches ran with ``chgtol=1e-16``. At ``1e-17`` the same
 reading is -0.018 mV and the row reads 0.113 mV (``signoff sim signoff/zamtic.toml channel
 --corner ss_cold,tt --schematic``), and the residual at tt falls from 0.106 to 0.020 mV on
-the schematic core. A channel run takes about 35% longer.
+the schematic core. A channel run takes about 35% longer. The transfer bench, which holds the rows at the ends
+of the excitation on the analog top, takes the same tolerance. Its residuals then moved by
+up to 0.05 mV (0.259 to 0.209 mV at ff_hot with the excitation 5% high) and its gains by
+under 0.002 (``signoff sim signoff/zamtic.toml transfer`` at the four corners).
+
+The flow first synthesised the logic with a set flip-flop for trim bit 4, the cell that
+glitched at transistor level, so the routed view differed from the simulated netlist. The
+flow now leaves set flip-flops out as ``make ctrl`` does, and both have eleven reset
+flip-flops (``make flow``: setup slack 249.7 ns, hold slack 0.162 ns, no violations).
