@@ -517,6 +517,9 @@ of the excitation on the analog top, takes the same tolerance. Its residuals the
 up to 0.05 mV (0.259 to 0.209 mV at ff_hot with the excitation 5% high) and its gains by
 under 0.002 (``signoff sim signoff/zamtic.toml transfer`` at the four corners).
 
+Routed logic unlike the simulated netlist
+-----------------------------------------
+
 The flow first synthesised the logic with a set flip-flop for trim bit 4, the cell that
 glitched at transistor level, so the routed view differed from the simulated netlist. The
 flow now leaves set flip-flops out as ``make ctrl`` does, and both have eleven reset
