@@ -263,9 +263,9 @@ values are in ``build/signoff/zamtic/spec/values.csv``.
      - extracted
    * - gain at the ends of the excitation
      - 2.8975 and 3.2025 V, tt, ss_cold, ff_hot
-     - 1.853
+     - 1.852
      - 1.952
-     - 2.103
+     - 2.102
      - 1.76 to 2.24
      -
      - extracted
@@ -279,17 +279,17 @@ values are in ``build/signoff/zamtic/spec/values.csv``.
      - extracted
    * - deviation from a straight line, excitation ends
      - tt, ss_cold, ff_hot
-     - 0.134
-     - 0.149
-     - 0.259
+     - 0.117
+     - 0.128
+     - 0.209
      - 0.6
      - mV
      - extracted
    * - deviation from a straight line, excitation 5% high
      - ss_lowcap
      -
-     - 
-     - 3.19
+     -
+     - 3.21
      - 0.6 (not met)
      - mV
      - extracted
@@ -520,7 +520,7 @@ values are in ``build/signoff/zamtic/spec/values.csv``.
    * - setup and hold slack of the routed logic
      - slow and fast corners, 5% derate (``make flow``)
      -
-     - 249.7, 0.171
+     - 249.7, 0.162
      -
      - at least 0
      - ns
@@ -540,7 +540,7 @@ Unmet figures
 At ss, 1.62 V, 0 C with the passives low (ss_lowcap) the held common mode is highest, and
 the follower current source keeps 0.137 V at full-scale output at the nominal excitation
 and 0.058 V with the excitation 5% high, against 0.15 V. With the excitation 5% high the
-transfer there bends by 3.19 mV and the distortion at 300 mVppd is -43.3 dBc from the model
+transfer there bends by 3.21 mV and the distortion at 300 mVppd is -43.3 dBc from the model
 and -43.5 dBc from a 64-sample sine through the transistors (``make model-sine``), against
 -50 dBc. Three attempts to hold this corner with a fixed level shift are recorded in the
 design notes, and the rows stay in ``signoff/pending``. The cure is a common-mode

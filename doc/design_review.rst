@@ -177,7 +177,7 @@ another run.
        project's fourth corner, ss_lowcap.
      - ``headroom_crossing`` and ``linearity_crossing`` rows and their ``_excitation``
        rows at ss_lowcap; ``make crossings``.
-     - open: 0.058 V of headroom and a 3.19 mV residual with the step 5% high, after
+     - open: 0.058 V of headroom and a 3.21 mV residual with the step 5% high, after
        three recorded attempts; pending. In ``make crossings`` of this revision the
        channel and settle benches miss at no other crossing, and every block bench holds
        at all 17. The fix is the output common-mode loop kept in the plan.

@@ -92,14 +92,14 @@ rows have no corner and stand under tt.
 | logic_bench | at most 0 | RTL | 0 | 0 |  |  |  |  |  |  |
 | logic_reset | at most 0 | RTL | 0 | 0 |  |  |  |  |  |  |
 | flow_setup | at least 0 ns | routed logic | 249.7 | 249.7 |  |  |  |  |  |  |
-| flow_hold | at least 0 ns | routed logic | 0.1705 | 0.1705 |  |  |  |  |  |  |
+| flow_hold | at least 0 ns | routed logic | 0.1621 | 0.1621 |  |  |  |  |  |  |
 | flow_violations | at most 0 | routed logic | 0 | 0 |  |  |  |  |  |  |
 | sensor_response | at least 5 mV/% | transistors | 10.35 | 10.22 | 10.11 | 9.981 | 10.64 | 10.5 | 10.43 | 10.29 |
-| function_excitation | 1.76 to 2.24 | transistors | 2.056 | 1.952 | 1.899 | 1.853 | 2.173 | 2.103 |  |  |
+| function_excitation | 1.76 to 2.24 | transistors | 2.056 | 1.952 | 1.899 | 1.852 | 2.173 | 2.102 |  |  |
 | linearity | at most 0.6 mV | transistors | 0.02035 | 0.09769 | 0.16 | 0.1504 | 0.1652 | 0.173 |  |  |
-| linearity_excitation | at most 0.6 mV | transistors | 0.2205 | 0.149 | 0.1562 | 0.1573 | 0.2908 | 0.2585 |  |  |
+| linearity_excitation | at most 0.6 mV | transistors | 0.1376 | 0.1284 | 0.1535 | 0.146 | 0.2142 | 0.2087 |  |  |
 | sample_settling | at most 30 uV | transistors | 0.1 | 0 | 0.1 | 0.1 | 0 | 0 | 0.1 | 0.1 |
-| sample_settling_excitation | at most 30 uV | transistors | 0.1 | 0 | 0.1 | 0.1 | 0 | 0.1 | 0.1 | 0.1 |
+| sample_settling_excitation | at most 30 uV | transistors | 0.1 | 0 | 0.1 | 0 | 0 | 0 | 0.1 | 0.1 |
 | memory | at most 0.15 mV | transistors | 0.0009 | 0.0019 | 0.1113 | 0.1087 | 0.0022 | 0.0012 | 0.037 | 0.036 |
 | headroom | at least 0.15 V | transistors | 0.5898 | 0.5991 | 0.4056 | 0.4088 | 0.7772 | 0.7944 |  |  |
 | headroom_excitation | at least 0.15 V | transistors | 0.506 | 0.5181 | 0.3286 | 0.3342 | 0.6862 | 0.7067 |  |  |
@@ -108,7 +108,7 @@ rows have no corner and stand under tt.
 | headroom_crossing | at least 0.15 V | transistors |  |  |  |  |  |  | 0.1233 | 0.1367 |
 | headroom_crossing_excitation | at least 0.15 V | transistors |  |  |  |  |  |  | 0.04616 | 0.05781 |
 | linearity_crossing | at most 0.6 mV | transistors |  |  |  |  |  |  | 0.1969 | 0.3397 |
-| linearity_crossing_excitation | at most 0.6 mV | transistors |  |  |  |  |  |  | 4.704 | 3.193 |
+| linearity_crossing_excitation | at most 0.6 mV | transistors |  |  |  |  |  |  | 4.777 | 3.208 |
 | thd_excitation | at most -50 dBc | model | -66.53 | -66.37 | -63.79 | -63.77 | -65.4 | -65.97 | -40.23 | -43.27 |
 | gate_range | at least 0 V | transistors | 0.1766 | 0.1779 | 0.1866 | 0.1874 | 0.1676 | 0.169 | 0.1867 | 0.1875 |
 | ready_error | at most 0.6 mV | transistors | 0.104 | 0.132 | 0.113 | 0.096 | 0.373 | 0.091 | 0.4 | 0.244 |
