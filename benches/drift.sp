@@ -4,6 +4,10 @@ Zamtic trimmed offset at 0 and 70 C after a trim at 27 C
 .include analog.sp
 .param vdd=1.8 full=0.15
 
+* code 0 alone after the search: the code chosen is always one that the search or code 0 read,
+* and the carry and the top of the span give no drift figure
+.param span_readings=1
+
 * pressure: zero, but half scale up in cycle 3 for the gain
 vpressure pressure 0 pwl(0 0 11.4u 0 11.5u {full/2} 15.4u {full/2} 15.5u 0)
 
@@ -77,7 +81,8 @@ foreach temperature 0 70
   let release = release - 4u
   let change = $change_at - 4u
   echo "load $temperature $&release $&change 2e-06" >> drift.txt
+  * the reset starts the analysis time again
+  rusage time
 end
-rusage time
 .endc
 .end

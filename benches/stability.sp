@@ -41,7 +41,7 @@ xload vdd vbp vpump loaded_load
 * whole bias for the step: vref steps by 10 mV
 vreference_step vref_step_source 0 pwl(0 0.9 20u 0.9 20.01u 0.91)
 rreference_step vref_step_source vref_step 1k
-xbias vdd 0 vref_step en vbp_step vpump_step zamtic_bias
+xbias vdd 0 vref_step en vbp_step vpump_step level_step zamtic_bias
 xload_step vdd vbp_step vpump_step loaded_load
 
 * Gear integration: after the vref step the trapezoid rule held the step near 1 ns for 40 us

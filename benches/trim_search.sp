@@ -16,17 +16,29 @@ cedge4 trim4 0 100f
 * 10 uV, most of it the array's own load on the sensor, about 0.3 uV a code.
 .option method=gear chgtol=1e-17
 .csparam half_supply={vdd/2}
+.csparam span_readings={span_readings}
 .save v(inp) v(inn) v(outp) v(outn) v(vdd) v(rst) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4)
 .control
 let period = 4u
 * at 1.8 V from 0 to 70 C the output at cycle 2 is within 3 uV of its settled value
 let first = 2
-let last = 11
 let weights = vector(4)
 let weights[0] = 8
 let weights[1] = 4
 let weights[2] = 2
 let weights[3] = 1
+* codes read after the search: the carry at mid-scale and the ends of the span, or with one
+* reading code 0 alone, the one code that the search can end on without reading it
+let spans = vector(4)
+let spans[0] = 15
+let spans[1] = 17
+let spans[2] = 0
+let spans[3] = 31
+if span_readings = 1
+  let spans[0] = 0
+end
+let last = first + 5 + span_readings
+let stop = (last + 1)*period
 let labels = 16 + 0*vector(last + 1)
 let loads = vector(last + 1)
 
@@ -39,7 +51,7 @@ let loads = vector(last + 1)
 let cycle = first + 2
 let pause = cycle*period
 stop when time > $&pause
-tran 50n 48u
+tran 50n $&stop
 let supply = v(vdd)[length(v(vdd)) - 1]
 let from = (first + 1)*period
 meas tran release when v(rst)=$&half_supply fall=1 td=$&from
@@ -76,17 +88,8 @@ while cycle <= last
   if cycle < first + 6
     let trial = code + weights[cycle - first - 2]
   end
-  if cycle = first + 6
-    let trial = 15
-  end
-  if cycle = first + 7
-    let trial = 17
-  end
-  if cycle = first + 8
-    let trial = 0
-  end
-  if cycle = first + 9
-    let trial = 31
+  if cycle > first + 5
+    let trial = spans[cycle - first - 6]
   end
   let labels[cycle] = trial
   let bit0 = supply*(trial - 2*floor(trial/2))

@@ -23,7 +23,7 @@ xr8 t7 t8 vss sky130_fd_pr__res_high_po w=0.35 l=200
 xr9 t8 vss vss sky130_fd_pr__res_high_po w=0.35 l=200
 .ends zamtic_bias_amplifier
 
-.subckt zamtic_bias_replica vdd vss vbp a tap nbias en en_b
+.subckt zamtic_bias_replica vdd vss vbp a tap r1 nbias en en_b
 * two of the follower current source's four fingers: 1 uA, half a follower
 xsource replica vbp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=2 nf=2 ad=2.9 as=2.9 pd=21.2 ps=21.2
 * twelve of the follower's 24 fingers, same density and Vsg
@@ -88,10 +88,12 @@ xdecouple vss vpump vss vss sky130_fd_pr__nfet_01v8 w=140 l=8 nf=20 m=11 ad=40.6
 xvpumpoff vpump en_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends zamtic_bias_divider
 
-.subckt zamtic_bias vdd vss vref en vbp vpump
+.subckt zamtic_bias vdd vss vref en vbp vpump level
 xenable vdd vss en en_b zamtic_bias_enable
 xreference vdd vss a vref vbp en zamtic_bias_amplifier
-xreplica vdd vss vbp a tap nbias en en_b zamtic_bias_replica
+* level, 8/9 of vref, is the comparator's threshold follower's gate: the search holds each held gate
+* there, which leaves the current source 0.2 V at full scale at 1.62 V and 0 C
+xreplica vdd vss vbp a tap level nbias en en_b zamtic_bias_replica
 xregulator vdd vss vref feedback vpump nbias en zamtic_bias_regulator
 xdivider vss vpump feedback en_b zamtic_bias_divider
 .ends zamtic_bias

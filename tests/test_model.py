@@ -102,6 +102,16 @@ def test_channel_top_follows_the_bench_cells(tmp_path, monkeypatch):
     assert model.channel_top(setting) == model.LOGIC_TOP
 
 
+def test_gain_run_takes_the_analog_top_of_the_benches():
+    file, line = model.ANALOG_TOP
+    words = line.split()
+    assert words[0] == ".include" and Path(words[1]) == model.ROOT / "benches/analog.sp"
+    instance = next(text.split() for text in Path(words[1]).read_text().splitlines() if text.startswith("x"))
+    subckt = next(text.split() for text in (model.ROOT / file).read_text().splitlines() if text.startswith(".subckt"))
+    assert instance[-1] == subckt[1] == "zamtic_analog"
+    assert len(instance) - 2 == len(subckt) - 2
+
+
 def test_a_failed_simulation_raises(tmp_path):
     deck = tmp_path / "broken.sp"
     deck.write_text("broken deck\nx1 a 0 nosuch\nr1 a 0 1k\n.control\ntran 1n 10n\nrusage time\n.endc\n.end\n")

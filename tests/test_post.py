@@ -2,7 +2,7 @@ import shutil
 
 import pytest
 
-from zamtic import measure, post
+from zamtic import measure, post, runtime
 
 from test_measure import cases
 
@@ -40,11 +40,32 @@ def test_drift_takes_the_worst_slope_from_the_trim(tmp_path):
     assert figures["drift_uv_per_c"] == pytest.approx(-3.0, abs=1e-3)
 
 
+def test_drift_search_with_code_0_alone_after_it(tmp_path):
+    # the drift bench reads code 0 alone after the search, and chooses the same code 19
+    folder = folder_with(tmp_path, **{"trim.txt": "trim_search_drift.txt", "drift.txt": "drift_good.txt"})
+    figures = post.drift(folder)
+    assert figures["code"] == 19
+    assert figures["drift_uv_per_c"] == pytest.approx(-3.0, abs=1e-3)
+    with pytest.raises(measure.MeasureError, match="never read code 15"):
+        post.trim(folder)
+
+
 def test_trim_spread_of_the_zero_input(tmp_path):
     figures = post.trim(folder_with(tmp_path, **{"trim.txt": "trim_search_spread.txt"}))
     # the zero-pressure readings run from -3 to +2 uV; the half-scale reading is apart
     assert figures["input_spread_uv"] == pytest.approx(5.0, abs=1e-6)
     assert post.trim(folder_with(tmp_path, **{"trim.txt": "trim_search.txt"}))["input_spread_uv"] == 0
+
+
+def test_trim_code_shift_is_the_chosen_code_against_code_16(tmp_path):
+    # code 16 reads +2 uV and the chosen code 19 reads 0 uV; with code 19 at -4 uV the shift is 6 uV
+    figures = post.trim(folder_with(tmp_path, **{"trim.txt": "trim_search_spread.txt"}))
+    assert figures["code"] == 19
+    assert figures["input_code_shift_uv"] == pytest.approx(2.0, abs=1e-6)
+    text = (cases / "trim_search_spread.txt").read_text().replace("search 19 0 -1.000000e-03", "search 19 -4e-06 -1.000000e-03")
+    text = text.replace("code 19 0 -1.000000e-03", "code 19 -4e-06 -1.000000e-03")
+    (tmp_path / "trim.txt").write_text(text)
+    assert post.trim(tmp_path)["input_code_shift_uv"] == pytest.approx(6.0, abs=1e-3)
 
 
 def test_trim_spread_catches_a_chattering_input(tmp_path):
@@ -145,6 +166,9 @@ def test_channel_from_readings(tmp_path):
     assert figures["ready_late_us"] == pytest.approx(21.0)
     assert figures["ready_fall_ns"] == pytest.approx(0.5)
     assert figures["ready_follows_en"] == 1
+    assert figures["cm_code"] == 7
+    assert figures["strobes"] == 8
+    assert figures["strobes_ready"] == 0
 
 
 def edited_readings(tmp_path, *pairs):
@@ -179,6 +203,48 @@ def test_spread_takes_the_widest_pair(tmp_path):
     assert post.channel(folder)["input_spread_uv"] == pytest.approx(18.0)
 
 
+def test_a_strobe_while_ready_is_high_is_counted(tmp_path):
+    folder = edited_readings(tmp_path, ("reading 10 4.399e-05 -0.15 -0.153 -0.306 1.25 2e-06 1e-06 1 0",
+                                        "reading 10 4.399e-05 -0.15 -0.153 -0.306 1.25 2e-06 1e-06 1 1"))
+    figures = post.channel(folder)
+    assert figures["strobes_ready"] == 1
+    assert figures["strobes"] == 9
+
+
+def test_transfer_headroom_is_the_least_over_the_levels(tmp_path):
+    figures = post.transfer(folder_with(tmp_path, **{"levels.txt": "levels_good.txt"}))
+    assert figures["headroom_v"] == pytest.approx(0.25)
+    assert figures["headroom_sample_v"] == pytest.approx(0.3)
+    # full scale down now reads less than full scale up, in the other order
+    text = (cases / "levels_good.txt").read_text().replace("headroom 2 0.25 0.3", "headroom 2 0.21 0.28")
+    (tmp_path / "levels.txt").write_text(text)
+    figures = post.transfer(tmp_path)
+    assert figures["headroom_v"] == pytest.approx(0.21)
+    assert figures["headroom_sample_v"] == pytest.approx(0.28)
+
+
+@pytest.mark.parametrize("old, new", [("headroom 0 ", "headroom 9 "), ("headroom 1 ", "nothing 1 "), ("headroom 2 0.25", "headroom 2 O.25")])
+def test_transfer_headroom_missing_or_garbled_fails(tmp_path, old, new):
+    text = (cases / "levels_good.txt").read_text()
+    assert old in text
+    (tmp_path / "levels.txt").write_text(text.replace(old, new))
+    with pytest.raises(measure.MeasureError):
+        post.transfer(tmp_path)
+
+
+def test_common_mode_codes_of_the_benches(tmp_path):
+    assert post.transfer(folder_with(tmp_path, **{"levels.txt": "levels_good.txt"}))["cm_code"] == 9
+    folder = folder_with(tmp_path, **{"settle.txt": "settle_window.txt", "settle_wave.txt": "settle_wave.txt"})
+    assert post.settle(folder)["cm_code"] == 9
+
+
+@pytest.mark.parametrize("code", ["16", "-1", "7.5", "x"])
+def test_a_common_mode_code_out_of_range_fails(tmp_path, code):
+    (tmp_path / "levels.txt").write_text((cases / "levels_good.txt").read_text().replace("code 9", f"code {code}"))
+    with pytest.raises(measure.MeasureError):
+        post.transfer(tmp_path)
+
+
 def test_gate_margin_takes_the_nearer_rail(tmp_path):
     folder = edited_readings(tmp_path, ("gates 1.62 -0.01 1.8", "gates 1.98 0.1 1.8"))
     assert post.channel(folder)["gate_margin_v"] == pytest.approx(0.02)
@@ -205,6 +271,8 @@ def test_ready_falling_with_the_en_edge_follows_it(tmp_path):
     [("reading 8 3.599e-05 0.15 0.153 0.306", "reading 8 3.599e-05 0.15 0.153 0.3o6")],
     [("reading 19", "reading")],
     [("enable 1e-06 8.46e-05 8.71e-05", "enable 1e-06 8.71e-05 8.46e-05")],
+    [("code 7", "")],
+    [("reading 12 5.199e-05 0.05 0.051 0.102 1.25 2e-06 4e-06 1 0", "reading 12 5.199e-05 0.05 0.051 0.102 1.25 2e-06 4e-06 1")],
 ])
 def test_channel_with_bad_readings_fails(tmp_path, pairs):
     with pytest.raises(measure.MeasureError):
@@ -327,3 +395,63 @@ def test_startup_with_bad_records_fails(tmp_path, old, new):
 def test_startup_without_its_file_fails(tmp_path):
     with pytest.raises(measure.MeasureError):
         post.startup(tmp_path)
+
+
+# analysis time for the check's table
+
+def log_with(tmp_path, text, name="run.log"):
+    path = tmp_path / name
+    path.write_text(text)
+    return path
+
+
+def test_run_time_adds_the_sessions_between_resets(tmp_path):
+    # the drift bench: the search, then a reset before each temperature
+    log = log_with(tmp_path, "Total analysis time (seconds) = 61.2\nReset re-loads circuit * run at tt\n"
+                             "Total analysis time (seconds) = 17.0\nReset re-loads circuit * run at tt\n"
+                             "Total analysis time (seconds) = 18.5\n")
+    assert runtime.run_seconds(log) == pytest.approx(96.7)
+
+
+def test_run_time_takes_the_last_of_one_session(tmp_path):
+    # two analyses with no reset between them: ngspice's figure counts on
+    log = log_with(tmp_path, "Total analysis time (seconds) = 33.2\nTotal analysis time (seconds) = 59.0\n")
+    assert runtime.run_seconds(log) == pytest.approx(59.0)
+    log = log_with(tmp_path, "Total analysis time (seconds) = 59.0\nTotal analysis time (seconds) = 33.2\n")
+    assert runtime.run_seconds(log) == pytest.approx(59.0)
+
+
+@pytest.mark.parametrize("text", [
+    "Total analysis time (seconds) = 61.2\nReset re-loads circuit\nno time here\n",
+    "Total analysis time (seconds) = half a minute\n",
+    "",
+])
+def test_run_time_without_a_figure_for_each_session_fails(tmp_path, text):
+    with pytest.raises(measure.MeasureError):
+        runtime.run_seconds(log_with(tmp_path, text))
+
+
+def test_run_time_of_a_missing_log_fails(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        runtime.run_seconds(tmp_path / "run.log")
+
+
+def test_runtime_table_lists_the_faults_apart(tmp_path, capsys):
+    for corner, seconds in (("tt", 100.0), ("ss_lowcap", 150.0)):
+        run = tmp_path / "spec/settle" / corner
+        run.mkdir(parents=True)
+        log_with(run, f"Total analysis time (seconds) = {seconds}\n")
+    command = tmp_path / "faults/replica_source/run/spec/model/tt"
+    command.mkdir(parents=True)
+    log_with(command, "thd_dbc = -40\nanalysis_s = 210.5\ncpu_s = 200.25\n", "command.log")
+    runtime.main(tmp_path)
+    printed = capsys.readouterr().out
+    assert "settle          2          250.0             150.0" in printed
+    fault = printed.split("fault replica_source")[1]
+    assert "model           1          210.5             210.5" in fault
+    assert "model: 200.2 s of CPU in all" in fault
+
+
+def test_runtime_without_bench_logs_fails(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        runtime.main(tmp_path)

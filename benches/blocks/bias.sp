@@ -13,7 +13,7 @@ renable enable_source en 1k
 vreference vref_source 0 0.9
 rreference vref_source vref 1k
 
-xbias vdd_bias 0 vref en vbp vpump zamtic_bias
+xbias vdd_bias 0 vref en vbp vpump level zamtic_bias
 
 * two cores, both followers of each at one end of the input common-mode range; switches open;
 * only the first lifts its pumps each cycle, so vpump carries the load of one channel
