@@ -524,3 +524,104 @@ The flow first synthesised the logic with a set flip-flop for trim bit 4, the ce
 glitched at transistor level, so the routed view differed from the simulated netlist. The
 flow now leaves set flip-flops out as ``make ctrl`` does, and both have eleven reset
 flip-flops (``make flow``: setup slack 249.7 ns, hold slack 0.162 ns, no violations).
+
+Trim readings that move with the code
+-------------------------------------
+
+The trim bench's zero-pressure readings of ff_hot sample 1 (default seed) spread by 7.5 uV,
+most of it between code 20 (-27.3 uV) and code 31 (-34.8 uV), and not monotonic in the code.
+The same deck was run again at ``reltol=1e-5``, ``chgtol=1e-18`` and ``vntol=1e-7``, which
+took five times the CPU. Every reading moved by 0.4 uV or less (-27.5 and -34.4 uV), and the
+two readings at code 17 still agreed within 0.6 uV. The spread is therefore the array's own
+load on the sensor, not the solver's. The trim bench now prints it apart as
+``input_code_shift_uv``, the sampled zero-pressure input at the chosen code against the
+first reading at code 16, which the offset figures leave out and a user's zero carries, and
+the row ``trim_code_shift`` holds it at 20 uV. The repeat spread at one code is the channel
+bench's ``input_spread_uv``. The reruns were made by hand from the run folder of
+``signoff sim signoff/zamtic.toml trim --corner ff_hot --samples 2`` and are not kept.
+
+Common-mode threshold too low for the code's reach
+--------------------------------------------------
+
+The comparator's threshold first took the bias string's tap at 7/9 of vref, which asks for a
+held gate of 0.70 V, an output common mode of 1.095 V at ss_lowcap and 0.937 V at tt. The
+level shift can move the gate down by at most 0.3 V times its capacitance over the gate's
+amplify-phase capacitance, about 0.16 V at ss_lowcap, because every unit already falls from
+vpump at code 15. At ss_lowcap with the excitation 5% high the common mode at code 15 is
+still 1.24 V, so that threshold left the search at the end of its range wherever the common
+mode is high. The threshold now takes the string's node at 8/9 of vref (0.8 V at the gate),
+which still leaves the current source 0.2 V at full scale at 1.62 V and 0 C and puts the code
+at tt near 10 (``signoff sim sweeps/corners.toml shift_codes --corner tt``). At ss_lowcap
+with the excitation 5% high the search still ends at code 15, the only code that meets the
+0.2 V target there (0.211 V, ``signoff sim signoff/zamtic.toml transfer --corner ss_lowcap
+--at excitation=3.2025``). It stays pending in ``cm_code_range``.
+
+Common-mode code loaded as rst releases
+---------------------------------------
+
+The plan loaded each trial code at the fall of ``rst``, as the trim register. A unit whose
+code changes then moves its plate between vref and vpump after the inputs float, and the
+first amplify phase at the new code carried only about 82% of its step, 5.2 to 5.9 mV short
+for each unit of change (block bench of the level shift with the code changed 450 ns into
+the sample phase, a development run). Every decision of the search would read the trial
+short. The logic now loads each trial at the comparator's ``take``, a few ns after the clk
+rise, while ``rst`` still clears the inputs, and starts at code 8, which it holds while en is
+low, so no plate moves after the release. The first cycle at a new code then differs from
+the second by at most 0.17 mV (``signoff sim sweeps/corners.toml shift_codes --corner tt``).
+
+Comparator faults met on its block bench
+----------------------------------------
+
+Five faults were found and mended on ``benches/blocks/cmp.sp`` (development runs at tt, ss_cold
+and ss_lowcap):
+
+- The strobe reached 1.33 V as clk fell, because arm rose while clk was still above the
+  strobe gate's threshold. The strobe gate is now a NAND3 with the inverted set, so the strobe
+  is blocked a gate before arm rises.
+- An operating point read 147 nA idle at ff_hot, from 0.15 um pfets leaking 2 nA per 0.42 um.
+  The static gates and the replica's switch now use 0.5 um pfets, and the transient reads
+  0.5 to 0.66 nA.
+- Without input capacitors the latch kicked both inputs by about 0.2 V, and decisions were
+  wrong up to 38 mV from the threshold. 0.4 pF of MIM on each latch input brought the error
+  to 1 to 3 mV.
+- With 20 ns time steps the solver held the latch at its balance point through a whole
+  strobe: go never rose and the block drew 7 uA. The block bench forces 0.1 ns steps after
+  each clk rise, and the channel benches step every clk edge at 0.25 ns (``benches/edges.sp``).
+- Standard-device input switches hardly conduct near 0.9 V at 1.62 V and 0 C, which moved the
+  average by 19 mV at 0.3 V differential. They are lvt now, under 20 kOhm from 0.6 to 1.5 V.
+
+Decision clock too close to its data
+------------------------------------
+
+With ``take`` four inverters after ``go`` the routed logic read a setup slack of -0.05 ns at
+its slow corner on the path from ``high`` through the search's next-code logic (``make
+flow``). ``high`` settles at most a gate after ``go``. ``take`` now rises eight inverters
+after ``go``, and the flow's constraints place ``high`` at least 3 ns ahead of it; setup slack
+is 1.46 ns. The timer also first paired ``high`` with the previous edge of its capturing
+clock and read a hold fault of 420 ns, which a zero-cycle setup multicycle removes.
+
+Level-shift bench too slow for the check
+----------------------------------------
+
+The first common-mode block bench simulated the new channel, the former channel and the level
+shift alone in one transient, 10 to 13 CPU-minutes a corner. It is now the level shift alone
+with the phase generator, one cycle a code (24 to 27 CPU-seconds a corner, ``signoff sim
+signoff/zamtic.toml shift``), and the channel over the codes is the recorded ``make
+cm-codes``. On the way, a probe of the whole channel in the sample phase read a capacitance
+that changed with the code, because vpump, which only sources current, decays through the
+sample phase after the excitation pushes it up, and the floating inputs follow it through the
+down units. The capacitance is judged on the block alone with a stiff vpump.
+
+Figures lost in the cheaper benches
+-----------------------------------
+
+Changing ``reltol`` or ``chgtol`` between a ``stop`` and a ``resume`` of the settle bench did
+not change the steps, since ngspice keeps a transient's tolerances, and the memory read
+0.028 mV at ss_lowcap. The settle bench now runs Gear at ``reltol=1e-4`` and
+``chgtol=1e-18`` with a 0.5 ns first step and a 5 ns ceiling over the whole run, a third of
+its former time, and the memory reads 0.036 mV there as before. The drift bench read code 0
+after the trim search's codes 15, 17, 0 and 31 in another order, which moved the trim
+bench's input spread at tt from 4.0 to 2.2 uV, because the sampled input depends on the code
+read the cycle before; the trim bench keeps its order. ngspice restarts its analysis time at
+each ``reset``, so the drift bench's time counted only its search; it now prints its time
+after each temperature.

@@ -2,8 +2,10 @@ Design review
 =============
 
 The plan was reviewed before design work, again after the first cut had been run at cases
-that its own benches did not cover, and again, by reading, after the drawn core had been run
-at such cases (D1 to D5) and the model, logic and datasheet work was planned (E1 to E5).
+that its own benches did not cover, again, by reading, after the drawn core had been run
+at such cases (D1 to D5) and the model, logic and datasheet work was planned (E1 to E5),
+and once more when the calibration was planned (F1 to F5), with repairs of the landed work
+(G1 to G5).
 Each finding is kept here with its failing case, its severity, the fix and the row or run
 that covers it. Figures in the state column come from ``signoff run signoff/zamtic.toml``
 with the drawn core extracted and every other block from its schematic, unless a row names
@@ -295,3 +297,87 @@ another run.
        bench's reset test powers up with en low.
      - met: ready rises 12 to 16 us after the bias has settled in the startup bench, and the
        reset test finds no unknown output after power-up with en low.
+   * - G1
+     - A clean-clone ``.ci/run`` took 46 minutes and 261 CPU-minutes on 8 cores, which a
+       2-core machine cannot finish within CI's 120 minutes.
+     - high
+     - The model's transistor gain run on the analog top at a fixed code, where the logic
+       does nothing (this reverses E4's top with the logic: that run took about five times
+       as long for the same gain, 1.9756 against 1.9754 at tt); the settle bench at Gear
+       with a 5 ns ceiling, a third of its time; the drift bench reads code 0 alone after
+       its search; the common-mode comparator's block bench at 4 mV steps; the level
+       shift's block bench on the block alone. signoff orders its runs by row and has no
+       option to start the longest first.
+     - The time of the whole check, measured on a clean clone (README).
+     - CITIME
+   * - G2
+     - No bench, row or datasheet line gives the current with en low.
+     - medium
+     - ``benches/powerdown.sp`` holds en low with the clock and excitation running, then with
+       the clock stopped, whole channel with the logic at transistor level.
+     - ``powerdown`` and ``powerdown_stopped`` rows at every corner, 1 uA or less.
+     - PDSTATE
+   * - G3
+     - One trim sample read a zero-pressure input spread of 19.1 uV against the 10 uV row;
+       solver or array?
+     - low
+     - A trim sample rerun at ``reltol=1e-5``, ``chgtol=1e-18`` and ``vntol=1e-7`` moved every
+       reading by 0.4 uV or less, so the code-dependent part is the array's own load on the
+       sensor (design notes, "Trim readings that move with the code"). The trim bench prints
+       it apart as ``input_code_shift_uv``.
+     - ``trim_code_shift`` row at 20 uV over the 20 samples at each locked corner;
+       ``trim_input_spread`` stays at 10 uV.
+     - G3STATE
+   * - G4
+     - The README named signoff in the workplace's words.
+     - low
+     - It says what the tool does for the project.
+     - README, Tools.
+     - fixed.
+   * - G5
+     - Unread waveforms: rst overshooting vdd by 0.15 V at each clk rise and vref dipping to
+       0.21 V for 50 ns at each sample-phase start.
+     - low
+     - Looked at in a channel run at ss_lowcap (design notes, "Waveforms at ss_lowcap").
+     - The channel bench's rows; the look is recorded, not gated.
+     - G5STATE
+   * - F1
+     - Units carved from the level shift only raise the common mode, and the failing crossing
+       needs it lower.
+     - high
+     - A 4-bit code whose units stay at vref (no shift) or sit at vpump in the sample phase
+       and fall to vss (0.3 V more shift than a unit from vref); the 1.95 pF a side of the
+       former shift capacitor and plain units, so no capacitance is added at the gate. The
+       most it can move the gate down is about 0.3 V times its capacitance over the gate's,
+       0.157 V at ss_lowcap.
+     - ``headroom_target``, ``headroom_sample_target``, ``cm_code_range`` and
+       ``cm_code_range_nominal`` rows at every corner and excitation end;
+       ``shift_gate_capacitance``; the gain rows at the codes found; ``make cm-codes``.
+     - F1STATE
+   * - F2
+     - A threshold that tracks vdd sets the code for the supply at enable.
+     - high
+     - The threshold is a follower copy at the followers' density whose gate sits at 8/9 of
+       vref, so the search holds the gate level. Planted fault ``threshold_from_supply``
+       (the copy's gate on vbp).
+     - ``headroom_hot_search`` (search at 1.98 V and 70 C, run at 1.62 V and 0 C);
+       ``cmp_threshold`` catches the fault.
+     - F2STATE
+   * - F3
+     - The comparator has no valid decision instant, and a code loaded on the fall of clk
+       acts two cycles late.
+     - high
+     - The strobe is the clk rise that ends the amplify phase, and the pump's fall waits for
+       the decision (go) while a search runs. Each trial loads at the decision, while rst
+       still clears the inputs, rather than at rst's release as planned, where a plate move
+       after the inputs float gave only 82% of the step in that cycle (design notes).
+     - ``cmp_decision`` and ``cmp_sequence`` at every corner; ready and the codes in the logic
+       bench, with a case for each phase of en against clk and a re-enable inside a search.
+     - F3STATE
+   * - F5
+     - With cal or the search left on, the comparator would fire at the reading instant.
+     - medium
+     - The comparator is armed only while the search runs, and the search ends before ready
+       rises.
+     - ``strobes_ready`` at every corner; ``cmp_idle``.
+     - F5STATE
