@@ -625,3 +625,25 @@ bench's input spread at tt from 4.0 to 2.2 uV, because the sampled input depends
 read the cycle before; the trim bench keeps its order. ngspice restarts its analysis time at
 each ``reset``, so the drift bench's time counted only its search; it now prints its time
 after each temperature.
+
+Waveforms at ss_lowcap
+----------------------
+
+The first 30 us of the channel bench at ss_lowcap were written out and plotted once, with
+the logic at transistor level (a development run from the bench's own run folder). The
+search takes codes 8, 12, 14 and 15, and ready rises at 24 us with code 15. At each strobe
+go rises 6.4 ns after the clk rise and take 1.8 ns later, and the outputs start to fall only
+after go, so no decision is overtaken by the pump. The level for the threshold settles from
+1.27 V to 0.80 V within 6 us of en, before the first decision at 8 us.
+
+``rst`` rises 0.15 V above vdd for a few ns just after each clk rise. The node drives gates
+only, the input resets' and the logic's clock buffer's, and the 0.15 V across the driving
+pfet's drain junction is far below its turn-on, so it draws no current and changes no state.
+vref, behind the bench's 1 kOhm, dips by up to 0.2 V as the level-shift and trim plates
+return to it at the start of each sample phase, and by 60 mV at the clk rise. It is back
+within 1 mV of 0.9 V 140 to 146 ns into the sample phase, before ``rst`` releases and long
+before ``p1`` falls, so no sample sees it. The bias loops, whose dominant poles are 14 pF and
+100 pF, do not follow it. The level for the threshold moves between 0.780 and 0.839 V around
+its 0.800 V through each cycle, by the kicks of vref and of the comparator's replica, and is
+back at 0.800 V at each strobe. vpump, which the down units load at each sample-phase start,
+dips to 1.154 V about 155 ns in and is back at 1.2025 V at each sampling edge.
