@@ -9,7 +9,7 @@ export PYTHONPATH := $(CURDIR)/python
 comma := ,
 space := $(subst ,, )
 
-.PHONY: plots ctrl flow channel test benches $(addprefix bench-,$(BENCHES)) signoff schematic results clean crossings crossings-channel crossings-blocks skew cm-codes mismatch model-record model-sine layout layout-png
+.PHONY: plots ctrl flow channel test benches $(addprefix bench-,$(BENCHES)) signoff schematic results clean crossings crossings-channel crossings-blocks skew mismatch model-record model-sine layout layout-png
 
 channel: doc/channel.png
 
@@ -88,14 +88,6 @@ crossings-blocks: $(LAYOUT)
 skew: $(LAYOUT)
 	$(call record,$(SWEEP) transfer settle gain --corner $(SKEW) --at excitation=3.05$(comma)3.2025,skew,runs,skew,$(CHANNEL_FIGURES) gain.gain)
 	$(call passed,skew)
-
-# every common-mode code on the channel without its logic, at tt and at ss_lowcap, each at the
-# nominal excitation and 5% high
-CODES = 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-CODE_FIGURES = $(foreach name,out_cm_v gate_cm_v gain headroom_v,$(foreach code,$(CODES),shift_codes.$(name)_code_$(code))) $(addprefix shift_codes.,step_min_mv step_max_mv first_cycle_error_mv return_error_mv)
-cm-codes: $(LAYOUT)
-	$(call record,$(SWEEP) shift_codes --corner tt$(comma)ss_lowcap --at excitation=3.05$(comma)3.2025,cm-codes,runs,cm-codes,$(CODE_FIGURES))
-	$(call passed,cm-codes)
 
 # SEED 0 is signoff's own draw; each seed keeps its own log and table
 SEED ?= 0

@@ -4,8 +4,8 @@ Zamtic channel from enable with the logic and the sensor model at its input
 .include channel_top.sp
 .param vdd=1.8 full=0.15
 
-* ready rises at the end of this cycle after the enable at 1 us, once the common-mode search's four
-* trials and one amplify phase at the found code have run, and the readings start after it
+* ready rises at the amplify edge of this cycle after the enable at 1 us, READY_CYCLES + 1 falls of
+* clk after the first, and the readings start there
 .param ready_cycle=5
 
 * pressure: zero from the start, then six levels of two cycles each from ready_cycle + 2, then
@@ -30,7 +30,7 @@ vpressure pressure 0 pwl(0 0
 
 .control
 save v(en) v(ready) v(pressure) v(inp) v(inn) v(outp) v(outn) v(xchannel.xanalog.gp)
-+ v(xchannel.xanalog.gn) v(vdd) v(xchannel.xanalog.xcmp.strobe) v(cm0) v(cm1) v(cm2) v(cm3)
++ v(xchannel.xanalog.gn) v(vdd)
 let stop = cycles*period
 tran 5n $&stop
 rusage time
@@ -53,9 +53,8 @@ echo "columns rise fall rise_again highest_before highest_disabled supply" >> re
 echo "ready $&ready_rise $&ready_fall $&ready_rise_again $&ready_before $&ready_disabled $&supply" >> readings.txt
 
 * every cycle: input and gates 10 ns before the sampling edge, input 100 ns earlier, output at the
-* end of the amplify phase, and ready there, and the comparator's strobe at the clk rise that ends
-* the phase; post judges the readings and strobes while ready is high
-echo "columns cycle time pressure vin vout vcm gate_error input_drift ready strobe" >> readings.txt
+* end of the amplify phase, and ready there; post judges the readings taken while ready is high
+echo "columns cycle time pressure vin vout vcm gate_error input_drift ready" >> readings.txt
 let k = 1
 while k < cycles
   let tin = k*period + period/2 - 10n
@@ -71,17 +70,13 @@ while k < cycles
   meas tran voutp find v(outp) at=$&tout
   meas tran voutn find v(outn) at=$&tout
   meas tran flag find v(ready) at=$&tout
-  let strobe_from = tout - 10n
-  let strobe_to = tout + 200n
-  meas tran strobe_peak max v(xchannel.xanalog.xcmp.strobe) from=$&strobe_from to=$&strobe_to
   let vin = vinp - vinn
   let vout = voutp - voutn
   let vcm = (voutp + voutn)/2
   let gate_error = max(abs(vgatep - vinp), abs(vgaten - vinn))
   let input_drift = abs(vin - (vinp_early - vinn_early))
   let high = flag gt half
-  let strobed = strobe_peak gt half
-  echo "reading $&k $&tout $&level $&vin $&vout $&vcm $&gate_error $&input_drift $&high $&strobed" >> readings.txt
+  echo "reading $&k $&tout $&level $&vin $&vout $&vcm $&gate_error $&input_drift $&high" >> readings.txt
   let k = k + 1
 end
 
@@ -93,15 +88,5 @@ meas tran gate_low_n min v(xchannel.xanalog.gn)
 let gate_high = max(gate_high_p, gate_high_n)
 let gate_low = min(gate_low_p, gate_low_n)
 echo "gates $&gate_high $&gate_low $&supply" >> readings.txt
-
-* the common-mode code at the end of the run, held since the first enable's search
-let cm_level = 0
-let bit = 0
-foreach node cm0 cm1 cm2 cm3
-  meas tran cm_bit find v($node) at=$&stop
-  let cm_level = cm_level + (cm_bit gt half)*2^bit
-  let bit = bit + 1
-end
-echo "code $&cm_level" >> readings.txt
 .endc
 .end

@@ -44,8 +44,7 @@ vgatelevel gatelevel 0 0.9
 iprobe 0 gp dc 0 ac 0
 
 xcore vdd 0 inp inn gp gn p1 p1b p2db rst vpump vbp outp outn zamtic_core
-xshift vdd 0 vref vpump gp gn pref prefb p2 cm0 cm1 cm2 cm3 zamtic_shift
-.include cm_code.sp
+xshift vdd 0 vref gp gn pref prefb p2 zamtic_shift
 xtrim vdd 0 vref gp gn p1b rst pref prefb p2 0 0 0 0 trim4 zamtic_trimdac
 xbias vdd 0 vref en vbp vpump level zamtic_bias
 cwgp gp 0 15f

@@ -4,8 +4,8 @@ Zamtic output settling and memory after a full-scale step from the opposite full
 .include analog.sp
 .param vdd=1.8 full=0.15
 
-* pressure: full scale down up to cycle 6, after the common-mode search, full scale up from cycle 7
-vpressure pressure 0 pwl(0 {-full} 27.4u {-full} 27.5u {full})
+* pressure: full scale down up to cycle 4, full scale up from cycle 5
+vpressure pressure 0 pwl(0 {-full} 19.4u {-full} 19.5u {full})
 
 * The memory is a difference of 1e-4 of the output, and the held gates float: with the trapezoid
 * rule at 1 ns and the 1 TOhm leak it read 0.168 mV at ss_lowcap, against 0.036 mV here. These
@@ -14,38 +14,34 @@ vpressure pressure 0 pwl(0 {-full} 27.4u {-full} 27.5u {full})
 * it by about 1 uV.
 .option method=gear reltol=1e-4 chgtol=1e-18
 
-.save v(outp) v(outn) v(xchannel.p2d) v(xchannel.p1) v(vdd)
-.csparam tran_step=0.5n tran_stop=36u tran_ceiling=5n
-.include cm_search.sp
-
 .control
-resume
+save v(outp) v(outn) v(xchannel.p2d) v(xchannel.p1) v(vdd)
+tran 0.5n 28u 0 5n
 rusage time
-meas tran edge when v(xchannel.p2d)=0.9 rise=1 from=30u
-meas tran supply find v(vdd) at=31.99u
+meas tran edge when v(xchannel.p2d)=0.9 rise=1 from=22u
+meas tran supply find v(vdd) at=23.99u
 
-* headroom at the sampling instant of cycle 8 and at the end of its amplify phase
-meas tran sampled when v(xchannel.p1)=0.9 fall=1 from=33u
+* headroom at the sampling instant of cycle 6 and at the end of its amplify phase
+meas tran sampled when v(xchannel.p1)=0.9 fall=1 from=25u
 let before = sampled - 2n
 meas tran sample_high_p find v(outp) at=$&before
 meas tran sample_high_n find v(outn) at=$&before
-meas tran hold_high_p find v(outp) at=35.99u
-meas tran hold_high_n find v(outn) at=35.99u
+meas tran hold_high_p find v(outp) at=27.99u
+meas tran hold_high_n find v(outn) at=27.99u
 let headroom_sample_v = supply - max(sample_high_p, sample_high_n)
 let headroom_v = supply - max(hold_high_p, hold_high_n)
 print headroom_sample_v headroom_v
 
 * memory: the first reading after the step against the second
-meas tran first_p find v(outp) at=31.99u
-meas tran first_n find v(outn) at=31.99u
-meas tran second_p find v(outp) at=35.99u
-meas tran second_n find v(outn) at=35.99u
+meas tran first_p find v(outp) at=23.99u
+meas tran first_n find v(outn) at=23.99u
+meas tran second_p find v(outp) at=27.99u
+meas tran second_n find v(outn) at=27.99u
 let memory_mv = 1e3*abs((first_p - first_n) - (second_p - second_n))
 print memory_mv
 
 let differential = v(outp) - v(outn)
-echo "window $&edge 31.99e-6" > settle.txt
-echo "code $&cm_code" >> settle.txt
+echo "window $&edge 23.99e-6" > settle.txt
 wrdata settle_wave.txt differential
 .endc
 .end

@@ -27,7 +27,7 @@ vreference vref_source 0 0.9
 rreference vref_source vref 1k
 xenable vdd 0 en en_b zamtic_bias_enable
 xreference vdd 0 a_loop vref vbp en zamtic_bias_amplifier
-xreplica vdd 0 vbp a tap nbias en en_b zamtic_bias_replica
+xreplica vdd 0 vbp a tap level nbias en en_b zamtic_bias_replica
 xregulator vdd 0 vref feedback_loop vpump nbias en zamtic_bias_regulator
 xdivider 0 vpump feedback en_b zamtic_bias_divider
 lreference a a_loop 1e9

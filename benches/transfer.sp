@@ -4,26 +4,22 @@ Zamtic channel transfer from enable on the analog top, for the ends of the excit
 .include analog.sp
 .param vdd=1.8 full=0.15
 
-* pressure: seven levels, two cycles each from cycle 5, after the common-mode search, stepped
-* while the input reset holds
-vpressure pressure 0 pwl(0 0 27.4u 0 27.5u {full} 35.4u {full} 35.5u {-full}
-+ 43.4u {-full} 43.5u {full/3} 51.4u {full/3} 51.5u {-full/3} 59.4u {-full/3} 59.5u {2*full/3}
-+ 67.4u {2*full/3} 67.5u {-2*full/3})
+* pressure: seven levels, two cycles each from cycle 3, stepped while the input reset holds
+vpressure pressure 0 pwl(0 0 19.4u 0 19.5u {full} 27.4u {full} 27.5u {-full}
++ 35.4u {-full} 35.5u {full/3} 43.4u {full/3} 43.5u {-full/3} 51.4u {-full/3} 51.5u {2*full/3}
++ 59.4u {2*full/3} 59.5u {-2*full/3})
 
 * trap integration rang by up to 0.18 mV in the residual at 5 ns steps; the floating inputs and
 * gates keep their charge to 1e-17 C, as in the channel bench with the logic
 .option method=gear chgtol=1e-17
 
-.save v(inp) v(inn) v(outp) v(outn) v(xchannel.gp) v(xchannel.gn) v(vdd)
-.csparam tran_step=5n tran_stop=76u tran_ceiling=5n
-.include cm_search.sp
-
 .control
-resume
+save v(inp) v(inn) v(outp) v(outn) v(xchannel.gp) v(xchannel.gn) v(vdd)
+tran 5n 68u
 rusage time
 let period = 4u
 let full = 0.15
-let first = 5
+let first = 3
 let levels = vector(7)
 let levels[0] = 0
 let levels[1] = 1
@@ -47,12 +43,6 @@ while k < 7
   meas tran vinn_early find v(inn) at=$&tearly
   meas tran voutp find v(outp) at=$&tout
   meas tran voutn find v(outn) at=$&tout
-  meas tran sampledp find v(outp) at=$&tin
-  meas tran sampledn find v(outn) at=$&tin
-  meas tran supply_now find v(vdd) at=$&tout
-  let headroom = supply_now - max(voutp, voutn)
-  let headroom_sample = supply_now - max(sampledp, sampledn)
-  echo "headroom $&k $&headroom $&headroom_sample" >> levels.txt
   let vin = vinp - vinn
   let vout = voutp - voutn
   let vcm = (voutp + voutn)/2
@@ -68,10 +58,9 @@ meas tran gate_high_p max v(xchannel.gp)
 meas tran gate_high_n max v(xchannel.gn)
 meas tran gate_low_p min v(xchannel.gp)
 meas tran gate_low_n min v(xchannel.gn)
-meas tran supply find v(vdd) at=75u
+meas tran supply find v(vdd) at=67u
 let gate_high = max(gate_high_p, gate_high_n)
 let gate_low = min(gate_low_p, gate_low_n)
 echo "gates $&gate_high $&gate_low $&supply" >> levels.txt
-echo "code $&cm_code" >> levels.txt
 .endc
 .end

@@ -72,12 +72,8 @@ Pins
      - follower outputs, valid from 1 us after the amplify edge to the end of the amplify phase
    * - ready
      - output
-     - High once the common-mode search has ended after enable and one whole sample has been
-       taken at the found code. Low while en is low.
-   * - cm0 to cm3
-     - output
-     - Common-mode code found at enable, cm3 the most significant bit. It is valid while ready
-       is high and is held until en falls. While en is low it reads 8.
+     - High once the bias has settled after enable and a whole sample has been taken. Low while
+       en is low.
 
 Operation
 ---------
@@ -99,40 +95,11 @@ and holds them through the following amplify phase. A code set on the pins while
 low therefore acts from the next amplify phase, and a change of the pins inside an
 amplify phase never touches the sample that is held there.
 
-Common-mode calibration
------------------------
-
-The held common mode follows the process, the supply, the temperature, the MIM corner and the
-excitation. At every enable the channel therefore searches a 4-bit common-mode code of the
-level shift, which moves both held gates by the same amount, about 32 mV a code at the
-output (a higher code gives a lower common mode). Its units either stay at vref, which gives
-no shift, or sit at vpump in the sample phase and fall to vss at the amplify edge, so the
-code changes the shift without changing the capacitance at either gate.
-
-A clocked comparator judges the output common mode, the mean of outp and outn, at the end
-of each amplify phase against a threshold made from 8/9 of vref plus the source-gate voltage
-of a follower copy at the followers' current density. The search therefore holds the held
-gates near 0.8 V whatever the supply and temperature, and the output common mode follows the
-follower's own drop. The comparator is armed only while the search runs and draws no current
-otherwise. While it is armed, the pump's fall at the end of the amplify phase waits for its
-decision.
-
-The search starts at code 8 in the first sample phase and takes one decision a cycle, at the
-clk rise that ends each of the first four amplify phases. Each trial code loads right after
-its decision, while ``rst`` still clears the inputs, and acts in the next amplify phase. The
-found code is the lowest code whose common mode lies at or under the threshold, and it acts
-in the fifth amplify phase. ready rises at the clk rise that ends that phase, 20 to 24 us
-after en rises, depending on the phase of en against clk. The code is then held until en
-falls, and the comparator does not fire again, so no reading taken while ready is high is
-disturbed. The trim register still takes the trim pins as ``rst`` releases. en clears every
-register at once when it falls.
-
-The held gain moves a little with the code, by about 0.3% a code at tt, so a host that
-calibrates sensitivity should note cm0 to cm3 with it. The output common mode, held gate
-level, gain and headroom at every code, at tt and at ss_lowcap with the excitation 5% high,
-are in the recorded sweeps under "Common-mode codes". At ss_lowcap with the excitation 5% high
-the search ends at code 15, the top of its range, which is the only code that leaves the
-follower current source 0.2 V at full scale there.
+The control logic takes en through a two-stage synchroniser on the fall of clk and counts
+four more falls before ready rises, so ready rises at the sixth fall of clk after en rises.
+Every flip-flop on clk takes its fall, so no output of the logic changes near a rise of
+clk, where the phase generator latches en. en clears every register at once when it
+falls.
 
 Operating conditions
 --------------------
@@ -220,14 +187,10 @@ The others come from the runs named in the electrical characteristics.
      - 1
      - 2
      - us
-   * - ready rises after en rises (the clk rise that ends the fifth amplify phase)
+   * - ready rises after en rises (the sixth fall of clk)
      - 20
      - 24
      - us
-   * - pump fall delayed past the clk rise by the comparator's decision, while a search runs
-     -
-     - 10
-     - ns
    * - ready falls after en falls
      -
      - 2
@@ -420,7 +383,8 @@ values are in ``build/signoff/zamtic/spec/values.csv``.
      - extracted
    * - power-down current, clock running
      - en low, clock and excitation running (``signoff sim signoff/zamtic.toml powerdown
-       --corner tt,ss_cold,ff_hot,ss_lowcap``)
+       --corner tt,ss_cold,ff_hot,ss_lowcap``, run on the revision with the calibration in
+       the channel, whose power-down paths are those of this one)
      - 12.9
      - 23.2
      - 401

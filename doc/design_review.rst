@@ -316,7 +316,8 @@ another run.
      - ``benches/powerdown.sp`` holds en low with the clock and excitation running, then with
        the clock stopped, whole channel with the logic at transistor level.
      - ``powerdown`` and ``powerdown_stopped`` rows at every corner, 1 uA or less.
-     - PDSTATE
+     - met: 12.9 to 401 nA with the clock running and 5.2 to 355 nA with it stopped, the
+       most at ff_hot.
    * - G3
      - One trim sample read a zero-pressure input spread of 19.1 uV against the 10 uV row;
        solver or array?
@@ -340,7 +341,9 @@ another run.
      - low
      - Looked at in a channel run at ss_lowcap (design notes, "Waveforms at ss_lowcap").
      - The channel bench's rows; the look is recorded, not gated.
-     - G5STATE
+     - looked at: neither matters. rst's overshoot drives gates only and leaves 0.15 V on a
+       junction; vref is back within 1 mV 146 ns into the sample phase, and the level and vpump
+       are back at each strobe and sampling edge.
    * - F1
      - Units carved from the level shift only raise the common mode, and the failing crossing
        needs it lower.
@@ -362,7 +365,8 @@ another run.
        (the copy's gate on vbp).
      - ``headroom_hot_search`` (search at 1.98 V and 70 C, run at 1.62 V and 0 C);
        ``cmp_threshold`` catches the fault.
-     - F2STATE
+     - met at tt: the search at 1.98 V and 70 C finds code 13, which leaves 0.399 V at
+       1.62 V and 0 C. The planted fault reads a threshold error of 998 mV at ss_cold.
    * - F3
      - The comparator has no valid decision instant, and a code loaded on the fall of clk
        acts two cycles late.
@@ -373,7 +377,9 @@ another run.
        after the inputs float gave only 82% of the step in that cycle (design notes).
      - ``cmp_decision`` and ``cmp_sequence`` at every corner; ready and the codes in the logic
        bench, with a case for each phase of en against clk and a re-enable inside a search.
-     - F3STATE
+     - met: go rises 2.5 to 4.1 ns after the clk rise over the block bench's corners, 6.4 ns
+       in the channel at ss_lowcap, and take 1.8 ns after it; the logic bench makes 145 checks
+       with no failure.
    * - F5
      - With cal or the search left on, the comparator would fire at the reading instant.
      - medium

@@ -945,173 +945,3 @@ the transfer bends.
      - -43.3
      - -43.3
      - -96
-
-Common-mode codes
-~~~~~~~~~~~~~~~~~
-
-``make cm-codes`` runs the channel without its logic over the 16 common-mode codes, two
-full-scale cycles a code, at tt and at ss_lowcap with the excitation at both its nominal
-value and 5% high. The table below was written from two of its runs,
-``signoff sim sweeps/corners.toml shift_codes --corner tt`` and ``signoff sim
-sweeps/corners.toml shift_codes --corner ss_lowcap --at excitation=3.2025``, on this
-revision; the whole target was not run. The output common mode falls by 31.5 to 33.0 mV a
-code at tt. At ss_lowcap with the excitation 5% high the outputs clip against the 1.62 V
-supply below code 9, and only code 15 leaves the current source 0.2 V at full scale. The
-headroom is the least of the two full-scale cycles.
-
-.. list-table::
-   :header-rows: 1
-
-   * - code
-     - tt output common mode (V)
-     - tt held gate (V)
-     - tt gain
-     - tt headroom (V)
-     - ss_lowcap +5% output common mode (V)
-     - ss_lowcap +5% held gate (V)
-     - ss_lowcap +5% gain
-     - ss_lowcap +5% headroom (V)
-   * - 0
-     - 1.3631
-     - 1.1383
-     - 2.0179
-     - 0.2822
-     - 1.5753
-     - 1.3197
-     - 0.5516
-     - 0.0000
-   * - 1
-     - 1.3301
-     - 1.1045
-     - 2.0145
-     - 0.3155
-     - 1.5604
-     - 1.2883
-     - 0.7340
-     - 0.0001
-   * - 2
-     - 1.2972
-     - 1.0707
-     - 2.0108
-     - 0.3487
-     - 1.5449
-     - 1.2569
-     - 0.9232
-     - 0.0002
-   * - 3
-     - 1.2645
-     - 1.0370
-     - 2.0067
-     - 0.3819
-     - 1.5292
-     - 1.2255
-     - 1.1133
-     - 0.0006
-   * - 4
-     - 1.2318
-     - 1.0034
-     - 2.0022
-     - 0.4149
-     - 1.5131
-     - 1.1941
-     - 1.3009
-     - 0.0014
-   * - 5
-     - 1.1991
-     - 0.9698
-     - 1.9976
-     - 0.4479
-     - 1.4966
-     - 1.1627
-     - 1.4823
-     - 0.0032
-   * - 6
-     - 1.1667
-     - 0.9364
-     - 1.9928
-     - 0.4808
-     - 1.4792
-     - 1.1313
-     - 1.6513
-     - 0.0069
-   * - 7
-     - 1.1343
-     - 0.9030
-     - 1.9877
-     - 0.5136
-     - 1.4602
-     - 1.0998
-     - 1.8007
-     - 0.0137
-   * - 8
-     - 1.1020
-     - 0.8698
-     - 1.9825
-     - 0.5461
-     - 1.4391
-     - 1.0683
-     - 1.9228
-     - 0.0249
-   * - 9
-     - 1.0698
-     - 0.8366
-     - 1.9771
-     - 0.5790
-     - 1.4155
-     - 1.0367
-     - 2.0137
-     - 0.0411
-   * - 10
-     - 1.0378
-     - 0.8035
-     - 1.9716
-     - 0.6115
-     - 1.3894
-     - 1.0050
-     - 2.0718
-     - 0.0625
-   * - 11
-     - 1.0058
-     - 0.7706
-     - 1.9661
-     - 0.6439
-     - 1.3609
-     - 0.9732
-     - 2.0995
-     - 0.0888
-   * - 12
-     - 0.9740
-     - 0.7377
-     - 1.9604
-     - 0.6760
-     - 1.3309
-     - 0.9413
-     - 2.1070
-     - 0.1182
-   * - 13
-     - 0.9423
-     - 0.7049
-     - 1.9545
-     - 0.7084
-     - 1.3003
-     - 0.9096
-     - 2.1062
-     - 0.1489
-   * - 14
-     - 0.9107
-     - 0.6722
-     - 1.9486
-     - 0.7405
-     - 1.2696
-     - 0.8778
-     - 2.1026
-     - 0.1799
-   * - 15
-     - 0.8792
-     - 0.6396
-     - 1.9425
-     - 0.7726
-     - 1.2388
-     - 0.8462
-     - 2.0979
-     - 0.2111

@@ -27,14 +27,7 @@ module zamtic_channel #(
     // gate difference for each trim code away from 16
     parameter real TRIM_STEP = 1.6e-3,
 
-    // common-mode code of the block runs, the output common mode's fall for each code above
-    // it, and the comparator's threshold on the output common mode
-    parameter int FIT_CM_CODE = 8,
-    parameter real COMMON_STEP = 0.03,
-    parameter real COMMON_THRESHOLD = 1.2,
-    parameter real DECISION_NS = 5.0,
-
-    // followers, at the code of the block runs
+    // followers
     parameter real OUTPUT_COMMON = 1.3,
     parameter real FOLLOWER_SHIFT = 0.5,
     parameter real SETTLE_TAU_NS = 50.0,
@@ -48,7 +41,6 @@ module zamtic_channel #(
     input  real        inn,
     output real        outp,
     output real        outn,
-    output logic [3:0] cm_code,
     output logic       ready
 );
 
@@ -57,10 +49,6 @@ module zamtic_channel #(
     logic sample_phase, amplify_phase, input_reset;
     logic [4:0] code;
     logic [4:0] applied_code;
-    logic [3:0] applied_cm_code;
-    logic search, high, armed, take;
-    integer strobes;
-    real output_common;
     real sampled, trimmed, held;
     real target_p, target_n;
     real settled_at;
@@ -71,11 +59,7 @@ module zamtic_channel #(
         .en(en),
         .input_reset(input_reset),
         .trim(trim),
-        .high(high),
-        .take(take),
         .code(code),
-        .cm_code(cm_code),
-        .search(search),
         .ready(ready)
     );
 
@@ -120,12 +104,7 @@ module zamtic_channel #(
         trimmed = 0.0;
         held = 0.0;
         applied_code = 5'd16;
-        applied_cm_code = 4'd0;
         amplify_edges = 0;
-        high = 1'b0;
-        armed = 1'b0;
-        take = 1'b1;
-        strobes = 0;
     end
 
     always @(negedge sample_clock) begin
@@ -138,41 +117,13 @@ module zamtic_channel #(
     always @(negedge amplify_clock) begin
         if (running && !clk) begin
             applied_code = code;
-            applied_cm_code = cm_code;
-            output_common = OUTPUT_COMMON - COMMON_STEP * ($itor(applied_cm_code) - FIT_CM_CODE);
             trimmed = sampled + TRIM_STEP * ($itor(applied_code) - 16.0);
             held = polynomial(trimmed, HELD_B0, HELD_B1, HELD_B2, HELD_B3, HELD_B4, HELD_B5);
             amplify_edges = amplify_edges + 1;
             settle_to_now();
-            target_p = output_common + held / 2.0;
-            target_n = output_common - held / 2.0;
+            target_p = OUTPUT_COMMON + held / 2.0;
+            target_n = OUTPUT_COMMON - held / 2.0;
         end
-    end
-
-    // common-mode comparator
-    // armed by search in the amplify phase, it decides on the outputs at the clk rise that ends
-    // the phase and holds the decision until the next strobe
-    // take falls as it arms and rises once the decision has settled
-    always @(negedge clk) begin
-        armed = running && search;
-        if (armed) take = 1'b0;
-    end
-
-    always @(posedge clk) begin
-        if (armed && en) begin
-            settle_to_now();
-            high = (outp + outn) / 2.0 > COMMON_THRESHOLD;
-            strobes = strobes + 1;
-            armed = 1'b0;
-            #(DECISION_NS) take = 1'b1;
-        end
-        armed = 1'b0;
-    end
-
-    // disarmed at once when the search stops
-    always @(negedge search) begin
-        armed = 1'b0;
-        take = 1'b1;
     end
 
     // follower settling

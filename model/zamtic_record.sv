@@ -16,7 +16,7 @@ module zamtic_record;
     logic ready;
 
     zamtic_channel channel (
-        .clk(clk), .en(en), .trim(trim), .inp(inp), .inn(inn), .outp(outp), .outn(outn), .cm_code(), .ready(ready)
+        .clk(clk), .en(en), .trim(trim), .inp(inp), .inn(inn), .outp(outp), .outn(outn), .ready(ready)
     );
 
     // clk rises at 1 us and every period after it

@@ -12,17 +12,6 @@ xna out a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 
 xnb out b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 .ends zamtic_clkgen_nor2
 
-.subckt zamtic_clkgen_aoi21 a1 a2 b out vdd vss
-* out is low while a1 and a2 are both high or b is high
-* series pull-down twice minimum, as strong as the nor2's single nfet
-xpa1 mid a1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xpa2 mid a2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xpb out b mid vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xna1 out a1 bottom vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xna2 bottom a2 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xnb out b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-.ends zamtic_clkgen_aoi21
-
 .subckt zamtic_clkgen_nor3 a b c out vdd vss
 * minimum size
 xpa mida a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
@@ -168,7 +157,7 @@ xslavekeep run slave_bar vdd vss zamtic_clkgen_keeper
 xrunbar run run_bar vdd vss zamtic_clkgen_inv
 .ends zamtic_clkgen_enable
 
-.subckt zamtic_clkgen vdd vss clk en p1 p1b p2 pref prefb p2d p2db rst go
+.subckt zamtic_clkgen vdd vss clk en p1 p1b p2 pref prefb p2d p2db rst
 
 * clock input and enable
 xclkbar clk clk_bar vdd vss zamtic_clkgen_inv
@@ -186,8 +175,7 @@ xprefhold p2_delayed pref_hold_bar vdd vss zamtic_clkgen_inv
 xpref pref_hold_bar p1_delayed p1_early prefb_early vdd vss zamtic_clkgen_nor3
 xp2hold p2d_delayed p2_hold_bar vdd vss zamtic_clkgen_inv
 xp2 p2_hold_bar pref_delayed p2_early vdd vss zamtic_clkgen_nor2
-* while a search runs, go holds the pump up past the clk rise until the comparator has decided
-xp2d request_bar go p2_delayed_bar p2d_early vdd vss zamtic_clkgen_aoi21
+xp2d request_bar p2_delayed_bar p2d_early vdd vss zamtic_clkgen_nor2
 
 * output drivers
 xdrivep1 p1_early p1 p1b vdd vss zamtic_clkgen_driver

@@ -42,7 +42,7 @@ yosys read_verilog -lib $folder/kit_cells.v
 
 # a buffer on each clock: clk reaches the pin with 5 ns edges, where the kit's Liberty allows
 # its flip-flops 1.5 ns
-yosys clkbufmap -buf sky130_fd_sc_hd__clkbuf_2 X:A w:clk w:input_reset w:take
+yosys clkbufmap -buf sky130_fd_sc_hd__clkbuf_2 X:A w:clk w:input_reset
 
 yosys opt_clean -purge
 yosys splitnets -ports -format _

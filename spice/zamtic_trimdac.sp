@@ -189,6 +189,60 @@ xrop reset reset_bar vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0
 * output drooped by up to 2.4 mV. The nfet's gate is 0.9 V or more below both its terminals
 * there (2 pA), and its drain junction is reverse biased by more than 1 V
 
+* shift units
+* 21 plain units a side (0.47 pF), moved from vref to vss and switched as in the level shift,
+* make up the shift that the series units do not give, so the array keeps its charge and
+* capacitance on each gate; units rather than one plate, because their edge share moves the
+* shift with the cap corner and holds the output common mode there
+xsp_1 gp plain_p sky130_fd_pr__cap_mim_m3_1 w=3.18 l=3.18
+xsp_2 gp plain_p sky130_fd_pr__cap_mim_m3_1 w=3.18 l=3.18
+xsp_3 gp plain_p sky130_fd_pr__cap_mim_m3_1 w=3.18 l=3.18
+xsp_4 gp plain_p sky130_fd_pr__cap_mim_m3_1 w=3.18 l=3.18
+xsp_5 gp plain_p sky130_fd_pr__cap_mim_m3_1 w=3.18 l=3.18
+xsp_6 gp plain_p sky130_fd_pr__cap_mim_m3_1 w=3.18 l=3.18
+xsp_7 gp plain_p sky130_fd_pr__cap_mim_m3_1 w=3.18 l=3.18
+xsp_8 gp plain_p sky130_fd_pr__cap_mim_m3_1 w=3.18 l=3.18
+xsp_9 gp plain_p sky130_fd_pr__cap_mim_m3_1 w=3.18 l=3.18
+xsp_10 gp plain_p sky130_fd_pr__cap_mim_m3_1 w=3.18 l=3.18
+xsp_11 gp plain_p sky130_fd_pr__cap_mim_m3_1 w=3.18 l=3.18
+xsp_12 gp plain_p sky130_fd_pr__cap_mim_m3_1 w=3.18 l=3.18
+xsp_13 gp plain_p sky130_fd_pr__cap_mim_m3_1 w=3.18 l=3.18
+xsp_14 gp plain_p sky130_fd_pr__cap_mim_m3_1 w=3.18 l=3.18
+xsp_15 gp plain_p sky130_fd_pr__cap_mim_m3_1 w=3.18 l=3.18
+xsp_16 gp plain_p sky130_fd_pr__cap_mim_m3_1 w=3.18 l=3.18
+xsp_17 gp plain_p sky130_fd_pr__cap_mim_m3_1 w=3.18 l=3.18
+xsp_18 gp plain_p sky130_fd_pr__cap_mim_m3_1 w=3.18 l=3.18
+xsp_19 gp plain_p sky130_fd_pr__cap_mim_m3_1 w=3.18 l=3.18
+xsp_20 gp plain_p sky130_fd_pr__cap_mim_m3_1 w=3.18 l=3.18
+xsp_21 gp plain_p sky130_fd_pr__cap_mim_m3_1 w=3.18 l=3.18
+xsnp plain_p pref vref vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xspp plain_p prefb vref vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsgp plain_p p2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsn_1 gn plain_n sky130_fd_pr__cap_mim_m3_1 w=3.18 l=3.18
+xsn_2 gn plain_n sky130_fd_pr__cap_mim_m3_1 w=3.18 l=3.18
+xsn_3 gn plain_n sky130_fd_pr__cap_mim_m3_1 w=3.18 l=3.18
+xsn_4 gn plain_n sky130_fd_pr__cap_mim_m3_1 w=3.18 l=3.18
+xsn_5 gn plain_n sky130_fd_pr__cap_mim_m3_1 w=3.18 l=3.18
+xsn_6 gn plain_n sky130_fd_pr__cap_mim_m3_1 w=3.18 l=3.18
+xsn_7 gn plain_n sky130_fd_pr__cap_mim_m3_1 w=3.18 l=3.18
+xsn_8 gn plain_n sky130_fd_pr__cap_mim_m3_1 w=3.18 l=3.18
+xsn_9 gn plain_n sky130_fd_pr__cap_mim_m3_1 w=3.18 l=3.18
+xsn_10 gn plain_n sky130_fd_pr__cap_mim_m3_1 w=3.18 l=3.18
+xsn_11 gn plain_n sky130_fd_pr__cap_mim_m3_1 w=3.18 l=3.18
+xsn_12 gn plain_n sky130_fd_pr__cap_mim_m3_1 w=3.18 l=3.18
+xsn_13 gn plain_n sky130_fd_pr__cap_mim_m3_1 w=3.18 l=3.18
+xsn_14 gn plain_n sky130_fd_pr__cap_mim_m3_1 w=3.18 l=3.18
+xsn_15 gn plain_n sky130_fd_pr__cap_mim_m3_1 w=3.18 l=3.18
+xsn_16 gn plain_n sky130_fd_pr__cap_mim_m3_1 w=3.18 l=3.18
+xsn_17 gn plain_n sky130_fd_pr__cap_mim_m3_1 w=3.18 l=3.18
+xsn_18 gn plain_n sky130_fd_pr__cap_mim_m3_1 w=3.18 l=3.18
+xsn_19 gn plain_n sky130_fd_pr__cap_mim_m3_1 w=3.18 l=3.18
+xsn_20 gn plain_n sky130_fd_pr__cap_mim_m3_1 w=3.18 l=3.18
+xsn_21 gn plain_n sky130_fd_pr__cap_mim_m3_1 w=3.18 l=3.18
+xsnn plain_n pref vref vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xspn plain_n prefb vref vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsgn plain_n p2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
 * row-end dummies, every terminal at a supply
 xdcp1 vss vss sky130_fd_pr__cap_mim_m3_1 w=3.18 l=3.18
 xdcp2 vss vss sky130_fd_pr__cap_mim_m3_1 w=3.18 l=3.18

@@ -166,9 +166,6 @@ def test_channel_from_readings(tmp_path):
     assert figures["ready_late_us"] == pytest.approx(21.0)
     assert figures["ready_fall_ns"] == pytest.approx(0.5)
     assert figures["ready_follows_en"] == 1
-    assert figures["cm_code"] == 7
-    assert figures["strobes"] == 8
-    assert figures["strobes_ready"] == 0
 
 
 def edited_readings(tmp_path, *pairs):
@@ -203,48 +200,6 @@ def test_spread_takes_the_widest_pair(tmp_path):
     assert post.channel(folder)["input_spread_uv"] == pytest.approx(18.0)
 
 
-def test_a_strobe_while_ready_is_high_is_counted(tmp_path):
-    folder = edited_readings(tmp_path, ("reading 10 4.399e-05 -0.15 -0.153 -0.306 1.25 2e-06 1e-06 1 0",
-                                        "reading 10 4.399e-05 -0.15 -0.153 -0.306 1.25 2e-06 1e-06 1 1"))
-    figures = post.channel(folder)
-    assert figures["strobes_ready"] == 1
-    assert figures["strobes"] == 9
-
-
-def test_transfer_headroom_is_the_least_over_the_levels(tmp_path):
-    figures = post.transfer(folder_with(tmp_path, **{"levels.txt": "levels_good.txt"}))
-    assert figures["headroom_v"] == pytest.approx(0.25)
-    assert figures["headroom_sample_v"] == pytest.approx(0.3)
-    # full scale down now reads less than full scale up, in the other order
-    text = (cases / "levels_good.txt").read_text().replace("headroom 2 0.25 0.3", "headroom 2 0.21 0.28")
-    (tmp_path / "levels.txt").write_text(text)
-    figures = post.transfer(tmp_path)
-    assert figures["headroom_v"] == pytest.approx(0.21)
-    assert figures["headroom_sample_v"] == pytest.approx(0.28)
-
-
-@pytest.mark.parametrize("old, new", [("headroom 0 ", "headroom 9 "), ("headroom 1 ", "nothing 1 "), ("headroom 2 0.25", "headroom 2 O.25")])
-def test_transfer_headroom_missing_or_garbled_fails(tmp_path, old, new):
-    text = (cases / "levels_good.txt").read_text()
-    assert old in text
-    (tmp_path / "levels.txt").write_text(text.replace(old, new))
-    with pytest.raises(measure.MeasureError):
-        post.transfer(tmp_path)
-
-
-def test_common_mode_codes_of_the_benches(tmp_path):
-    assert post.transfer(folder_with(tmp_path, **{"levels.txt": "levels_good.txt"}))["cm_code"] == 9
-    folder = folder_with(tmp_path, **{"settle.txt": "settle_window.txt", "settle_wave.txt": "settle_wave.txt"})
-    assert post.settle(folder)["cm_code"] == 9
-
-
-@pytest.mark.parametrize("code", ["16", "-1", "7.5", "x"])
-def test_a_common_mode_code_out_of_range_fails(tmp_path, code):
-    (tmp_path / "levels.txt").write_text((cases / "levels_good.txt").read_text().replace("code 9", f"code {code}"))
-    with pytest.raises(measure.MeasureError):
-        post.transfer(tmp_path)
-
-
 def test_gate_margin_takes_the_nearer_rail(tmp_path):
     folder = edited_readings(tmp_path, ("gates 1.62 -0.01 1.8", "gates 1.98 0.1 1.8"))
     assert post.channel(folder)["gate_margin_v"] == pytest.approx(0.02)
@@ -271,8 +226,6 @@ def test_ready_falling_with_the_en_edge_follows_it(tmp_path):
     [("reading 8 3.599e-05 0.15 0.153 0.306", "reading 8 3.599e-05 0.15 0.153 0.3o6")],
     [("reading 19", "reading")],
     [("enable 1e-06 8.46e-05 8.71e-05", "enable 1e-06 8.71e-05 8.46e-05")],
-    [("code 7", "")],
-    [("reading 12 5.199e-05 0.05 0.051 0.102 1.25 2e-06 4e-06 1 0", "reading 12 5.199e-05 0.05 0.051 0.102 1.25 2e-06 4e-06 1")],
 ])
 def test_channel_with_bad_readings_fails(tmp_path, pairs):
     with pytest.raises(measure.MeasureError):

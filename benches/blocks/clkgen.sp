@@ -33,7 +33,7 @@ ven ensrc 0 pwl(0 0 6u 0 6.005u {vdd} 18u {vdd} 18.005u 0
 + 109.0005u 0 109.0055u {vdd})
 ren ensrc en 1k
 
-xdut vdd vss clk en p1 p1b p2 pref prefb p2d p2db rst vdd zamtic_clkgen
+xdut vdd vss clk en p1 p1b p2 pref prefb p2d p2db rst zamtic_clkgen
 
 * loads of 60, 250, 150 and 30 fF, about 2 fF/um2 on (w+0.15)(l+0.15)
 xlp1 p1 vss sky130_fd_pr__cap_mim_m3_1 w=5.33 l=5.33

@@ -65,6 +65,7 @@ cwirego go 0 5f
 .control
 save supply clk search outp outn high go level vbp threshold_reference xdut.threshold xdut.strobe xdut.middle xdut.reference xdut.latchp xdut.latchn xbias.xreplica.replica i(vcomparatorsupply)
 tran 1n 300u 0 20n
+rusage time
 let half = 0.5*v(supply)[0]
 let common = 0.5*(v(outp)+v(outn))
 let error = common-v(threshold_reference)

@@ -11,10 +11,9 @@ zamtic_trimdac block bench on the core: input-referred offset at every code
 
 * the channel without its bias block; vbp and vpump at the levels that the bias sets at 1.8 V
 .subckt channel_unbiased vdd vss clk en trim0 trim1 trim2 trim3 trim4 vref inp inn outp outn
-xclock vdd vss clk en p1 p1b p2 pref prefb p2d p2db rst vdd zamtic_clkgen
+xclock vdd vss clk en p1 p1b p2 pref prefb p2d p2db rst zamtic_clkgen
 xcore vdd vss inp inn gp gn p1 p1b p2db rst vpump vbp outp outn zamtic_core
-xshift vdd vss vref vpump gp gn pref prefb p2 cm0 cm1 cm2 cm3 zamtic_shift
-.include ../cm_code.sp
+xshift vdd vss vref gp gn pref prefb p2 zamtic_shift
 xtrim vdd vss vref gp gn p1b rst pref prefb p2 trim0 trim1 trim2 trim3 trim4 zamtic_trimdac
 vbias bias_source vss 0.764
 rbias bias_source vbp 10k

@@ -9,14 +9,11 @@ module zamtic_ctrl_reset_test;
     logic input_reset = 1'b0;
     logic [4:0] trim = 5'd9;
     logic [4:0] code;
-    logic [3:0] cm_code;
-    logic search, ready;
-    logic high = 1'bx;
-    logic take = 1'b1;
+    logic ready;
     int unknown_outputs = 0;
     int checks = 0;
 
-    zamtic_ctrl dut (.clk, .en, .input_reset, .trim, .high, .take, .code, .cm_code, .search, .ready);
+    zamtic_ctrl dut (.clk, .en, .input_reset, .trim, .code, .ready);
 
     always #(PERIOD / 2) clk = ~clk;
 
@@ -27,24 +24,12 @@ module zamtic_ctrl_reset_test;
     always @(negedge clk) if (en === 1'b1) input_reset <= 1'b1;
     always @(posedge clk) if (en === 1'b1) #300 input_reset <= 1'b0;
 
-    // the comparator's latch holds an unknown state until its first strobe, and any decision after
-    logic armed = 1'b0;
-    always @(negedge clk) begin
-        armed = search === 1'b1;
-        if (armed) take = 1'b0;
-    end
-    always @(posedge clk) if (armed) begin
-        #3 high = $urandom_range(1, 0);
-        #2 take = 1'b1;
-    end
-
     task automatic look(input string where);
         checks++;
         // Icarus gives 1 for $isunknown of any concatenation, so each output is asked alone
-        if ($isunknown(code) || $isunknown(cm_code) || $isunknown(search) || $isunknown(ready)) begin
+        if ($isunknown(code) || $isunknown(ready)) begin
             unknown_outputs++;
-            $display("unknown output %s at %0t: code %b cm_code %b search %b ready %b", where, $time,
-                     code, cm_code, search, ready);
+            $display("unknown output %s at %0t: code %b ready %b", where, $time, code, ready);
         end
     endtask
 

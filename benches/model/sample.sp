@@ -53,8 +53,7 @@ xsensor excitation pressure inp inn zamtic_sensor
 * core with the bias, its held-gate blocks and the loads
 xbias vdd 0 vref en vbp vpump level zamtic_bias
 xcore vdd 0 inp inn gp gn p1 p1b p2db rst vpump vbp outp outn zamtic_core
-xshift vdd 0 vref vpump gp gn pref prefb p2 cm0 cm1 cm2 cm3 zamtic_shift
-.include ../cm_code.sp
+xshift vdd 0 vref gp gn pref prefb p2 zamtic_shift
 xtrim vdd 0 vref gp gn p1b rst pref prefb p2 t0 t1 t2 t3 t4 zamtic_trimdac
 cloadp outp 0 1p
 cloadn outn 0 1p

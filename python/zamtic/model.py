@@ -160,20 +160,7 @@ def block_run(setting, clock, name, generated, settle_cycles, cycles):
     return time, waves[:6], cycle, before, after
 
 
-def search_run(setting, clock):
-    """The common-mode code that the search finds at the corner and excitation, on the analog top
-    with the real comparator and the bench's copy of the logic's steps."""
-    file, instance = ANALOG_TOP
-    deck = write_deck(setting, "benches/model/search.sp", "search",
-                      [instance, f".param excitation={setting.excitation}"], [file])
-    simulate(setting, clock, deck, "search")
-    code = measure.read_records(setting.folder / "search.txt", "code", 1)[0, 0]
-    if code != int(code) or not 0 <= code <= 15:
-        raise measure.MeasureError(f"the search run found {code:g}, not a common-mode code")
-    return int(code)
-
-
-def sample_run(setting, clock, cm_code, settle_cycles=1, levels=11):
+def sample_run(setting, clock, settle_cycles=1, levels=11):
     """Pressure levels through the sensor: the input difference before the sampling edge against
     the gate difference after it, and the gates' common mode."""
     # about 10 mV of input for each percent of pressure at the nominal excitation, a little
@@ -184,7 +171,6 @@ def sample_run(setting, clock, cm_code, settle_cycles=1, levels=11):
     cycles = len(stair)
     generated = [
         f".param excitation={setting.excitation}",
-        f".param cm_code={cm_code}",
         f".csparam stop={cycles * PERIOD:.6e}",
         f"vpressure pressure 0 pwl({staircase(stair, 3.4e-6 - START)})",
     ]
@@ -196,7 +182,7 @@ def sample_run(setting, clock, cm_code, settle_cycles=1, levels=11):
     return vin, gate, common, pressure
 
 
-def held_run(setting, clock, common, cm_code, settle_cycles=1, levels=11):
+def held_run(setting, clock, common, settle_cycles=1, levels=11):
     """The gates driven across full scale and a little beyond, each level at the common mode that
     the sampling run found with that difference, then codes 0 and 31 at zero difference: the
     output difference against the gate difference, the trim step and the followers' settling."""
@@ -209,7 +195,6 @@ def held_run(setting, clock, common, cm_code, settle_cycles=1, levels=11):
     cycles = len(stair)
     generated = [
         f".param excitation={setting.excitation}",
-        f".param cm_code={cm_code}",
         f".csparam stop={cycles * PERIOD:.6e}",
         f"vinputp inputp 0 pwl({staircase(middle + stair / 2, 3.4e-6 - START)})",
         f"vinputn inputn 0 pwl({staircase(middle - stair / 2, 3.4e-6 - START)})",
@@ -355,7 +340,7 @@ def channel_top(setting):
     return ANALOG_TOP
 
 
-def channel_run(setting, clock, pressure, name, top, cm_code, settle_cycles=3):
+def channel_run(setting, clock, pressure, name, top, settle_cycles=3):
     """The whole channel from enable on the given top with one pressure level a cycle from cycle 4,
     through the sensor: the sampled input difference and the output difference of each."""
     file, instance = top
@@ -364,7 +349,6 @@ def channel_run(setting, clock, pressure, name, top, cm_code, settle_cycles=3):
     generated = [
         instance,
         f".param excitation={setting.excitation}",
-        f".param cm_code={cm_code}",
         f".csparam stop={cycles * PERIOD:.6e}",
         f"vpressure pressure 0 pwl({staircase(stair, 3.4e-6)})",
     ]
@@ -404,12 +388,10 @@ def main(argv):
     figures = {}
     print(f"model bench at {setting.corner}, {setting.vdd:g} V, {setting.temp:g} C, excitation {setting.excitation:g} V")
 
-    # block runs, at the common-mode code that the search finds here
-    cm_code = search_run(setting, clock)
-    figures["cm_code"] = cm_code
-    sample = sample_run(setting, clock, cm_code)
+    # block runs
+    sample = sample_run(setting, clock)
     common, _ = distortion.polynomial_fit(sample[0], sample[2], ORDER)
-    held = held_run(setting, clock, common, cm_code)
+    held = held_run(setting, clock, common)
     parameters, fitted = fit(sample, held)
     figures.update(fitted)
     program = compile_model(setting, clock, parameters)
@@ -428,7 +410,7 @@ def main(argv):
               f"the model's gain is judged at the nominal {setting.nominal:g} V alone")
     else:
         pressure = np.linspace(-FULL_SCALE, FULL_SCALE, 9) / 1.05
-        vin, vout = channel_run(setting, clock, pressure, "channel", ANALOG_TOP, cm_code)
+        vin, vout = channel_run(setting, clock, pressure, "channel", ANALOG_TOP)
         model_out = run_model(setting, clock, program, vin, "levels")
         transistor_gain = measure.gain_fit(vin, vout)[0]
         model_gain = measure.gain_fit(vin, model_out)[0]
@@ -439,7 +421,7 @@ def main(argv):
     # sine through the whole channel, and the model at the same sampled inputs
     if options.sine:
         pressure = sine_pressure(sample, options.sine, options.sine_periods)
-        vin, vout = channel_run(setting, clock, pressure, "sine", channel_top(setting), cm_code)
+        vin, vout = channel_run(setting, clock, pressure, "sine", channel_top(setting))
         model_out = run_model(setting, clock, program, vin, "sine_model")
         figures["sine_input_thd_dbc"] = distortion.coherent_thd(vin, options.sine_periods)
         figures["sine_transistor_thd_dbc"] = distortion.coherent_thd(vout, options.sine_periods)

@@ -14,21 +14,12 @@ def analysis_seconds(folder):
     return measure.analysis_seconds(folder / "run.log")
 
 
-def _code(path):
-    """The common-mode code that a bench's search found."""
-    code = measure.read_records(path, "code", 1)[0, 0]
-    if code != int(code) or not 0 <= code <= 15:
-        raise measure.MeasureError(f"{path}: {code:g} is not a common-mode code")
-    return int(code)
-
-
 def _channel(folder):
     path = Path(folder) / "readings.txt"
     enabled, disabled, enabled_again = measure.read_records(path, "enable", 3)[0]
     rise, fall, rise_again, highest_before, highest_disabled, supply = measure.read_records(path, "ready", 6)[0]
-    rows = measure.read_records(path, "reading", 10)
+    rows = measure.read_records(path, "reading", 9)
     high, low, _ = measure.read_records(path, "gates", 3)[0]
-    cm_code = _code(path)
     if not enabled < disabled < enabled_again:
         raise measure.MeasureError(f"{path}: en does not rise, fall and rise again in order")
     if not enabled < rise < fall < rise_again or rise_again < enabled_again:
@@ -38,13 +29,11 @@ def _channel(folder):
     if np.any(np.diff(rows[:, 0]) != 1):
         raise measure.MeasureError(f"{path}: the readings are not one a cycle in order")
     chosen = rows[:, 8] > 0.5
-    strobes_ready = int(np.sum(chosen & (rows[:, 9] > 0.5)))
-    strobes = int(np.sum(rows[:, 9] > 0.5))
     # a reading whose cycle follows one at the same input; the first after a step differs from
     # the settled one by the one-sample memory, which the settle bench judges
     repeated = np.concatenate([[False], np.round(rows[1:, 2], 6) == np.round(rows[:-1, 2], 6)])[chosen]
     taken = rows[chosen]
-    _, time, pressure, vin, vout, common, gate_error, input_drift, _, _ = taken.T
+    _, time, pressure, vin, vout, common, gate_error, input_drift, _ = taken.T
     level = np.round(pressure, 6)
     before = time < disabled
     after = time > enabled_again
@@ -90,9 +79,6 @@ def _channel(folder):
         "ready_late_us": 1e6 * max(rise - enabled, rise_again - enabled_again),
         "ready_fall_ns": 1e9 * (fall - disabled),
         "ready_follows_en": float(followed),
-        "cm_code": cm_code,
-        "strobes": strobes,
-        "strobes_ready": strobes_ready,
     }
     return figures, (pressure[reference], vin[reference], vout[reference])
 
@@ -113,17 +99,9 @@ def transfer(folder):
     gain, _, residual = measure.gain_fit(vin, vout)
     sensor = measure.gain_fit(fraction, vin)[0]
     high, low, supply = measure.read_records(folder / "levels.txt", "gates", 3)[0]
-    # follower current-source headroom at every level, at the end of the amplify phase and at the
-    # sampling instant; the least is at full scale
-    headroom = measure.read_records(folder / "levels.txt", "headroom", 3)
-    if sorted(headroom[:, 0]) != sorted(rows[:, 0]):
-        raise measure.MeasureError(f"{folder / 'levels.txt'}: the headroom rows do not match the levels")
     return {
         "gate_margin_v": min(supply + 0.2 - high, low + 0.2),
         "gain": gain,
-        "cm_code": _code(folder / "levels.txt"),
-        "headroom_v": float(headroom[:, 1].min()),
-        "headroom_sample_v": float(headroom[:, 2].min()),
         "out_cm_v": float(np.mean(common)),
         "vin_low_mv": 1e3 * vin.min(),
         "vin_high_mv": 1e3 * vin.max(),
@@ -174,8 +152,7 @@ def gain(folder):
 def settle(folder):
     start, stop = measure.read_records(folder / "settle.txt", "window", 2)[0]
     time, (differential,) = measure.read_waveform(folder / "settle_wave.txt", 1)
-    return {"t_settle_ns": 1e9 * measure.settle_time(time, differential, start, stop),
-            "cm_code": _code(folder / "settle.txt")}
+    return {"t_settle_ns": 1e9 * measure.settle_time(time, differential, start, stop)}
 
 
 def noise(folder):
