@@ -550,11 +550,10 @@ amplify-phase capacitance, about 0.16 V at ss_lowcap, because every unit already
 vpump at code 15. At ss_lowcap with the excitation 5% high the common mode at code 15 is
 still 1.24 V, so that threshold left the search at the end of its range wherever the common
 mode is high. The threshold now takes the string's node at 8/9 of vref (0.8 V at the gate),
-which still leaves the current source 0.2 V at full scale at 1.62 V and 0 C and puts the code
-at tt near 10 (``signoff sim sweeps/corners.toml shift_codes --corner tt``). At ss_lowcap
-with the excitation 5% high the search still ends at code 15, the only code that meets the
-0.2 V target there (0.211 V, ``signoff sim signoff/zamtic.toml transfer --corner ss_lowcap
---at excitation=3.2025``). It stays pending in ``cm_code_range``.
+which still leaves the current source 0.2 V at full scale at 1.62 V and 0 C and put the code
+at tt near 10. At ss_lowcap with the excitation 5% high the search still ended at code 15,
+the only code that meets the 0.2 V target there (0.211 V, the transfer bench in the
+clean-clone check of commit 9b67670).
 
 Common-mode code loaded as rst releases
 ---------------------------------------
@@ -564,10 +563,12 @@ code changes then moves its plate between vref and vpump after the inputs float,
 first amplify phase at the new code carried only about 82% of its step, 5.2 to 5.9 mV short
 for each unit of change (block bench of the level shift with the code changed 450 ns into
 the sample phase, a development run). Every decision of the search would read the trial
-short. The logic now loads each trial at the comparator's ``take``, a few ns after the clk
-rise, while ``rst`` still clears the inputs, and starts at code 8, which it holds while en is
-low, so no plate moves after the release. The first cycle at a new code then differs from
-the second by at most 0.17 mV (``signoff sim sweeps/corners.toml shift_codes --corner tt``).
+short. The logic of commit 9b67670 loaded each trial at the comparator's ``take``, a few ns
+after the clk rise, while ``rst`` still cleared the inputs, and started at code 8, which it held
+while en was low, so no plate moved after the release. The first cycle at a new code then
+differed from the second by at most 0.17 mV (the channel over the codes at tt, a development
+run of that commit), but the load came before the pump's fall and moved the floating gates
+(see "Calibration taken out of the channel").
 
 Comparator faults met on its block bench
 ----------------------------------------
@@ -586,28 +587,27 @@ and ss_lowcap):
   to 1 to 3 mV.
 - With 20 ns time steps the solver held the latch at its balance point through a whole
   strobe: go never rose and the block drew 7 uA. The block bench forces 0.1 ns steps after
-  each clk rise, and the channel benches step every clk edge at 0.25 ns (``benches/edges.sp``).
+  each clk rise, and the channel bench steps every clk edge at 0.25 ns (``benches/channel_top.sp``).
 - Standard-device input switches hardly conduct near 0.9 V at 1.62 V and 0 C, which moved the
   average by 19 mV at 0.3 V differential. They are lvt now, under 20 kOhm from 0.6 to 1.5 V.
 
 Decision clock too close to its data
 ------------------------------------
 
-With ``take`` four inverters after ``go`` the routed logic read a setup slack of -0.05 ns at
-its slow corner on the path from ``high`` through the search's next-code logic (``make
+At commit 9b67670, with ``take`` four inverters after ``go``, the routed logic read a setup
+slack of -0.05 ns at its slow corner on the path from ``high`` through the search's next-code logic (``make
 flow``). ``high`` settles at most a gate after ``go``. ``take`` now rises eight inverters
-after ``go``, and the flow's constraints place ``high`` at least 3 ns ahead of it; setup slack
-is 1.46 ns. The timer also first paired ``high`` with the previous edge of its capturing
+after ``go``, and the flow's constraints placed ``high`` at least 3 ns ahead of it; setup slack
+was 1.46 ns. The comparator keeps the eight inverters. The timer also first paired ``high`` with the previous edge of its capturing
 clock and read a hold fault of 420 ns, which a zero-cycle setup multicycle removes.
 
 Level-shift bench too slow for the check
 ----------------------------------------
 
 The first common-mode block bench simulated the new channel, the former channel and the level
-shift alone in one transient, 10 to 13 CPU-minutes a corner. It is now the level shift alone
-with the phase generator, one cycle a code (24 to 27 CPU-seconds a corner, ``signoff sim
-signoff/zamtic.toml shift``), and the channel over the codes is the recorded ``make
-cm-codes``. On the way, a probe of the whole channel in the sample phase read a capacitance
+shift alone in one transient, 10 to 13 CPU-minutes a corner. At commit 9b67670 it became the
+level shift alone with the phase generator, one cycle a code (24 to 27 CPU-seconds a corner),
+and a recorded run of the channel over the codes. On the way, a probe of the whole channel in the sample phase read a capacitance
 that changed with the code, because vpump, which only sources current, decays through the
 sample phase after the excitation pushes it up, and the floating inputs follow it through the
 down units. The capacitance is judged on the block alone with a stiff vpump.
@@ -630,7 +630,8 @@ Waveforms at ss_lowcap
 ----------------------
 
 The first 30 us of the channel bench at ss_lowcap were written out and plotted once, with
-the logic at transistor level (a development run from the bench's own run folder). The
+the logic at transistor level, on commit 9b67670, which had the common-mode calibration in
+the channel (a development run from the bench's own run folder). The
 search takes codes 8, 12, 14 and 15, and ready rises at 24 us with code 15. At each strobe
 go rises 6.4 ns after the clk rise and take 1.8 ns later, and the outputs start to fall only
 after go, so no decision is overtaken by the pump. The level for the threshold settles from
@@ -647,3 +648,33 @@ before ``p1`` falls, so no sample sees it. The bias loops, whose dominant poles 
 its 0.800 V through each cycle, by the kicks of vref and of the comparator's replica, and is
 back at 0.800 V at each strobe. vpump, which the down units load at each sample-phase start,
 dips to 1.154 V about 155 ns in and is back at 1.2025 V at each sampling edge.
+
+Calibration taken out of the channel
+------------------------------------
+
+Commit 9b67670 had the common-mode code in the level shift, the comparator and the logic's
+search in the channel, and its clean-clone ``.ci/run`` failed on three rows that were met
+before and on one fault:
+
+- ``gate_range`` read -0.051 V at ff_hot in the channel bench (the floating gates to -0.25
+  V) and only 0.010 V of margin at tt, where the transfer bench, whose bench search loads each
+  code 100 ns after the clk rise, read 0.17 V and more. The logic loaded each trial code at
+  the comparator's take, a few ns after the clk rise, while the pump was still up and the
+  gates floated, so the units that a trial switched on moved their plates from vref to vss
+  and pushed the gates down just before the pump's fall pushed them down again. The trial
+  must load after the plates have returned, for example at the rise of ``p1``.
+- ``trim_input_spread`` and ``drift_input_spread`` read up to 41 and 42 uV in 15 of 80
+  samples, where every sample had read 8.3 uV or less: single readings of the zero-pressure
+  input about 40 uV off the others, at a fixed common-mode code. The down units' plates sit
+  on vpump while the inputs float in the sample phase, and vpump, which only sources current,
+  decays there after the excitation pushes it up, so the inputs see vpump's history. A rerun
+  of one such sample with the comparator removed and with the plates on vref was started and
+  stopped before it finished.
+- The replica current source fault no longer moved the THD at any corner, since the search
+  takes back part of the common mode that the fault adds.
+
+The code, the search and their benches were taken out of the channel again, and the channel
+of this revision has the former level shift and logic. The comparator block and its bench
+stay. The work is in the history at commits b55eec5 and 9b67670, and the pending list holds
+it as ``cm-calibration``.
+

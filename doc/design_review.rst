@@ -316,8 +316,7 @@ another run.
      - ``benches/powerdown.sp`` holds en low with the clock and excitation running, then with
        the clock stopped, whole channel with the logic at transistor level.
      - ``powerdown`` and ``powerdown_stopped`` rows at every corner, 1 uA or less.
-     - met: 12.9 to 401 nA with the clock running and 5.2 to 355 nA with it stopped, the
-       most at ff_hot.
+     - PDSTATE
    * - G3
      - One trim sample read a zero-pressure input spread of 19.1 uV against the 10 uV row;
        solver or array?
@@ -328,7 +327,9 @@ another run.
        it apart as ``input_code_shift_uv``.
      - ``trim_code_shift`` row at 20 uV over the 20 samples at each locked corner;
        ``trim_input_spread`` stays at 10 uV.
-     - G3STATE
+     - open: a clean-clone check of the revision with the calibration in the channel read
+       up to 27.9 uV at ss_cold against 20 uV, with one-off readings up to 42 uV off; this
+       revision has the former level shift, and its figure is in the README.
    * - G4
      - The README named signoff in the workplace's words.
      - low
@@ -341,49 +342,55 @@ another run.
      - low
      - Looked at in a channel run at ss_lowcap (design notes, "Waveforms at ss_lowcap").
      - The channel bench's rows; the look is recorded, not gated.
-     - looked at: neither matters. rst's overshoot drives gates only and leaves 0.15 V on a
-       junction; vref is back within 1 mV 146 ns into the sample phase, and the level and vpump
-       are back at each strobe and sampling edge.
+     - looked at, on the revision with the calibration in the channel: neither matters.
+       rst's overshoot drives gates only and leaves 0.15 V on a junction; vref is back within
+       1 mV 146 ns into the sample phase.
    * - F1
      - Units carved from the level shift only raise the common mode, and the failing crossing
        needs it lower.
      - high
      - A 4-bit code whose units stay at vref (no shift) or sit at vpump in the sample phase
-       and fall to vss (0.3 V more shift than a unit from vref); the 1.95 pF a side of the
+       and fall to vss (0.3 V more shift than a unit from vref), with the 1.95 pF a side of the
        former shift capacitor and plain units, so no capacitance is added at the gate. The
        most it can move the gate down is about 0.3 V times its capacitance over the gate's,
        0.157 V at ss_lowcap.
-     - ``headroom_target``, ``headroom_sample_target``, ``cm_code_range`` and
-       ``cm_code_range_nominal`` rows at every corner and excitation end;
-       ``shift_gate_capacitance``; the gain rows at the codes found; ``make cm-codes``.
-     - F1STATE
+     - Headroom in both phases, the found code's distance from the ends of its range, the gate
+       capacitance over the codes, the gain rows at the codes found.
+     - open (``cm-calibration`` in the pending list). Built and run in the channel at commit
+       9b67670: 0.211 V of headroom at full scale at ss_lowcap with the excitation 5% high
+       (0.2007 V at the sampling instant), the search at code 15 there and at ff_hot, gain
+       1.869 to 2.099, and the four ss_lowcap rows met. Its clean-clone check missed
+       ``gate_range`` at ff_hot and the trim and drift input spreads, so the code is not in
+       the channel of this revision (design notes, "Calibration taken out of the channel").
    * - F2
      - A threshold that tracks vdd sets the code for the supply at enable.
      - high
      - The threshold is a follower copy at the followers' density whose gate sits at 8/9 of
-       vref, so the search holds the gate level. Planted fault ``threshold_from_supply``
-       (the copy's gate on vbp).
-     - ``headroom_hot_search`` (search at 1.98 V and 70 C, run at 1.62 V and 0 C);
-       ``cmp_threshold`` catches the fault.
-     - met at tt: the search at 1.98 V and 70 C finds code 13, which leaves 0.399 V at
-       1.62 V and 0 C. The planted fault reads a threshold error of 998 mV at ss_cold.
+       vref (the bias string's node, now a port of zamtic_bias), so a search holds the gate
+       level. Planted fault ``threshold_from_supply`` (the copy's gate on vbp).
+     - ``cmp_threshold`` at every corner and over 20 samples at tt, which catches the fault.
+       The search at 1.98 V and 70 C run at 1.62 V and 0 C waits for the code in the channel.
+     - comparator met: the flip lies within 0.3 mV of the intended threshold at the four
+       corners and within 12.3 mV over the samples (clean-clone check of 9b67670); the fault
+       reads 998 mV. At 9b67670 the search at 1.98 V and 70 C found code 13 at tt, which left
+       0.399 V at 1.62 V and 0 C.
    * - F3
      - The comparator has no valid decision instant, and a code loaded on the fall of clk
        acts two cycles late.
      - high
-     - The strobe is the clk rise that ends the amplify phase, and the pump's fall waits for
-       the decision (go) while a search runs. Each trial loads at the decision, while rst
-       still clears the inputs, rather than at rst's release as planned, where a plate move
-       after the inputs float gave only 82% of the step in that cycle (design notes).
-     - ``cmp_decision`` and ``cmp_sequence`` at every corner; ready and the codes in the logic
-       bench, with a case for each phase of en against clk and a re-enable inside a search.
-     - met: go rises 2.5 to 4.1 ns after the clk rise over the block bench's corners, 6.4 ns
-       in the channel at ss_lowcap, and take 1.8 ns after it; the logic bench makes 145 checks
-       with no failure.
+     - The strobe is the clk rise that ends the amplify phase, and the pump's fall is to wait
+       for the decision (go) while a search runs. A trial code loaded at rst's release gave
+       only 82% of its step in its first cycle, and one loaded at the decision moved the
+       plates while the gate floats (design notes); the load instant stays open.
+     - ``cmp_decision`` and ``cmp_sequence`` at every corner.
+     - comparator met: go rises 2.0 to 3.6 ns after the clk rise at the four corners. The
+       logic's search and the phase generator's wait for go ran in the channel at 9b67670
+       and are not in this revision.
    * - F5
-     - With cal or the search left on, the comparator would fire at the reading instant.
+     - With a search left on, the comparator would fire at the reading instant.
      - medium
-     - The comparator is armed only while the search runs, and the search ends before ready
-       rises.
-     - ``strobes_ready`` at every corner; ``cmp_idle``.
-     - F5STATE
+     - The comparator is armed only while a search runs and draws no current otherwise.
+     - ``cmp_idle`` and ``cmp_sequence`` at every corner; the count of strobes while ready is
+       high waits for the search in the channel.
+     - comparator met: 0.5 to 0.66 nA idle. At 9b67670 the channel counted no strobe while
+       ready was high at any corner.

@@ -61,11 +61,10 @@ blocks are simulated from their schematics with estimated wire loads.
 
 ## Results
 
-The table below was written by `make results` from a whole sign-off run of an earlier
-revision, before the power-down, trim code shift and comparator rows, which it does not
-list yet (`make signoff`,
+The table below was written by `make results` from a whole sign-off run (`make signoff`,
 the drawn core extracted and every other block from its schematic) and a run of every
-block from its schematic (`make schematic`), side by side. The schematic run leaves out
+block from its schematic (`make schematic`), side by side, on an earlier revision. It does
+not list the power-down, trim code shift and comparator rows, which came later. The schematic run leaves out
 the trim and drift benches and their 80 mismatch runs, so their rows hold extracted
 figures alone. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, resistors and
 capacitors high), ff_hot (ff, 1.98 V, 70 C, resistors and capacitors low) and the
