@@ -383,19 +383,18 @@ values are in ``build/signoff/zamtic/spec/values.csv``.
      - extracted
    * - power-down current, clock running
      - en low, clock and excitation running (``signoff sim signoff/zamtic.toml powerdown
-       --corner tt,ss_cold,ff_hot,ss_lowcap``, run on the revision with the calibration in
-       the channel, whose power-down paths are those of this one)
-     - 12.9
-     - 23.2
-     - 401
+       --corner tt,ss_cold,ff_hot,ss_lowcap``)
+     - 25.5
+     - 38.1
+     - 415
      - 1000
      - nA
      - extracted
    * - power-down current, clock stopped
      - en low, clock held low, excitation running (same run)
-     - 5.2
-     - 9.0
-     - 355
+     - 3.0
+     - 6.5
+     - 349
      - 1000
      - nA
      - extracted

@@ -309,14 +309,19 @@ another run.
        shift's block bench on the block alone. signoff orders its runs by row and has no
        option to start the longest first.
      - The time of the whole check, measured on a clean clone (README).
-     - CITIME
+     - open (``ci-time`` in the pending list): a clean-clone ``.ci/run`` of c93c108 took 35
+       min 10 s and 250 CPU-minutes, from 46 min and 261 CPU-minutes; the channel bench
+       alone takes 47 minutes of analysis over its four runs and the trim bench 71. The
+       revision with the calibration in the channel (9b67670) took 65 min 55 s and 438
+       CPU-minutes, with other runs on the machine at its start.
    * - G2
      - No bench, row or datasheet line gives the current with en low.
      - medium
      - ``benches/powerdown.sp`` holds en low with the clock and excitation running, then with
        the clock stopped, whole channel with the logic at transistor level.
      - ``powerdown`` and ``powerdown_stopped`` rows at every corner, 1 uA or less.
-     - PDSTATE
+     - met: 25.5 to 415 nA with the clock running and 3.0 to 349 nA with it stopped, the
+       most at ff_hot (clean-clone check of c93c108).
    * - G3
      - One trim sample read a zero-pressure input spread of 19.1 uV against the 10 uV row;
        solver or array?
@@ -327,9 +332,9 @@ another run.
        it apart as ``input_code_shift_uv``.
      - ``trim_code_shift`` row at 20 uV over the 20 samples at each locked corner;
        ``trim_input_spread`` stays at 10 uV.
-     - open: a clean-clone check of the revision with the calibration in the channel read
-       up to 27.9 uV at ss_cold against 20 uV, with one-off readings up to 42 uV off; this
-       revision has the former level shift, and its figure is in the README.
+     - met: the code shift reads at most 0.7 uV and the spread at most 8.3 uV over the 60
+       samples (clean-clone check of c93c108). With the calibration in the channel
+       (9b67670) one-off readings up to 42 uV off pushed both past their rows (design notes).
    * - G4
      - The README named signoff in the workplace's words.
      - low
