@@ -397,5 +397,6 @@ another run.
      - The comparator is armed only while a search runs and draws no current otherwise.
      - ``cmp_idle`` and ``cmp_sequence`` at every corner; the count of strobes while ready is
        high waits for the search in the channel.
-     - comparator met: 0.5 to 0.66 nA idle. At 9b67670 the channel counted no strobe while
+     - comparator met: 0.58 to 0.83 nA idle (clean-clone check of c93c108). At 9b67670 the
+       channel counted no strobe while
        ready was high at any corner.
