@@ -667,9 +667,12 @@ before and on one fault:
   samples, where every sample had read 8.3 uV or less: single readings of the zero-pressure
   input about 40 uV off the others, at a fixed common-mode code. The down units' plates sit
   on vpump while the inputs float in the sample phase, and vpump, which only sources current,
-  decays there after the excitation pushes it up, so the inputs see vpump's history. A rerun
-  of one such sample with the comparator removed and with the plates on vref was started and
-  stopped before it finished.
+  decays there after the excitation pushes it up, so the inputs see vpump's history. Reruns of
+  one such sample (ff_hot sample 3, development runs from its run folder) point elsewhere:
+  with the comparator removed the one-off reading moved from code 14 to code 16 (92.0 against
+  about 137 uV), and with the down rail on vref in the sample phase the readings still spread
+  over 31 uV. The outliers come with the new level shift's structure, not with the comparator
+  or with vpump alone.
 - The replica current source fault no longer moved the THD at any corner, since the search
   takes back part of the common mode that the fault adds.
 
