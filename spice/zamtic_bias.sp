@@ -91,8 +91,8 @@ xvpumpoff vpump en_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=
 .subckt zamtic_bias vdd vss vref en vbp vpump level
 xenable vdd vss en en_b zamtic_bias_enable
 xreference vdd vss a vref vbp en zamtic_bias_amplifier
-* level, 8/9 of vref, is the comparator's threshold follower's gate: the search holds each held gate
-* there, which leaves the current source 0.2 V at full scale at 1.62 V and 0 C
+* level, 8/9 of vref, is the gate of the comparator's threshold follower; a search that holds the
+* held gates there leaves the follower current source 0.2 V at full scale at 1.62 V and 0 C
 xreplica vdd vss vbp a tap level nbias en en_b zamtic_bias_replica
 xregulator vdd vss vref feedback vpump nbias en zamtic_bias_regulator
 xdivider vss vpump feedback en_b zamtic_bias_divider
