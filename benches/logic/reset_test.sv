@@ -5,15 +5,22 @@ module zamtic_ctrl_reset_test;
     localparam real PERIOD = 4000.0;
 
     logic clk = 1'b0;
-    logic en = 1'bx;
+    // two power-ups side by side: en low from time zero, which makes no edge, and en undefined
+    // while vdd ramps and then driven low at 5 ns
+    logic en = 1'b0;
+    logic ramping = 1'b1;
+    logic en_ramp;
     logic input_reset = 1'b0;
     logic [4:0] trim = 5'd9;
-    logic [4:0] code;
-    logic ready;
+    logic [4:0] code_held, code_ramp;
+    logic ready_held, ready_ramp;
     int unknown_outputs = 0;
     int checks = 0;
 
-    zamtic_ctrl dut (.clk, .en, .input_reset, .trim, .code, .ready);
+    assign en_ramp = ramping ? 1'bx : en;
+
+    zamtic_ctrl held (.clk, .en, .input_reset, .trim, .code(code_held), .ready(ready_held));
+    zamtic_ctrl ramp (.clk, .en(en_ramp), .input_reset, .trim, .code(code_ramp), .ready(ready_ramp));
 
     always #(PERIOD / 2) clk = ~clk;
 
@@ -24,21 +31,27 @@ module zamtic_ctrl_reset_test;
     always @(negedge clk) if (en === 1'b1) input_reset <= 1'b1;
     always @(posedge clk) if (en === 1'b1) #300 input_reset <= 1'b0;
 
+    // Icarus gives 1 for $isunknown of any concatenation, so each output is asked alone
     task automatic look(input string where);
         checks++;
-        // Icarus gives 1 for $isunknown of any concatenation, so each output is asked alone
-        if ($isunknown(code) || $isunknown(ready)) begin
+        if ($isunknown(code_held) || $isunknown(ready_held)) begin
             unknown_outputs++;
-            $display("unknown output %s at %0t: code %b ready %b", where, $time, code, ready);
+            $display("unknown output with en low from time zero, %s at %0t: code %b ready %b",
+                     where, $time, code_held, ready_held);
+        end
+        if (!ramping && ($isunknown(code_ramp) || $isunknown(ready_ramp))) begin
+            unknown_outputs++;
+            $display("unknown output with en driven low after the ramp, %s at %0t: code %b ready %b",
+                     where, $time, code_ramp, ready_ramp);
         end
     endtask
 
-    // every edge of every input after the reset is a place to look
-    always @(clk or en or input_reset) if ($time > 2 * PERIOD + 10) #1 look("after an input edge");
+    // every edge of every input is a place to look
+    always @(clk or en or input_reset) if ($time > 10) #1 look("after an input edge");
 
     initial begin
-        // power-up: en undefined while vdd ramps, then held low for two clk cycles
-        #5 en = 1'b0;
+        #1 look("at time zero");
+        #4 ramping = 1'b0;
         #(2 * PERIOD);
         look("after two cycles with en low");
 
