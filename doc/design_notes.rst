@@ -681,3 +681,16 @@ of this revision has the former level shift and logic. The comparator block and 
 stay. The work is in the history at commits b55eec5 and 9b67670, and the pending list holds
 it as ``cm-calibration``.
 
+
+Trim code unknown with en low from time zero
+--------------------------------------------
+
+The reset test's only power-up drove en from x to 0 at 5 ns, a negedge that cleared every
+register. With en held low from time zero, which makes no edge, the RTL kept the trim code
+unknown until the first release of the input reset after enable, and ready unknown until
+the first clk fall, where the cells, which reset on the level, give code 16 and ready low.
+A second control block in the reset test, with en low from time zero, read 8 unknown
+outputs on the former RTL (``signoff sim signoff/zamtic.toml logic --corner tt`` at commit
+1927be2). Each register now clears on ``en_level``, which ``always_comb`` writes from en and
+which falls from x at time zero once every ``always_ff`` has started. The same run reads no
+unknown output, and ``make ctrl`` gives the same circuit with its nets renumbered.

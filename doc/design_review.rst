@@ -5,7 +5,7 @@ The plan was reviewed before design work, again after the first cut had been run
 that its own benches did not cover, again, by reading, after the drawn core had been run
 at such cases (D1 to D5) and the model, logic and datasheet work was planned (E1 to E5),
 and once more when the calibration was planned (F1 to F5), with repairs of the landed work
-(G1 to G5).
+(G1 to G6).
 Each finding is kept here with its failing case, its severity, the fix and the row or run
 that covers it. Figures in the state column come from ``signoff run signoff/zamtic.toml``
 with the drawn core extracted and every other block from its schematic, unless a row names
@@ -350,6 +350,12 @@ another run.
      - looked at, on the revision with the calibration in the channel: neither matters.
        rst's overshoot drives gates only and leaves 0.15 V on a junction; vref is back within
        1 mV 146 ns into the sample phase.
+   * - G6
+     - With en low from time zero, the RTL left the trim code and ready unknown.
+     - low
+     - Registers clear on a level that ``always_comb`` sets at time zero.
+     - ``logic_reset``, en low from time zero.
+     - met: no unknown output.
    * - F1
      - Units carved from the level shift only raise the common mode, and the failing crossing
        needs it lower.
