@@ -56,7 +56,7 @@ CROSSINGS = ss_1v62_0c_high,ss_1v62_0c_low,ss_1v62_70c_high,ss_1v62_70c_low,ss_1
 SKEW = sf_1v62_0c,fs_1v62_0c,sf_1v98_70c,fs_1v98_70c
 BLOCK_BENCHES = clkgen trimdac stability follower core
 CHANNEL_FIGURES = transfer.gain transfer.residual_mv transfer.sample_error_uv transfer.input_drift_uv transfer.gate_margin_v transfer.out_cm_v settle.headroom_sample_v settle.headroom_v settle.memory_mv settle.t_settle_ns
-BLOCK_FIGURES = clkgen.early_amplify_edges clkgen.short_sample_phases clkgen.overlap_max_v clkgen.p2_to_p2d_min_ns clkgen.rst_release_max_ns trimdac.step_mv trimdac.dnl_lsb_max stability.phase_margin_deg follower.gain follower.t_settle_ns core.gain
+BLOCK_FIGURES = clkgen.early_amplify_edges clkgen.short_sample_phases clkgen.overlap_max_v clkgen.p2_to_p2d_min_ns clkgen.rst_release_clk_min_ns clkgen.rst_release_clk_max_ns clkgen.clk_to_p2d_rise_max_ns trimdac.step_mv trimdac.dnl_lsb_max stability.phase_margin_deg follower.gain follower.t_settle_ns core.gain
 
 # each runs signoff sim, keeps its log and exit status, and writes an rst table of the figures; a run
 # that fails still leaves its table, with 'none' where a figure is missing, and the target then fails

@@ -134,26 +134,29 @@ Operating conditions
      - 3.05 V from 0 V, plus or minus 5% (2.8975 to 3.2025 V), driving the sensor's common
        electrode through 10 kOhm in series with each capacitor, with edges of about 200 ns
    * - excitation timing
-     - The rise starts after ``rst`` releases, which is at most 0.42 us after clk rises, and
-       ends at least 1.2 us before clk falls (the benches start it 0.6 us after clk rises). The
-       fall lies within the amplify phase while ``rst`` holds (the benches start it 0.8 us
-       after clk falls). The excitation is held low while en is low.
+     - The rise starts 0.6 us after clk rises, as in every bench, and ends at least 1.2 us
+       before clk falls. ``rst`` has released by then at every corner and crossing run
+       (Timing). An earlier start was not run. The fall lies within the amplify phase while
+       ``rst`` holds (the benches start it 1.0 us after clk falls). The excitation is held low
+       while en is low.
    * - input range
      - 300 mVppd differential at the sampled inputs (plus and minus 150 mV of v(inp) - v(inn))
    * - output load
      - 1 pF on each output
    * - trim pins
-     - changed while clk is low, or in the sample phase before ``rst`` releases
+     - changed while clk is low
 
 Timing
 ------
 
-Times are from the edges of clk at the pin. The earliest release of ``rst`` comes from the
-phase generator's block bench at the four corners (``signoff sim sweeps/corners.toml clkgen
---corner tt,ss_cold,ff_hot,ss_lowcap``), and its latest release and the shortest pump delay
-from the same bench at the 17 crossings of process, supply, temperature and passives
-(``make crossings-blocks``, recorded on an earlier revision with the same phase generator).
-The others come from the runs named in the electrical characteristics.
+Times are from the edges of clk at the pin, at half the supply. The release of ``rst``, in
+every whole sample phase with the first after each enable, the pump lift after each fall of
+clk and the shortest pump delay come from the phase generator's block bench at the four
+corners (``signoff sim sweeps/corners.toml clkgen --corner tt,ss_cold,ff_hot,ss_lowcap``) and
+at the 17 crossings of process, supply, temperature and passives (``make
+crossings-blocks``). ``rst`` releases earliest at ff, 1.98 V, 0 C in the first sample phase
+after an enable, and latest at ss, 1.62 V, 70 C in the later ones, where ``p1`` follows clk
+by about 105 ns. The others come from the runs named in the electrical characteristics.
 
 .. list-table::
    :header-rows: 1
@@ -172,14 +175,18 @@ The others come from the runs named in the electrical characteristics.
      - 2
      - us
    * - ``rst`` release, and the trim register's load, after clk rises
-     - 0.29
-     - 0.42
+     - 0.186
+     - 0.481
      - us
+   * - pump lift (``p2d`` rising) after clk falls
+     - 42
+     - 104
+     - ns
    * - pump lift after the bottom plates move (``p2`` to ``p2d``)
      - 22
      -
      - ns
-   * - output within 0.2% of its final value after the amplify edge
+   * - output within 0.2% of its final value after the pump lift (``p2d`` at 0.9 V)
      -
      - 333
      - ns
@@ -357,8 +364,8 @@ values are in ``build/signoff/zamtic/spec/values.csv``.
      - 150
      - uV rms
      - extracted
-   * - settling to 0.2% after the amplify edge
-     - full-scale step into 1 pF
+   * - settling to 0.2% after the pump lift
+     - full-scale step into 1 pF, from ``p2d`` at 0.9 V
      - 245
      - 284
      - 333

@@ -5,7 +5,7 @@ The plan was reviewed before design work, again after the first cut had been run
 that its own benches did not cover, again, by reading, after the drawn core had been run
 at such cases (D1 to D5) and the model, logic and datasheet work was planned (E1 to E5),
 and once more when the calibration was planned (F1 to F5), with repairs of the landed work
-(G1 to G6).
+(G1 to G7).
 Each finding is kept here with its failing case, its severity, the fix and the row or run
 that covers it. Figures in the state column come from ``signoff run signoff/zamtic.toml``
 with the drawn core extracted and every other block from its schematic, unless a row names
@@ -356,6 +356,12 @@ another run.
      - Registers clear on a level that ``always_comb`` sets at time zero.
      - ``logic_reset``, en low from time zero.
      - met: no unknown output.
+   * - G7
+     - The datasheet timed rst's release from p1 and settling from an unnamed edge.
+     - low
+     - Release counted from clk in every sample phase, conditions narrowed to the benches'.
+     - ``make crossings-blocks`` and the four corners.
+     - met: 0.186 to 0.481 us.
    * - F1
      - Units carved from the level shift only raise the common mode, and the failing crossing
        needs it lower.

@@ -94,10 +94,11 @@ Crossings
 ``make crossings`` runs the channel's transfer and the settle bench at the 17 crossings of
 process, supply, temperature and passives at both ends of the excitation tolerance, 68 runs,
 and then each block's shortest bench at the same crossings (``make crossings-blocks``, 85
-runs). The tables below were recorded before the control logic and the 1 TOhm leak on every
-node were added, with the channel bench of that time in place of the transfer bench, and
-were not run again on this revision. The analog blocks and the drawn core have not changed
-since. Each place is named as the crossing and the excitation.
+runs). The channel table below was recorded before the control logic and the 1 TOhm leak on
+every node were added, with the channel bench of that time in place of the transfer bench,
+and was not run again on this revision. The analog blocks and the drawn core have not
+changed since. The block table was run again on this revision. Each place is named as the
+crossing and the excitation.
 
 One crossing misses, ss at 1.62 V and 0 C with the passives low and the excitation 5%
 high, which is the project's corner ss_lowcap. There the follower current source has 0.058
@@ -116,19 +117,21 @@ at 5 ns and the old trim-array clear switches.
 
 Every block bench works at every crossing, and no block misses a row there. The phase
 generator gives no amplify edge before a complete sample phase and no short sample phase,
-its phases overlap by at most 0.1 mV, p2d follows p2 by at least 22.3 ns, and the input
-reset releases at most 412 ns after the clock edge, at ss, 1.62 V, 70 C, which leaves 188
-ns before the excitation rises. The trim array's step is 1.504 to 1.595 mV, inside the
-1.5 to 1.75 mV of the ``trim_step`` row, which holds it at 1.8 V and 27 C. Its lowest step
-is at ss, 1.62 V, 70 C with the passives low, 0.3% above the floor. Its differential
-nonlinearity is at most 0.144 LSB, at ss, 1.62 V, 0 C with the passives high, against
-under 0.01 LSB at 1.8 V. It is largest where the supply is 1.62 V and the vref switches
-are weakest. No row holds it off 1.8 V and 27 C. The followers' gain is 0.960 to 0.972 and
-they settle in 228 to 256 ns. The drawn core's gain is 1.861 to 2.106 against the 1.76 to
-2.24 of ``core_gain``. The stability bench's worst phase margin is 63.1 deg at ff, 1.98 V,
-0 C with the passives high, and 64.0 deg at ff, 1.62 V, 0 C with the passives high, above
-the 60 deg limit but under the 65 deg budget. At the other 15 crossings it is 65.6 to 74.8
-deg.
+its phases overlap by at most 0.11 mV, and p2d follows p2 by at least 22.2 ns. Counted from
+the clk rise over every whole sample phase, the first after each enable among them, the
+input reset releases 186.7 to 480.8 ns after it. The latest is at ss, 1.62 V, 70 C in the
+later sample phases, where p1 follows clk by 105 ns, and leaves 119 ns before the
+excitation rises at 0.6 us. The pump lift (p2d) follows the clk fall by 42.9 to 103.2 ns.
+The trim array's step is 1.504 to 1.595 mV, inside the 1.5 to 1.75 mV of the ``trim_step``
+row, which holds it at 1.8 V and 27 C. Its lowest step is at ss, 1.62 V, 70 C with the
+passives low, 0.3% above the floor. Its differential nonlinearity is at most 0.141 LSB, at
+ss, 1.62 V, 0 C with the passives high, against under 0.01 LSB at 1.8 V. It is largest
+where the supply is 1.62 V and the vref switches are weakest. No row holds it off 1.8 V and
+27 C. The followers' gain is 0.960 to 0.972 and they settle in 228 to 256 ns. The drawn
+core's gain is 1.861 to 2.105 against the 1.76 to 2.24 of ``core_gain``. The stability
+bench's worst phase margin is 63.1 deg at ff, 1.98 V, 0 C with the passives high, and 64.0
+deg at ff, 1.62 V, 0 C with the passives high, above the 60 deg limit but under the 65 deg
+budget. At the other 15 crossings it is 65.6 to 74.8 deg.
 
 .. list-table::
    :header-rows: 1
@@ -138,7 +141,9 @@ deg.
      - clkgen.short_sample_phases
      - clkgen.overlap_max_v
      - clkgen.p2_to_p2d_min_ns
-     - clkgen.rst_release_max_ns
+     - clkgen.rst_release_clk_min_ns
+     - clkgen.rst_release_clk_max_ns
+     - clkgen.clk_to_p2d_rise_max_ns
      - trimdac.step_mv
      - trimdac.dnl_lsb_max
      - stability.phase_margin_deg
@@ -148,11 +153,13 @@ deg.
    * - ff_1v62_0c_high
      - 0
      - 0
-     - 2.024e-05
-     - 31.36
-     - 256.9
+     - 2.025e-05
+     - 31.37
+     - 246.2
+     - 311.4
+     - 69.02
      - 1.529
-     - 0.1198
+     - 0.1178
      - 64.04
      - 0.9663
      - 230.2
@@ -162,45 +169,53 @@ deg.
      - 0
      - 2.635e-05
      - 31.2
-     - 256.8
+     - 246
+     - 310.9
+     - 68.35
      - 1.523
-     - 0.09405
+     - 0.09228
      - 70.17
      - 0.9663
      - 230.2
-     - 2.106
+     - 2.105
    * - ff_1v62_70c_high
      - 0
      - 0
      - 5.047e-05
      - 37.67
-     - 326.8
+     - 309.9
+     - 377.8
+     - 74.4
      - 1.55
-     - 0.002605
+     - 0.002745
      - 66.29
      - 0.9601
-     - 255.1
+     - 255.2
      - 1.861
    * - ff_1v62_70c_low
      - 0
      - 0
      - 6.493e-05
-     - 37.7
-     - 326.8
+     - 37.69
+     - 309.7
+     - 376.9
+     - 73.91
      - 1.595
-     - 0.009217
+     - 0.0104
      - 71.86
      - 0.9601
-     - 255.1
+     - 255.2
      - 2.085
    * - ff_1v98_0c_high
      - 0
      - 0
-     - 4.917e-05
-     - 22.27
-     - 191.7
+     - 4.918e-05
+     - 22.2
+     - 186.9
+     - 227.7
+     - 43.53
      - 1.587
-     - 0.003372
+     - 0.003842
      - 63.1
      - 0.9665
      - 228.3
@@ -209,22 +224,26 @@ deg.
      - 0
      - 0
      - 7.621e-05
-     - 22.55
-     - 191.5
+     - 22.5
+     - 186.7
+     - 227.7
+     - 42.95
      - 1.586
-     - 0.006206
+     - 0.003976
      - 69.18
      - 0.9665
      - 228.3
-     - 2.106
+     - 2.105
    * - ff_1v98_70c_high
      - 0
      - 0
-     - 9.213e-05
-     - 28.33
-     - 254.2
+     - 9.216e-05
+     - 28.3
+     - 246.1
+     - 292.3
+     - 50.21
      - 1.583
-     - 0.003694
+     - 0.004143
      - 65.65
      - 0.9603
      - 253.3
@@ -233,10 +252,12 @@ deg.
      - 0
      - 0
      - 0.0001029
-     - 28.58
-     - 254.1
-     - 1.589
-     - 0.003834
+     - 28.57
+     - 245.8
+     - 291.6
+     - 50.35
+     - 1.588
+     - 0.003576
      - 71.21
      - 0.9603
      - 253.3
@@ -246,9 +267,11 @@ deg.
      - 0
      - 1.902e-05
      - 41.97
-     - 330.8
+     - 313.6
+     - 406.2
+     - 96.92
      - 1.528
-     - 0.1438
+     - 0.1405
      - 66.85
      - 0.9714
      - 230.6
@@ -256,11 +279,13 @@ deg.
    * - ss_1v62_0c_low
      - 0
      - 0
-     - 1.959e-05
-     - 41.66
-     - 331
+     - 1.96e-05
+     - 41.65
+     - 313.5
+     - 405.3
+     - 95.96
      - 1.52
-     - 0.1048
+     - 0.1069
      - 72.5
      - 0.9714
      - 230.6
@@ -269,34 +294,40 @@ deg.
      - 0
      - 0
      - 1.494e-05
-     - 49.12
-     - 412.4
-     - 1.525
-     - 0.0157
+     - 49.1
+     - 384.3
+     - 480.8
+     - 103.2
+     - 1.524
+     - 0.01901
      - 69.77
      - 0.9662
-     - 256.3
+     - 256.4
      - 1.863
    * - ss_1v62_70c_low
      - 0
      - 0
      - 1.598e-05
-     - 48.95
-     - 412
+     - 48.9
+     - 383.9
+     - 479.5
+     - 102.8
      - 1.504
-     - 0.1216
+     - 0.1249
      - 74.84
      - 0.9662
-     - 256.3
+     - 256.4
      - 2.086
    * - ss_1v98_0c_high
      - 0
      - 0
-     - 2.313e-05
-     - 29.44
-     - 240.7
+     - 2.315e-05
+     - 29.4
+     - 233
+     - 287.2
+     - 58.15
      - 1.586
-     - 0.002786
+     - 0.002793
      - 65.83
      - 0.9718
      - 228.1
@@ -304,11 +335,13 @@ deg.
    * - ss_1v98_0c_low
      - 0
      - 0
-     - 7.792e-05
-     - 29.18
-     - 240.7
+     - 5.064e-05
+     - 29.1
+     - 232.8
+     - 286.7
+     - 57.78
      - 1.583
-     - 0.004875
+     - 0.005649
      - 71.49
      - 0.9718
      - 228.1
@@ -318,33 +351,39 @@ deg.
      - 0
      - 2.264e-05
      - 36.58
-     - 316.2
+     - 302.6
+     - 365.3
+     - 68.3
      - 1.582
-     - 0.004428
+     - 0.003289
      - 69.1
      - 0.9665
-     - 254.2
+     - 254.1
      - 1.864
    * - ss_1v98_70c_low
      - 0
      - 0
-     - 2.81e-05
+     - 2.807e-05
      - 36.75
-     - 316.2
+     - 302.4
+     - 364.6
+     - 67.8
      - 1.586
-     - 0.002578
+     - 0.004121
      - 74.19
      - 0.9665
-     - 254.2
+     - 254.1
      - 2.085
    * - tt_1v62_70c
      - 0
      - 0
      - 1.969e-05
      - 42.71
-     - 365
+     - 343.2
+     - 422.9
+     - 86.6
      - 1.563
-     - 0.01308
+     - 0.01123
      - 70.61
      - 0.9634
      - 255.7

@@ -176,6 +176,8 @@ let sample_phases = 0
 let clk_to_p1_max_ns = 0
 let rst_release_min_ns = 1e9
 let rst_release_max_ns = 0
+let rst_release_clk_min_ns = 1e9
+let rst_release_clk_max_ns = 0
 let rst_late = 0
 let k = 0
 while k lt rises_p1
@@ -232,6 +234,13 @@ while k lt rises_p1
       end
       if release_ns gt rst_release_max_ns
         let rst_release_max_ns = release_ns
+      end
+      let release_ns = (fall_rst[j] - clock_rise)*1e9
+      if release_ns lt rst_release_clk_min_ns
+        let rst_release_clk_min_ns = release_ns
+      end
+      if release_ns gt rst_release_clk_max_ns
+        let rst_release_clk_max_ns = release_ns
       end
       meas tran rst_at_start find v(rst) at=$&start
       if rst_at_start lt half
@@ -305,6 +314,25 @@ while k lt rises_p2d
   let k = k+1
 end
 
+* clk fall to the next p2d rise, over every amplify phase
+let clk_to_p2d_rise_min_ns = 1e9
+let clk_to_p2d_rise_max_ns = 0
+let k = 0
+while k lt rises_p2d
+  let j = 0
+  while fall_clk[j+1] lt rise_p2d[k]
+    let j = j+1
+  end
+  let delay_ns = (rise_p2d[k] - fall_clk[j])*1e9
+  if delay_ns lt clk_to_p2d_rise_min_ns
+    let clk_to_p2d_rise_min_ns = delay_ns
+  end
+  if delay_ns gt clk_to_p2d_rise_max_ns
+    let clk_to_p2d_rise_max_ns = delay_ns
+  end
+  let k = k+1
+end
+
 * every switch open and the bottom plates at vref while en is low, from 300 ns after it falls
 let disabled_high_max_v = 0
 let disabled_pref_min_v = 10
@@ -340,6 +368,8 @@ print rises_en sample_phases amplify_edges
 print early_amplify_edges short_sample_phases rst_late disabled_amplify_edges
 print p2_to_p2d_min_ns gap_p2_p2d_ns clk_to_p1_max_ns
 print rst_release_ns rst_release_min_ns rst_release_max_ns
+print rst_release_clk_min_ns rst_release_clk_max_ns
+print clk_to_p2d_rise_min_ns clk_to_p2d_rise_max_ns
 print disabled_high_max_v disabled_pref_min_v
 print overlap_max_v skew_max_ns edge_max_ns idd_clkgen_ua
 .endc
