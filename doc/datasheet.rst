@@ -188,7 +188,7 @@ by about 105 ns. The others come from the runs named in the electrical character
      - ns
    * - output within 0.2% of its final value after the pump lift (``p2d`` at 0.9 V)
      -
-     - 333
+     - 337
      - ns
    * - output valid, from the amplify edge to the end of the amplify phase
      - 1
@@ -366,9 +366,9 @@ values are in ``build/signoff/zamtic/spec/values.csv``.
      - extracted
    * - settling to 0.2% after the pump lift
      - full-scale step into 1 pF, from ``p2d`` at 0.9 V
-     - 245
-     - 284
-     - 333
+     - 248
+     - 285
+     - 337
      - 1000
      - ns
      - extracted

@@ -37,7 +37,7 @@ another run.
        reference, no common-mode servo.
      - ``settling`` and ``headroom`` rows at every corner (``settle.headroom_v`` at
        full-scale output).
-     - met (see C4); settling 245 to 333 ns.
+     - met (see C4); settling 248 to 337 ns.
    * - R3
      - Trim step grows with the MIM corner and the half step passes 1 mV.
      - high
