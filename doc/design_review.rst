@@ -309,9 +309,9 @@ another run.
        shift's block bench on the block alone. signoff orders its runs by row and has no
        option to start the longest first.
      - The time of the whole check, measured on a clean clone (README).
-     - open (``ci-time`` in the pending list): a clean-clone ``.ci/run`` of c93c108 took 35
-       min 10 s and 250 CPU-minutes, from 46 min and 261 CPU-minutes; the channel bench
-       alone takes 47 minutes of analysis over its four runs and the trim bench 71. The
+     - open (``ci-time`` in the pending list): a clean-clone ``.ci/run`` of 746520e took 34
+       min 44 s and 245 CPU-minutes, from 46 min and 261 CPU-minutes; the channel bench
+       alone takes 46 minutes of analysis over its four runs and the trim bench 70. The
        revision with the calibration in the channel (9b67670) took 65 min 55 s and 438
        CPU-minutes, with other runs on the machine at its start.
    * - G2
