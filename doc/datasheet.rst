@@ -278,9 +278,9 @@ values are in ``build/signoff/zamtic/spec/values.csv``.
      - extracted
    * - deviation from a straight line
      - seven levels over full scale
-     - 0.098
-     - 0.098
-     - 0.340
+     - 0.094
+     - 0.094
+     - 0.320
      - 0.6
      - mV
      - extracted
@@ -326,15 +326,15 @@ values are in ``build/signoff/zamtic/spec/values.csv``.
      - model
    * - model gain against the transistors
      - same corner, nine levels
-     - 0.081
-     - 0.128
-     - 0.134
+     - 0.089
+     - 0.135
+     - 0.135
      - 2
      - %
      - model
    * - input offset after trim
      - 20 samples at each of tt, ss_cold, ff_hot, 1.8 V, 27 C
-     - -0.767
+     - -0.766
      -
      - 0.799
      - -1 to 1
@@ -358,9 +358,9 @@ values are in ``build/signoff/zamtic/spec/values.csv``.
      - extracted
    * - input-referred noise per sample
      - 70 C, estimated from .noise in frozen phases
-     - 86.5
+     - 90.0
      - 92.7
-     - 99.4
+     - 98.6
      - 150
      - uV rms
      - extracted
@@ -374,9 +374,9 @@ values are in ``build/signoff/zamtic/spec/values.csv``.
      - extracted
    * - one-sample memory
      - first reading after a full-scale step against the second
-     - 0.0012
-     - 0.0019
-     - 0.109
+     - 0.0011
+     - 0.0011
+     - 0.108
      - 0.15
      - mV
      - extracted
@@ -415,7 +415,7 @@ values are in ``build/signoff/zamtic/spec/values.csv``.
      - extracted
    * - offset drift after trim
      - 20 samples at tt, trimmed at 27 C, 0 to 70 C
-     - -0.44
+     - -0.40
      -
      - 0.72
      - -5 to 5 (stretch)
@@ -423,7 +423,7 @@ values are in ``build/signoff/zamtic/spec/values.csv``.
      - extracted
    * - phase margin of the bias loops
      -
-     - 66.9
+     - 66.8
      - 69.2
      - 72.5
      - 60
@@ -447,9 +447,9 @@ values are in ``build/signoff/zamtic/spec/values.csv``.
      - extracted
    * - readings while ready is high, from the settled one
      - after the first enable and after the re-enable
-     - 0.091
-     - 0.132
-     - 0.244
+     - 0.065
+     - 0.095
+     - 0.115
      - 0.6
      - mV
      - extracted
@@ -504,7 +504,7 @@ values are in ``build/signoff/zamtic/spec/values.csv``.
    * - sampled gate from its input before the sampling edge
      - every level, both excitations
      - 0
-     - 0
+     - 0.1
      - 0.1
      - 30
      - uV
@@ -519,9 +519,9 @@ values are in ``build/signoff/zamtic/spec/values.csv``.
      - extracted
    * - vref kick as the excitation rises
      - 1 kOhm source
-     - 18.2
+     - 18.3
      - 20.7
-     - 22.6
+     - 22.5
      -
      - mV
      - extracted

@@ -126,8 +126,8 @@ another run.
      - lvt transmission gates on the level-shift plates; in the new trim array, an lvt
        nfet from each middle node to vref, on only while rst and p1 both hold.
      - ``memory`` row (``settle.memory_mv``, at most 0.15 mV) at every corner.
-     - met: 0.109 mV at ss_cold and 0.036 mV at ss_lowcap with the settle bench's Gear at
-       0.5 ns; at most 0.140 mV at the crossings in an earlier revision's ``make
+     - met: 0.108 mV at ss_cold and 0.036 mV at ss_lowcap with the settle bench's Gear at
+       a 5 ns ceiling; at most 0.140 mV at the crossings in an earlier revision's ``make
        crossings``, at ff, 1.98 V, 0 C with the passives low and the excitation 5% high.
    * - C3
      - Floating gates at -0.5 V in the first amplify phase after every enable, because the
@@ -266,7 +266,7 @@ another run.
        enable and after the re-enable.
      - ``ready_settled`` row at every corner; the logic bench with a fixed sequencing-only
        parameter set.
-     - met: every reading taken while ready is high lies within 0.091 to 0.244 mV of the
+     - met: every reading taken while ready is high lies within 0.065 to 0.115 mV of the
        settled one (``ready_error``), after the first enable and after the re-enable; ready
        rises 21.0 and 22.9 us after the two enables and falls with en.
    * - E3
@@ -309,8 +309,8 @@ another run.
        shift's block bench on the block alone. signoff orders its runs by row and has no
        option to start the longest first.
      - The time of the whole check, measured on a clean clone (README).
-     - open (``ci-time`` in the pending list): a clean-clone ``.ci/run`` of 746520e took 34
-       min 44 s and 245 CPU-minutes, from 46 min and 261 CPU-minutes; the channel bench
+     - open (``ci-time`` in the pending list): a clean-clone ``.ci/run`` of 29d748c took 35
+       min 2 s and 249 CPU-minutes, from 46 min and 261 CPU-minutes; the channel bench
        alone takes 46 minutes of analysis over its four runs and the trim bench 70. The
        revision with the calibration in the channel (9b67670) took 65 min 55 s and 438
        CPU-minutes, with other runs on the machine at its start.

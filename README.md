@@ -133,9 +133,9 @@ with it 5% high. The recorded skew run misses the headroom at sf with the excita
 high for the same reason. The five planted faults (an LVS finger fault in the core, the
 replica load on the stability row, the replica current source on the THD row, the trim
 register's load edge on the logic bench and the comparator's threshold taken from vbp on its
-block bench) are each meant to be caught. A clean-clone `.ci/run` of commit 746520e (empty HOME)
-took 34.7 minutes on 8 cores and 245 CPU-minutes (242.9 user and 1.9 system), against the 30
-minutes and 180 CPU-minutes that CI aims at. On a 2-core machine that would be about 122
+block bench) are each meant to be caught. A clean-clone `.ci/run` of commit 29d748c (`env -i` with an empty HOME)
+took 35.0 minutes on 8 cores and 249 CPU-minutes (247.2 user and 1.7 system), against the 30
+minutes and 180 CPU-minutes that CI aims at. On a 2-core machine that would be about 124
 minutes, over CI's 120-minute limit; the pending list holds it as `ci-time`.
 
 The transfer of the channel at tt, from `make channel`:
